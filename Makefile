@@ -1,0 +1,86 @@
+# ------------------------------------------------------------------------------
+# Makefile   electrum-sigma build, benches and sign-off
+# ------------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON     ?= python3
+CONFIG     := signoff/electrum_sigma.toml
+
+LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all netlists main test pytest signoff typical slow fast mc ron clean
+
+all: main
+
+# ------------------------------------------------------------------------------
+# Netlists from the xschem leaves
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(notdir $@) $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Leaf schematics from their generators, run by hand
+# ------------------------------------------------------------------------------
+
+.PHONY: schematics
+
+schematics:
+	@for script in $(filter-out %/sheet.py,$(wildcard xschem/gen/*.py)); do \
+	  $(PYTHON) $$script || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Main job: the modulator at the typical corner
+# ------------------------------------------------------------------------------
+
+main: netlists
+	signoff sim $(CONFIG) sine --corner tt | tee build/sine_tt.txt
+	$(PYTHON) -m measure.report build/signoff/electrum_sigma.sim.sine/spec/sine/tt docs/plots/sine_tt_spectrum.png
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists
+	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Corner and mismatch runs while designing
+# ------------------------------------------------------------------------------
+
+BENCH ?= density
+
+typical: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner tt
+
+slow: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner ss_cold
+
+fast: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner ff_hot
+
+mc: netlists
+	signoff sim $(CONFIG) testmode --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,150 @@
+# -----------------------------------------------------------------------------
+# density.tcl   DC ones count, transistors against the model
+# -----------------------------------------------------------------------------
+# Run by signoff as a command bench, once for each corner and vin. OTA1 is
+# simulated on its own first, so the model carries this corner's OTA1 gain
+# and offset; then es_mod and the model run 256 cycles at the same input.
+# The transistor record is also held to the loop's difference equations.
+
+set root   [pwd]
+set dir    $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set cells  $env(SIGNOFF_NETLIST)
+set vdd    $env(SIGNOFF_VDD)
+set vin    $env(SIGNOFF_VIN)
+set vref   $env(SIGNOFF_VREF)
+set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+
+set cycles       256
+set rst_cycles   30
+set probe_cycle  10
+
+# OTA1 tail device, through its flattened instance name
+set tail_probe {@m.xmod.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8[id]}
+
+proc fail {message} {
+    puts stderr "density: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A deck from a bench body: header, cells, then the body without its title
+proc deck {title body} {
+    global header cells root
+    set lines [lrange [split $body \n] 1 end]
+    set text "$title\n.include $header\n.include $cells\n"
+    append text [string map [list {$ROOT} $root] [join $lines \n]]
+    return $text
+}
+
+# One thread a run, as signoff's own runs
+proc ngspice {name} {
+    global dir
+    spit $dir/.spiceinit "set num_threads=1\n"
+    if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp" >& $dir/$name.log} message]} {
+        fail "ngspice failed on $name.sp: see $dir/$name.log"
+    }
+    set log [slurp $dir/$name.log]
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        fail "$name.sp: $line"
+    }
+    return $log
+}
+
+proc figure {log name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        fail "no figure $name"
+    }
+    return $value
+}
+
+# -----------------------------------------------------------------------------
+# OTA1 block simulation
+# -----------------------------------------------------------------------------
+
+spit $dir/ota1_block.sp [deck "* OTA1 gain and offset for the model" [slurp $root/benches/ota1_ac.sp]]
+set log [ngspice ota1_block]
+set gain1_db [figure $log gain_rest_db]
+set vos1_mv  [figure $log offset_mv]
+puts "ota1_gain_db = $gain1_db"
+puts "ota1_offset_mv = $vos1_mv"
+
+# -----------------------------------------------------------------------------
+# es_mod at this input
+# -----------------------------------------------------------------------------
+
+set body "* es_mod at a DC input
+.param vin = $vin
+.param amp = 0
+.param fin = 1k
+.param tmode_v = 0
+.param rst_cycles = $rst_cycles
+.param t_stop = '(rst_cycles + $cycles + 1.5) * period'
+.param t_probe = '(rst_cycles + 0.25 + $probe_cycle + 0.125) * period'
+.include \$ROOT/spice/es_mod.spice
+.include \$ROOT/benches/mod_stimulus.spice
+xmod inp inn vcm vrefp vrefn clk rst_n tmode bs vdd 0 es_mod
+cbs bs 0 5f
+bx1 x1 0 v = v(xmod.x1p) - v(xmod.x1n)
+bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
+.save v(clk) v(bs) v(rst_n) v(x1) v(x2) $tail_probe
+.tran 1n {t_stop} 0 5n
+.meas tran x1_probe find v(x1) at={t_probe}
+.meas tran tail_min min $tail_probe from={t_release} to={t_release + $probe_cycle * period}
+.control
+run
+wrdata density_bits.txt v(clk) v(bs) v(rst_n) v(x1) v(x2)
+.endc
+.end
+"
+spit $dir/density_mod.sp [deck "* es_mod density run" $body]
+set log [ngspice density_mod]
+set x1_transistor [figure $log x1_probe]
+set tail_min [figure $log tail_min]
+puts "ota1_tail_min_ua = [format %.2f [expr {abs($tail_min) * 1e6}]]"
+puts "x1_cycle10_mv = [format %.3f [expr {$x1_transistor * 1e3}]]"
+
+if {[catch {exec $python -m measure.count transistor $dir/density_bits.txt --vdd $vdd --cycles $cycles --columns clk,bs,rst_n,x1,x2} ones_transistor]} {
+    fail "transistor count: $ones_transistor"
+}
+
+# Loop equations, cycle by cycle
+if {[catch {exec $python -m measure.loopcheck $dir/density_bits.txt --vdd $vdd --vin $vin --vref $vref --cycles $cycles} loop_report]} {
+    fail "loop check: $loop_report"
+}
+puts $loop_report
+
+# -----------------------------------------------------------------------------
+# Model at the same corner and input
+# -----------------------------------------------------------------------------
+
+if {[catch {exec iverilog -g2012 -o $dir/model.vvp $root/model/es_model.sv $root/model/tb_es_model.sv} message]} {
+    fail "iverilog: $message"
+}
+if {[catch {exec vvp -n $dir/model.vvp +cycles=$cycles +vin=$vin +vref=$vref \
+        +gain1_db=$gain1_db +vos1=[expr {$vos1_mv * 1e-3}] +probe_cycle=$probe_cycle \
+        +bits=$dir/model_bits.txt} model_log]} {
+    fail "model: $model_log"
+}
+set x1_model [figure $model_log x1_probe_v]
+puts "x1_cycle10_model_mv = [format %.3f [expr {$x1_model * 1e3}]]"
+
+if {[catch {exec $python -m measure.count model $dir/model_bits.txt --cycles $cycles} ones_model]} {
+    fail "model count: $ones_model"
+}
+
+puts "ones_transistors = $ones_transistor"
+puts "ones_model = $ones_model"
+puts "error_counts = [expr {abs($ones_transistor - $ones_model)}]"

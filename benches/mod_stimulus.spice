@@ -1,0 +1,40 @@
+* -----------------------------------------------------------------------------
+* mod_stimulus.spice   supplies, references, clock and input for es_mod
+* -----------------------------------------------------------------------------
+* The including deck sets vin (differential DC), amp and fin (tone), tmode_v
+* and rst_cycles (clock cycles with rst_n low). rst_n rises a quarter period
+* into p1 of cycle 0, so cycle 1's bit is the first decision out of reset.
+
+.param period = '1/12.6e6'
+.param edge   = 0.5n
+.param t_release = '(rst_cycles + 0.25) * period'
+
+* supply and references: 10 ohm with 100 pF to vss
+vsupply vdd  0 {vdd}
+vcmsrc  vcm_s  0 {vcm}
+vrpsrc  vrp_s  0 {vcm + vref/2}
+vrnsrc  vrn_s  0 {vcm - vref/2}
+rcm  vcm_s vcm   10
+rrp  vrp_s vrefp 10
+rrn  vrn_s vrefn 10
+ccm  vcm   0 100p
+crp  vrefp 0 100p
+crn  vrefn 0 100p
+
+* clock and reset: 100 ohm, 0.5 ns edges
+vclk  clk_s  0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+vrstn rstn_s 0 pwl(0 0 {t_release} 0 {t_release + edge} {vdd})
+vtm   tm_s   0 {tmode_v}
+rclk  clk_s  clk   100
+rrstn rstn_s rst_n 100
+rtm   tm_s   tmode 100
+
+* KLU and a looser truncation-error factor save a third of the run time;
+* the 5 ns step ceiling is left to the edges to refine
+.options klu trtol=10
+
+* differential input: 100 ohm a side
+vinp  inp_s 0 sin({vcm + vin/2}  {amp/2} {fin} {t_release})
+vinn  inn_s 0 sin({vcm - vin/2} {-amp/2} {fin} {t_release})
+rinp  inp_s inp 100
+rinn  inn_s inn 100

@@ -1,0 +1,158 @@
+ota1_ac
+* ------------------------------------------------------------------------------
+* ota1_ac.sp   OTA1 open-loop gain into its integrating load
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vdd      vdd      0        {vdd}
+vss      vss      0        0
+vcms     vcm_s    0        {vcm}
+rcm      vcm_s    vcm      10
+ccm      vcm      0        100p
+vrefps   vrefp_s  0        {vcm+vref/2}
+rrefp    vrefp_s  vrefp    10
+crefp    vrefp    0        100p
+vrefns   vrefn_s  0        {vcm-vref/2}
+rrefn    vrefn_s  vrefn    10
+crefn    vrefn    0        100p
+
+* ------------------------------------------------------------------------------
+* Bias and device under test
+* ------------------------------------------------------------------------------
+xbias    vdd vss ib1 ib2 vcmi es_bias
+vib      ib_ota   ib1      0
+rib2     vdd      ib2      10k
+xota     inp inn outp outn vcm ib_ota p1 p1b p2 p2b vdd vss es_ota1
+
+* integrating phase held: p2 high, p1 low
+vp1      p1_s     0        0
+rp1      p1_s     p1       100
+vp1b     p1b_s    0        {vdd}
+rp1b     p1b_s    p1b      100
+vp2      p2_s     0        {vdd}
+rp2      p2_s     p2       100
+vp2b     p2b_s    0        0
+rp2b     p2b_s    p2b      100
+
+* ------------------------------------------------------------------------------
+* Differential input on vcmi, with a DC-only output servo
+* ------------------------------------------------------------------------------
+* The servo sets the DC differential input so that outp - outn = vtarget. Its
+* 1e9 ohm, 1 F filter leaves no trace above 1 mHz, so the AC run is open loop.
+einp     inp_s    vcmi     servo    0        0.5
+einn     inn_s    vcmi     servo    0       -0.5
+vacp     inp_a    inp_s    dc 0     ac 0.5
+vacn     inn_a    inn_s    dc 0     ac -0.5
+rinp     inp_a    inp      100
+rinn     inn_a    inn      100
+cgp      inp      0        0.2p
+cgn      inn      0        0.2p
+vtarget  target   0        0
+bservo   servo_d  0        v = 1e3*(v(target) - v(outp) + v(outn))
+rservo   servo_d  servo    1e9
+cservo   servo    0        1
+
+* ------------------------------------------------------------------------------
+* Integrating load: Cf1 to a summing node that holds Cs1 (to its reference),
+* the switch and wiring parasitics and the pair's gate
+* ------------------------------------------------------------------------------
+xcfp     sump_l   outn     sky130_fd_pr__cap_mim_m3_1 W=54.1 L=54.1 MF=1
+xcfn     sumn_l   outp     sky130_fd_pr__cap_mim_m3_1 W=54.1 L=54.1 MF=1
+xcsp     sump_l   vrefp    sky130_fd_pr__cap_mim_m3_1 W=31.15 L=31.15 MF=1
+xcsn     sumn_l   vrefn    sky130_fd_pr__cap_mim_m3_1 W=31.15 L=31.15 MF=1
+* parasitic estimate 0.2 pF, pair gate estimate 0.9 pF (W 288, L 1)
+csump    sump_l   0        1.1p
+csumn    sumn_l   0        1.1p
+* wiring estimate
+cwp      outp     0        0.1p
+cwn      outn     0        0.1p
+
+* ------------------------------------------------------------------------------
+* DC paths for the floating nodes (bench only)
+* ------------------------------------------------------------------------------
+* Summing nodes: R C = 1 s across Cs1 (to vcmi, where p1 leaves the top plate)
+* and across Cf1 through the charge that Cf1 holds at rest (vcm - vcmi).
+rdcsp    sump_l   vcmi     5.1e11
+rdcsn    sumn_l   vcmi     5.1e11
+bdcfp    cfp_dc   0        v = v(outn) - v(vcm) + v(vcmi)
+bdcfn    cfn_dc   0        v = v(outp) - v(vcm) + v(vcmi)
+rdcfp    sump_l   cfp_dc   1.7e11
+rdcfn    sumn_l   cfn_dc   1.7e11
+* CMFB sense node: the refresh capacitors' average, output CM less vcm - vbcm.
+* Off-switch leakage at 85 C moves this node by volts through R C = 1 s, so the
+* path takes the refresh's own strength, 1 / (12.6 MHz x 2 x 0.1 pF).
+bdccm    cm_dc    0        v = (v(outp) + v(outn))/2 - v(vcm) + v(xota.vbcm)
+rdccm    xota.vcms cm_dc   3.9e5
+
+.save all
+
+.control
+let design_tail = 18
+
+* at rest
+alter vtarget dc = 0
+op
+let tail = 1e6 * @m.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
+let iref = 1e6 * i(vib)
+let cm = 1e3 * ((v(outp) + v(outn))/2 - v(vcm))
+let offset = 1e3 * (v(inp) - v(inn))
+let vsd = v(vdd) - v(xota.tail)
+set tail_ua = $&tail
+set iref_ua = $&iref
+set outcm_mv = $&cm
+set offset_mv = $&offset
+set vsd_rest = $&vsd
+ac lin 1 1 1
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+set gain_rest_db = $&gain
+ac dec 20 1k 1g
+let ol = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+meas ac ugf_hz when ol = 0
+let ugf = ugf_hz / 1e6
+set ugf_mhz = $&ugf
+
+* +0.35 V differential out
+alter vtarget dc = 0.35
+op
+let vsd = v(vdd) - v(xota.tail)
+let out = v(outp) - v(outn)
+set vsd_pos = $&vsd
+set out_pos = $&out
+ac lin 1 1 1
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+set gain_pos_db = $&gain
+
+* -0.35 V differential out
+alter vtarget dc = -0.35
+op
+let vsd = v(vdd) - v(xota.tail)
+let out = v(outp) - v(outn)
+set vsd_neg = $&vsd
+set out_neg = $&out
+ac lin 1 1 1
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+set gain_neg_db = $&gain
+
+* operating point checks, then the figures
+echo "tail_ua = $tail_ua"
+echo "iref_ua = $iref_ua"
+echo "outcm_mv = $outcm_mv"
+let tail_error = abs($tail_ua / (design_tail * $iref_ua) - 1)
+let swing_error = max(abs($out_pos - 0.35), abs($out_neg + 0.35))
+if abs($outcm_mv) < 10 & tail_error < 0.1 & swing_error < 0.01
+  let gain_db = min($gain_rest_db, min($gain_pos_db, $gain_neg_db))
+  let tail_vsd = min($vsd_rest, min($vsd_pos, $vsd_neg))
+  echo "gain_db = $&gain_db"
+  echo "gain_rest_db = $gain_rest_db"
+  echo "gain_pos_db = $gain_pos_db"
+  echo "gain_neg_db = $gain_neg_db"
+  echo "tail_vsd = $&tail_vsd"
+  echo "offset_mv = $offset_mv"
+  echo "ugf_mhz = $ugf_mhz"
+else
+  echo "operating point check failed: no figures"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements of the electrum-sigma modulator: bitstreams, decimation, fits and spectra."""

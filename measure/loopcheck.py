@@ -1,0 +1,89 @@
+# -----------------------------------------------------------------------------
+# loopcheck.py   cycle-by-cycle check of the loop's difference equations
+# -----------------------------------------------------------------------------
+# Each cycle n of a transistor record must keep, within the tolerances below:
+#   x1[n+1] - x1[n] = b (u - v[n] vref)
+#   x2[n+1] - x2[n] = x1[n]
+#   v[n] = sign(u + a1 x1[n] + a2 x2[n])   where |y| is clear of the margin
+# so a dead second integrator or a summer branch lost at one corner shows.
+
+import argparse
+import sys
+
+import numpy as np
+
+from .waveform import MeasureError, read_wrdata, rising_edges, sample_at
+
+B = 1.0 / 3.0
+A1 = 11.0 / 3.0
+A2 = 4.0 / 3.0
+
+# step tolerance: a share of the ideal step plus a floor; decision margin on y
+STEP_SHARE = 0.05
+STEP_FLOOR = 0.003
+DECISION_MARGIN = 0.03
+
+
+def check(u, x1, x2, v, vref):
+    """Failing cycles of each equation: (step1, step2, decision)."""
+    x1, x2, v = (np.asarray(values, dtype=float) for values in (x1, x2, v))
+    if not (len(x1) == len(x2) == len(v) + 1) or len(v) < 2:
+        raise MeasureError("x1 and x2 need one sample more than the bits")
+    if not set(np.unique(v)) <= {-1.0, 1.0}:
+        raise MeasureError("bits must be +-1")
+    if not np.all(np.isfinite(x1)) or not np.all(np.isfinite(x2)):
+        raise MeasureError("states that are not finite")
+    step1 = B * (u - v * vref)
+    error1 = np.abs(np.diff(x1) - step1) > STEP_SHARE * np.abs(step1) + STEP_FLOOR
+    error2 = np.abs(np.diff(x2) - x1[:-1]) > STEP_SHARE * np.abs(x1[:-1]) + STEP_FLOOR
+    y = u + A1 * x1[:-1] + A2 * x2[:-1]
+    decided = np.abs(y) > DECISION_MARGIN
+    error3 = decided & (np.sign(y) != v)
+    return int(error1.sum()), int(error2.sum()), int(error3.sum())
+
+
+def states(path, vdd, cycles):
+    """x1[n], x2[n] at mid-p1 of cycles 0..cycles and v[n] for n < cycles."""
+    wave = read_wrdata(path, ["clk", "bs", "rst_n", "x1", "x2"])
+    threshold = vdd / 2.0
+    release = rising_edges(wave["time"], wave["rst_n"], threshold)
+    if len(release) != 1:
+        raise MeasureError(f"{path}: rst_n rises {len(release)} times, once expected")
+    edges = rising_edges(wave["time"], wave["clk"], threshold)
+    edges = edges[edges > release[0]]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{path}: {len(edges)} clock edges after release, {cycles + 1} needed")
+    period = float(np.median(np.diff(edges)))
+    # state n is held in p1 of cycle n, which starts one period before edge n+1
+    instants = np.concatenate([[edges[0] - 0.7 * period], edges[:cycles] + 0.3 * period])
+    if instants[0] < release[0]:
+        instants[0] = release[0] + 0.02 * period
+    x1 = np.interp(instants, wave["time"], wave["x1"])
+    x2 = np.interp(instants, wave["time"], wave["x2"])
+    v = 2 * sample_at(wave["time"], wave["bs"], edges[:cycles], threshold) - 1
+    return x1, x2, v
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="loop equations over a transistor record")
+    parser.add_argument("path")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--vin", type=float, required=True)
+    parser.add_argument("--vref", type=float, required=True)
+    parser.add_argument("--cycles", type=int, default=256)
+    arguments = parser.parse_args(argv)
+    x1, x2, v = states(arguments.path, arguments.vdd, arguments.cycles)
+    step1, step2, decision = check(arguments.vin, x1, x2, v, arguments.vref)
+    print(f"step1_errors = {step1}")
+    print(f"step2_errors = {step2}")
+    print(f"decision_errors = {decision}")
+    print(f"loop_errors = {step1 + step2 + decision}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except MeasureError as error:
+        print(f"loopcheck: {error}", file=sys.stderr)
+        sys.exit(1)

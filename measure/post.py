@@ -1,0 +1,56 @@
+# -----------------------------------------------------------------------------
+# post.py   figures from the transistor records of the decks
+# -----------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+from .decimate import sinc3
+from .sinefit import fit_sine, sinad_db
+from .count import ones, transistor_bits
+from .waveform import MeasureError
+
+CLOCK_HZ = 12.6e6
+TONE_HZ = 79 * CLOCK_HZ / 262144
+CYCLES = 4096
+RATIO = 64
+SETTLE_OUTPUTS = 2
+
+
+def sine(folder, vdd):
+    """SINAD of 4096 cycles after sinc3 by 64 and a three-parameter fit."""
+    stream = 2 * transistor_bits(os.path.join(folder, "sine_bits.txt"), vdd, CYCLES) - 1
+    decimated = sinc3(stream, RATIO)[SETTLE_OUTPUTS:]
+    amplitude, _, offset, _ = fit_sine(decimated, TONE_HZ, CLOCK_HZ / RATIO)
+    print(f"sinad_db = {sinad_db(decimated, TONE_HZ, CLOCK_HZ / RATIO):.2f}")
+    print(f"fit_amplitude = {amplitude:.5f}")
+    print(f"fit_offset = {offset:.6f}")
+    print(f"ones = {int(np.sum(stream > 0))}")
+
+
+def count(folder, vdd, record, name, cycles):
+    """Ones in the first cycles bits of a record, printed under name."""
+    print(f"{name} = {ones(transistor_bits(os.path.join(folder, record), vdd, cycles), cycles)}")
+
+
+def main(argv):
+    if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    if argv[:1] == ["sine"] and len(argv) == 1:
+        sine(folder, vdd)
+    elif argv[:1] == ["count"] and len(argv) == 4:
+        count(folder, vdd, argv[1], argv[2], int(argv[3]))
+    else:
+        raise MeasureError("usage: post sine | post count RECORD NAME CYCLES")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except MeasureError as error:
+        print(f"post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,86 @@
+# -----------------------------------------------------------------------------
+# test_loopcheck.py   loop equation check against known trajectories
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure.loopcheck import A1, A2, B, check
+from measure.waveform import MeasureError
+
+
+def trajectory(u, vref, cycles, x2_gain=1.0, a2=A2, flip=None):
+    x1, x2, v = [0.0], [0.0], []
+    for n in range(cycles):
+        y = u + A1 * x1[-1] + a2 * x2[-1]
+        bit = 1.0 if y > 0 else -1.0
+        if flip == n:
+            bit = -bit
+        v.append(bit)
+        x2.append(x2[-1] + x2_gain * x1[-1])
+        x1.append(x1[-1] + B * (u - bit * vref))
+    return np.array(x1), np.array(x2), np.array(v)
+
+
+@pytest.mark.parametrize("u", [-0.3, 0.0, 0.21])
+def test_ideal_loop_passes(u):
+    assert check(u, *trajectory(u, 0.6, 256), 0.6) == (0, 0, 0)
+
+
+def test_dead_second_integrator_is_caught():
+    x1, x2, v = trajectory(0.21, 0.6, 256, x2_gain=0.0, a2=0.0)
+    step1, step2, decision = check(0.21, x1, x2, v, 0.6)
+    assert step1 == 0
+    assert step2 > 100
+
+
+def test_lost_summer_branch_is_caught():
+    x1, x2, v = trajectory(0.21, 0.6, 256, a2=0.0)
+    assert check(0.21, x1, x2, v, 0.6)[2] > 0
+
+
+def test_wrong_decision_is_caught():
+    x1, x2, v = trajectory(0.1, 0.6, 64)
+    bad = v.copy()
+    n = int(np.argmax(np.abs(0.1 + A1 * x1[:-1] + A2 * x2[:-1])))
+    bad[n] = -bad[n]
+    assert check(0.1, x1, x2, bad, 0.6)[2] == 1
+
+
+def test_reference_sign_matters():
+    x1, x2, v = trajectory(0.1, 0.6, 64)
+    assert check(0.1, x1, x2, v, -0.6)[0] > 0
+
+
+def test_bad_input_fails():
+    x1, x2, v = trajectory(0.1, 0.6, 16)
+    with pytest.raises(MeasureError):
+        check(0.1, x1[:-1], x2, v, 0.6)
+    with pytest.raises(MeasureError):
+        check(0.1, x1, x2, v * 0.5, 0.6)
+    x1[3] = np.nan
+    with pytest.raises(MeasureError):
+        check(0.1, x1, x2, v, 0.6)
+
+
+def test_states_from_record(tmp_path):
+    from measure.loopcheck import states
+
+    x1, x2, v = trajectory(0.21, 0.6, 12)
+    period, release, step = 10.0, 22.5, 0.05
+    time = np.arange(0.0, period * 16, step)
+    clock = np.where(np.mod(time, period) < period / 2, 1.8, 0.0)
+    # states change in mid-p2, decisions at the falling edge of p1
+    state_index = np.clip(np.floor((time - 17.5) / period).astype(int), 0, len(x1) - 1)
+    bit_index = np.floor((time - 25.0) / period).astype(int)
+    bits = np.where((bit_index >= 0) & (bit_index < len(v)), np.take((v > 0) * 1.8, np.clip(bit_index, 0, len(v) - 1)), 0.0)
+    reset = np.where(time > release, 1.8, 0.0)
+    columns = []
+    for value in (clock, bits, reset, x1[state_index], x2[state_index]):
+        columns += [time, value]
+    np.savetxt(tmp_path / "record.txt", np.column_stack(columns))
+    got1, got2, gotv = states(tmp_path / "record.txt", 1.8, 11)
+    assert got1 == pytest.approx(x1[:12])
+    assert got2 == pytest.approx(x2[:12])
+    assert list(gotv) == list(v[:11])
+    assert check(0.21, got1, got2, gotv, 0.6) == (0, 0, 0)

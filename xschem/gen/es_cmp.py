@@ -1,0 +1,70 @@
+# -----------------------------------------------------------------------------
+# es_cmp.py   StrongARM comparator, SR latch and reset logic
+# -----------------------------------------------------------------------------
+
+from sheet import NFET, PFET, Sheet
+
+LENGTH = 0.15
+GATE = (0.65, 1.3)
+DRIVER = (1.0, 2.0)
+LATCH = (1.0, 1.3)
+
+sheet = Sheet("es_cmp", "StrongARM comparator, SR latch and reset logic", __file__, first_number=21)
+sheet.pins("ipin", "inp inn clkc p2 rst")
+sheet.pins("opin", "dp dn rs rsb d db bs")
+sheet.pins("iopin", "vdd vss")
+
+# StrongARM latch
+
+sheet.text(0, -190, "StrongARM latch, precharged high while clkc is low", 0.3)
+sheet.fet("M7", PFET, 0, -100, "lm", "clkc", "vdd", "vdd", 1, LENGTH, 1, "precharge")
+sheet.fet("M5", PFET, 200, -100, "lm", "lp", "vdd", "vdd", 1, LENGTH, 1, "small latch: less differential kickback")
+sheet.fet("M6", PFET, 400, -100, "lp", "lm", "vdd", "vdd", 1, LENGTH, 1)
+sheet.fet("M8", PFET, 600, -100, "lp", "clkc", "vdd", "vdd", 1, LENGTH, 1)
+sheet.fet("M3", NFET, 200, 50, "lm", "lp", "fn", "vss", 1, LENGTH, 1, "cross-coupled pair")
+sheet.fet("M4", NFET, 400, 50, "lp", "lm", "fp", "vss", 1, LENGTH, 1)
+sheet.fet("M9", PFET, 0, 150, "fn", "clkc", "vdd", "vdd", 1, LENGTH, 1, "precharge of the pair drains")
+sheet.fet("M10", PFET, 600, 150, "fp", "clkc", "vdd", "vdd", 1, LENGTH, 1)
+sheet.fet("M1", NFET, 200, 250, "fn", "inp", "tail", "vss", 8, LENGTH, 2, "input pair: W=8 for speed at ss_cold")
+sheet.fet("M2", NFET, 400, 250, "fp", "inn", "tail", "vss", 8, LENGTH, 2)
+sheet.fet("M0", NFET, 300, 400, "tail", "clkc", "vss", "vss", 8, LENGTH, 2, "tail, 0.6 ns at ss_cold")
+sheet.cap("C1", 800, -50, "lm", "vss", "2f", "wire estimate")
+sheet.cap("C2", 900, -50, "lp", "vss", "2f", "wire estimate")
+
+# return-to-zero outputs
+
+sheet.text(1100, -190, "return-to-zero outputs: dp when inp > inn", 0.3)
+sheet.inv(None, 1100, -100, "lm", "dp", DRIVER, note="drives the DAC gating")
+sheet.inv(None, 1300, -100, "lp", "dn", DRIVER)
+
+# valid and summer reset
+
+sheet.text(1100, 140, "valid = dp or dn, rs = p2 and valid", 0.3)
+sheet.fet(sheet.serial(), PFET, 1100, 220, "valid", "lm", "vdd", "vdd", GATE[1], LENGTH, 1,
+          "high once one side has fallen")
+sheet.fet(sheet.serial(), PFET, 1250, 220, "valid", "lp", "vdd", "vdd", GATE[1], LENGTH, 1)
+sheet.text(1100, 480, "Two half stacks with the inputs swapped load lm and lp alike. "
+           "A plain stack left 0.65 mV of offset at ff_hot.", 0.2)
+sheet.fet(sheet.serial(), NFET, 1100, 320, "valid", "lm", "valid_a", "vss", 0.5, LENGTH, 1)
+sheet.fet(sheet.serial(), NFET, 1100, 400, "valid_a", "lp", "vss", "vss", 0.5, LENGTH, 1)
+sheet.fet(sheet.serial(), NFET, 1250, 320, "valid", "lp", "valid_b", "vss", 0.5, LENGTH, 1)
+sheet.fet(sheet.serial(), NFET, 1250, 400, "valid_b", "lm", "vss", "vss", 0.5, LENGTH, 1)
+sheet.nand(None, 1500, 220, ("p2", "valid"), "rsb", (1.3, 1.3))
+sheet.inv(None, 1900, 220, "rsb", "rs", DRIVER, note="drives the summer reset")
+
+# SR latch
+
+sheet.text(0, 640, "NAND SR latch, rst forces d = 0", 0.3)
+sheet.inv(None, 0, 720, "rst", "rstb", GATE)
+sheet.nand(None, 300, 720, ("dp", "rstb"), "setb", LATCH)
+sheet.nand(None, 700, 720, ("dn", "rstb"), "resetb", LATCH)
+sheet.nand(None, 1100, 720, ("setb", "db"), "d", LATCH)
+sheet.nand(None, 1500, 720, ("resetb", "d", "rstb"), "db", LATCH)
+
+# bs buffer
+
+sheet.text(2000, 640, "bs buffer", 0.3)
+sheet.inv(None, 2000, 720, "d", "dbuffer", GATE)
+sheet.inv(None, 2200, 720, "dbuffer", "bs", DRIVER)
+
+sheet.write()
