@@ -1,74 +1,76 @@
-dr7_decision: es_cmp decision against p2d and the summer reset
+dr7_decision: es_sum and es_cmp decision against p2d and the summer reset
 * ------------------------------------------------------------------------------
 * dr7_decision.sp   comparator decision time, reset order, offset, kickback
 * ------------------------------------------------------------------------------
 
-* Timing (clk 12.6 MHz, falls at half period)
+* Timing (clk 12.6 MHz, falls at half period), as es_clkgen gives it at tt
 .param period = 79.365n
 .param half_period = {period / 2}
 .param edge = 0.5n
-.param clkc_delay = 1n
-.param p2_delay = 1.5n
+.param p1_rise = 2n
+.param p1_fall = 0.3n
+.param p1d_lag = 0.5n
+.param clkc_fall = 0.3n
 .param p2d_delay = 2n
 .param ramp_cycles = 40
-.param ramp_span = 1m
+.param ramp_span = 6m
 
 * Supplies and clocks (100 ohm, 0.5 ns edges)
 vdd supply 0 {vdd}
 vhalf half 0 {vdd / 2}
-vclkc clkc_source 0 pulse(0 {vdd} {half_period + clkc_delay - edge / 2} {edge} {edge} {half_period} {period})
-vp2 p2_source 0 pulse(0 {vdd} {half_period + p2_delay - edge / 2} {edge} {edge} {half_period - 1.7n} {period})
+vclk clk 0 pulse(0 {vdd} {-edge / 2} {edge} {edge} {half_period - edge} {period})
+vp1 p1_source 0 pulse(0 {vdd} {p1_rise - edge / 2} {edge} {edge} {half_period + p1_fall - p1_rise} {period})
+vp1d p1d_source 0 pulse(0 {vdd} {p1_rise + p1d_lag - edge / 2} {edge} {edge} {half_period + p1_fall - p1_rise} {period})
+vp1db p1db_source 0 pulse({vdd} 0 {p1_rise + p1d_lag - edge / 2} {edge} {edge} {half_period + p1_fall - p1_rise} {period})
+vclkc clkc_source 0 pulse(0 {vdd} {half_period + p1_fall + p1d_lag - edge / 2} {edge} {edge} {half_period - p1_fall - p1d_lag + clkc_fall} {period})
 vp2d p2d 0 pulse(0 {vdd} {half_period + p2d_delay - edge / 2} {edge} {edge} {half_period - 1.7n} {period})
-vclk clk 0 pulse({vdd} 0 {half_period - edge / 2} {edge} {edge} {half_period - edge} {period})
 vrst rst_source 0 pwl(0 {vdd} 20n {vdd} {20n + edge} 0)
 
-* Summer top nodes: 0.9 pF from the driven bottom plates, 30 fF parasitic,
-* and a bench-only DC path (1 Gohm: floating as in the summer)
-.subckt summer_side source top rdc=1g
-rsource source bottom 100
-csum bottom top 0.9p
-cparasitic top 0 30f
-rdc bottom top {rdc}
-.ends
-
-* One comparator per case: a = +1 mV, b = +10 uV, c = -10 uV, d = slow ramp.
-* The ramp case drives its inputs through 200 ohm, so that kickback left on a
-* floating node from earlier cycles does not read as offset.
-.subckt case inp_source inn_source clkc_source p2_source rst_source supply dp dn rs inp inn rdc=1g
+* One summer and comparator per case, the summer's u branch driven through
+* 100 ohm a side and its x1 and x2 branches on vcm, so y = u. Cases:
+* a: y = +1 mV, b: +10 uV, c: -10 uV, d: slow ramp of y over ramp_span.
+* The summer's top nodes float between its resets, as in the modulator, so
+* charge left by the comparator's reset would read as offset in case d.
+.subckt case up_source un_source vcm clkc_source p1_source p1d_source p1db_source rst_source supply
++ dp dn rs inp inn bs
 vmeter supply vdd_local 0
 rclkc clkc_source clkc 100
-rp2 p2_source p2 100
+rp1 p1_source p1 100
+rp1d p1d_source p1d 100
+rp1db p1db_source p1db 100
 rrst rst_source rst 100
-xinp inp_source inp summer_side rdc={rdc}
-xinn inn_source inn summer_side rdc={rdc}
-xcmp inp inn clkc p2 rst dp dn rs rsb d db bs vdd_local 0 es_cmp
+rup up_source up 100
+run un_source un 100
+vtmode tmode 0 0
+xsum up un vcm vcm vcm vcm vcm tmode p1d p1db rs rsb inp inn vdd_local 0 es_sum
+xcmp inp inn clkc p1 rst dp dn rs rsb d db bs vdd_local 0 es_cmp
 * DAC gating of es_sc1: 4 gates of 1-2 um plus wire (estimate)
 cdp dp 0 25f
 cdn dn 0 25f
-* es_sum reset switches, about 10 small gates plus wire (estimate)
-crs rs 0 30f
-crsb rsb 0 30f
 * counter flip-flop input plus wire (estimate)
 cbs bs 0 10f
 .ends
 
-vinp_a sp_a 0 {vcm + 0.5m}
-vinn_a sn_a 0 {vcm - 0.5m}
-vinp_b sp_b 0 {vcm + 5u}
-vinn_b sn_b 0 {vcm - 5u}
-vinp_c sp_c 0 {vcm - 5u}
-vinn_c sn_c 0 {vcm + 5u}
-vinp_d sp_d 0 pwl(0 {vcm - ramp_span / 2} {ramp_cycles * period} {vcm + ramp_span / 2})
-vinn_d sn_d 0 pwl(0 {vcm + ramp_span / 2} {ramp_cycles * period} {vcm - ramp_span / 2})
-xa sp_a sn_a clkc_source p2_source rst_source supply dp_a dn_a rs_a inp_a inn_a case
-xb sp_b sn_b clkc_source p2_source rst_source supply dp_b dn_b rs_b inp_b inn_b case
-xc sp_c sn_c clkc_source p2_source rst_source supply dp_c dn_c rs_c inp_c inn_c case
-xd sp_d sn_d clkc_source p2_source rst_source supply dp_d dn_d rs_d inp_d inn_d case rdc=100
+vcmsrc vcm_s 0 {vcm}
+rcm vcm_s vcm 10
+ccm vcm 0 100p
+vup_a up_a 0 {vcm + 0.5m}
+vun_a un_a 0 {vcm - 0.5m}
+vup_b up_b 0 {vcm + 5u}
+vun_b un_b 0 {vcm - 5u}
+vup_c up_c 0 {vcm - 5u}
+vun_c un_c 0 {vcm + 5u}
+vup_d up_d 0 pwl(0 {vcm - ramp_span / 4} {ramp_cycles * period} {vcm + ramp_span / 4})
+vun_d un_d 0 pwl(0 {vcm + ramp_span / 4} {ramp_cycles * period} {vcm - ramp_span / 4})
+xa up_a un_a vcm clkc_source p1_source p1d_source p1db_source rst_source supply dp_a dn_a rs_a inp_a inn_a bs_a case
+xb up_b un_b vcm clkc_source p1_source p1d_source p1db_source rst_source supply dp_b dn_b rs_b inp_b inn_b bs_b case
+xc up_c un_c vcm clkc_source p1_source p1d_source p1db_source rst_source supply dp_c dn_c rs_c inp_c inn_c bs_c case
+xd up_d un_d vcm clkc_source p1_source p1d_source p1db_source rst_source supply dp_d dn_d rs_d inp_d inn_d bs_d case
 
 .tran 0.05n {(ramp_cycles + 1) * period}
 .save v(half) v(p2d) v(xa.clkc) v(dp_a) v(dn_a) v(rs_a) v(inp_a) v(inn_a) i(v.xa.vmeter)
-+ v(dp_b) v(dn_b) v(rs_b) v(dp_c) v(dn_c) v(rs_c) v(dp_d) v(dn_d) v(sp_d) v(sn_d)
-+ v(xa.bs) v(clk)
++ v(dp_b) v(dn_b) v(rs_b) v(dp_c) v(dn_c) v(rs_c) v(dp_d) v(dn_d) v(up_d) v(un_d)
++ v(bs_a) v(clk)
 
 .control
 run
@@ -109,8 +111,10 @@ let decided_b = (v(dp_b) + v(dn_b) + abs(v(dp_b) - v(dn_b))) / 2
 let decided_c = (v(dp_c) + v(dn_c) + abs(v(dp_c) - v(dn_c))) / 2
 let both_b = (v(dp_b) + v(dn_b) - abs(v(dp_b) - v(dn_b))) / 2
 let both_c = (v(dp_c) + v(dn_c) - abs(v(dp_c) - v(dn_c))) / 2
-let early_b = (v(rs_b) gt level) & (decided_b lt level)
-let early_c = (v(rs_c) gt level) & (decided_c lt level)
+* while the comparator is clocked; rs ends at p1, after dp and dn clear
+let clocked = v(xa.clkc) gt level
+let early_b = (v(rs_b) gt level) & (decided_b lt level) & clocked
+let early_c = (v(rs_c) gt level) & (decided_c lt level) & clocked
 let rs_before_valid = max(vecmax(early_b), vecmax(early_c))
 let both_high = (vecmax(both_b) gt level) | (vecmax(both_c) gt level)
 meas tran decided_rise_b when decided_b=$&level rise=2
@@ -122,17 +126,17 @@ echo "decide_ns_10uv = $&decide_ns_10uv"
 
 * Decision kept for the counter: bs after the first clk fall, d held low by rst
 meas tran clk_fall when v(clk)=$&level fall=1
-meas tran bs_rise_a when v(xa.bs)=$&level rise=1
-meas tran bs_in_reset find v(xa.bs) at=19n
+meas tran bs_rise_a when v(bs_a)=$&level rise=1
+meas tran bs_in_reset find v(bs_a) at=19n
 let bs_ns = (bs_rise_a - clk_fall) * 1e9
 let rst_holds_d = bs_in_reset lt level
 echo "bs_ns = $&bs_ns"
 echo "rst_holds_d = $&rst_holds_d"
 
-* Offset from the slow ramp: input at the first dp decision
+* Offset from the slow ramp, referred to y: input at the first dp decision
 meas tran first_dp when v(dp_d)=$&level rise=1
-meas tran ramp_p find v(sp_d) at=first_dp
-meas tran ramp_n find v(sn_d) at=first_dp
+meas tran ramp_p find v(up_d) at=first_dp
+meas tran ramp_n find v(un_d) at=first_dp
 let offset_mv = (ramp_p - ramp_n) * 1e3
 echo "offset_mv = $&offset_mv"
 

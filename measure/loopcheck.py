@@ -6,6 +6,9 @@
 #   x2[n+1] - x2[n] = x1[n]
 #   v[n] = sign(u + a1 x1[n] + a2 x2[n])   where |y| is clear of the margin
 # so a dead second integrator or a summer branch lost at one corner shows.
+# The decision margin allows each summer branch 10% (parasitics on the
+# bottom plates; es_sum's x1 branch reads 0.95 of nominal at tt) and the
+# comparator's offset and kickback 30 mV of y.
 
 import argparse
 import sys
@@ -21,6 +24,7 @@ A2 = 4.0 / 3.0
 # step tolerance: a share of the ideal step plus a floor; decision margin on y
 STEP_SHARE = 0.05
 STEP_FLOOR = 0.003
+BRANCH_SHARE = 0.10
 DECISION_MARGIN = 0.03
 
 
@@ -37,7 +41,8 @@ def check(u, x1, x2, v, vref):
     error1 = np.abs(np.diff(x1) - step1) > STEP_SHARE * np.abs(step1) + STEP_FLOOR
     error2 = np.abs(np.diff(x2) - x1[:-1]) > STEP_SHARE * np.abs(x1[:-1]) + STEP_FLOOR
     y = u + A1 * x1[:-1] + A2 * x2[:-1]
-    decided = np.abs(y) > DECISION_MARGIN
+    spread = abs(u) + np.abs(A1 * x1[:-1]) + np.abs(A2 * x2[:-1])
+    decided = np.abs(y) > DECISION_MARGIN + BRANCH_SHARE * spread
     error3 = decided & (np.sign(y) != v)
     return int(error1.sum()), int(error2.sum()), int(error3.sum())
 

@@ -39,6 +39,17 @@ def test_lost_summer_branch_is_caught():
     assert check(0.21, x1, x2, v, 0.6)[2] > 0
 
 
+def test_summer_branch_within_tolerance_passes():
+    # an x1 branch at 0.95 of nominal, as es_sum reads at tt
+    x1, x2, v = [0.0], [0.0], []
+    for n in range(256):
+        bit = 1.0 if 0.21 + 0.95 * A1 * x1[-1] + A2 * x2[-1] > 0 else -1.0
+        v.append(bit)
+        x2.append(x2[-1] + x1[-1])
+        x1.append(x1[-1] + B * (0.21 - bit * 0.6))
+    assert check(0.21, np.array(x1), np.array(x2), np.array(v), 0.6) == (0, 0, 0)
+
+
 def test_wrong_decision_is_caught():
     x1, x2, v = trajectory(0.1, 0.6, 64)
     bad = v.copy()

@@ -59,9 +59,9 @@ sheet.text(650, 1500, "Phase drivers: p1, p2 2/4 (about 130 fF each); the rest 1
 # comparator clock and reset
 
 y = 1900
-sheet.text(-60, y - 140, "Comparator clock: rises as p1d falls, falls after p1d rises,\n"
-           "so after p2d has fallen")
-sheet.inv("CK", 0, y, "p1_late", "clkc", LOGIC)
+sheet.text(-60, y - 200, "Comparator clock: rises as p1d falls, falls as clk rises.\n"
+           "The comparator holds dp and dn itself until p1 rises.")
+sheet.nor("CK", 0, y, ("clock", "p1_late"), "clkc", LOGIC)
 sheet.text(400, y - 140, "Reset, buffered")
 sheet.inv("R1", 400, y, "rst_n", "reset_early", RESET)
 sheet.inv("R2", 600, y, "reset_early", "reset_early_b", RESET)

@@ -10,7 +10,7 @@ DRIVER = (1.0, 2.0)
 LATCH = (1.0, 1.3)
 
 sheet = Sheet("es_cmp", "StrongARM comparator, SR latch and reset logic", __file__, first_number=21)
-sheet.pins("ipin", "inp inn clkc p2 rst")
+sheet.pins("ipin", "inp inn clkc p1 rst")
 sheet.pins("opin", "dp dn rs rsb d db bs")
 sheet.pins("iopin", "vdd vss")
 
@@ -31,26 +31,31 @@ sheet.fet("M0", NFET, 300, 400, "tail", "clkc", "vss", "vss", 8, LENGTH, 2, "tai
 sheet.cap("C1", 800, -50, "lm", "vss", "2f", "wire estimate")
 sheet.cap("C2", 900, -50, "lp", "vss", "2f", "wire estimate")
 
-# return-to-zero outputs
+# return-to-zero decision
 
-sheet.text(1100, -190, "return-to-zero outputs: dp when inp > inn", 0.3)
-sheet.inv(None, 1100, -100, "lm", "dp", DRIVER, note="drives the DAC gating")
-sheet.inv(None, 1300, -100, "lp", "dn", DRIVER)
+sheet.text(1100, -190, "return-to-zero decision: sense_p when inp > inn", 0.3)
+sheet.inv(None, 1100, -100, "lm", "sense_p", GATE, note="equal loads on lm and lp")
+sheet.inv(None, 1300, -100, "lp", "sense_n", GATE)
 
-# valid and summer reset
+# held decision for the DAC
 
-sheet.text(1100, 140, "valid = dp or dn, rs = p2 and valid", 0.3)
-sheet.fet(sheet.serial(), PFET, 1100, 220, "valid", "lm", "vdd", "vdd", GATE[1], LENGTH, 1,
-          "high once one side has fallen")
-sheet.fet(sheet.serial(), PFET, 1250, 220, "valid", "lp", "vdd", "vdd", GATE[1], LENGTH, 1)
-sheet.text(1100, 480, "Two half stacks with the inputs swapped load lm and lp alike. "
-           "A plain stack left 0.65 mV of offset at ff_hot.", 0.2)
-sheet.fet(sheet.serial(), NFET, 1100, 320, "valid", "lm", "valid_a", "vss", 0.5, LENGTH, 1)
-sheet.fet(sheet.serial(), NFET, 1100, 400, "valid_a", "lp", "vss", "vss", 0.5, LENGTH, 1)
-sheet.fet(sheet.serial(), NFET, 1250, 320, "valid", "lp", "valid_b", "vss", 0.5, LENGTH, 1)
-sheet.fet(sheet.serial(), NFET, 1250, 400, "valid_b", "lm", "vss", "vss", 0.5, LENGTH, 1)
-sheet.nand(None, 1500, 220, ("p2", "valid"), "rsb", (1.3, 1.3))
-sheet.inv(None, 1900, 220, "rsb", "rs", DRIVER, note="drives the summer reset")
+sheet.text(1100, 140, "dp and dn: set by the decision, cleared when p1 rises", 0.3)
+sheet.text(1100, 560, "The StrongARM resets when clk rises, before p2d falls. The held\n"
+           "decision keeps the DAC gate closed until p2d has opened the switch.", 0.2)
+sheet.nor(None, 1100, 300, ("p1", "hold_p"), "keep_p", GATE)
+sheet.nor(None, 1400, 300, ("sense_p", "keep_p"), "hold_p", GATE)
+sheet.nor(None, 1700, 300, ("p1", "hold_n"), "keep_n", GATE)
+sheet.nor(None, 2000, 300, ("sense_n", "keep_n"), "hold_n", GATE)
+sheet.inv(None, 2300, 300, "hold_p", "dp", DRIVER, note="drives the DAC gating")
+sheet.inv(None, 2500, 300, "hold_n", "dn", DRIVER)
+
+# summer reset
+
+sheet.text(2800, 140, "rs = valid: from the decision until p1 rises,\n"
+           "so the summer also takes the StrongARM's reset kick", 0.3)
+sheet.nand(None, 2800, 300, ("hold_p", "hold_n"), "rs_drive", GATE)
+sheet.inv(None, 3100, 300, "rs_drive", "rsb", DRIVER)
+sheet.inv(None, 3300, 300, "rsb", "rs", DRIVER, note="drives the summer reset")
 
 # SR latch
 

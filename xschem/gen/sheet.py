@@ -137,6 +137,21 @@ class Sheet:
             self.fet(names[len(inputs) + index], NFET, x, y + 100 + 80 * index,
                      chain[index], signal, chain[index + 1], "vss", widths[0], LOGIC_LENGTH)
 
+    def nor(self, name, x, y, inputs, output, widths):
+        """NOR: NMOS in a row, PMOS stack with the first input at the supply."""
+        letters = "ABCDEFGH"[:len(inputs)]
+        names = self.names(name, [f"P{letter}" for letter in letters] + [f"N{letter}" for letter in letters])
+        middles = [self.stack.format(output=output, index=index) for index in range(1, len(inputs))]
+        if len(set(middles)) != len(middles):
+            raise ValueError(f"{self.cell}: stack names of {output} repeat")
+        chain = ["vdd"] + middles + [output]
+        for index, signal in enumerate(inputs):
+            self.fet(names[index], PFET, x, y - 80 * (len(inputs) - 1 - index),
+                     chain[index + 1], signal, chain[index], "vdd", widths[1], LOGIC_LENGTH)
+        for index, signal in enumerate(inputs):
+            self.fet(names[len(inputs) + index], NFET, x + 150 * index, y + 100,
+                     output, signal, "vss", "vss", widths[0], LOGIC_LENGTH)
+
     def and_gate(self, prefix, x, y, inputs, output, nand_widths, inverter_widths):
         """NAND <prefix>A to <output>_b, inverter <prefix>I."""
         self.nand(f"{prefix}A", x, y, inputs, f"{output}_b", nand_widths)
