@@ -69,7 +69,7 @@ sheet.text(-60, y - 120, "Switch gating, static CMOS\n"
 sheet.test_select(0, y, (4, 4), (2, 4))
 
 y = 1150
-sheet.text(-60, y - 80, "DAC gating: p2d AND the StrongARM outputs, never the latch")
+sheet.text(-60, y - 80, "DAC gating: p2d AND the comparator's held decision (cleared at p1), never the SR latch")
 sheet.and_gate("DP", 0, y, ("p2d", "dp"), "dac_p", (4, 4), (2, 4))
 sheet.and_gate("DN", 550, y, ("p2d", "dn"), "dac_n", (4, 4), (2, 4))
 
