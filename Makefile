@@ -82,5 +82,8 @@ fast: netlists
 mc: netlists
 	signoff sim $(CONFIG) testmode --corner tt
 
+ron: netlists
+	signoff sim $(CONFIG) ron_tg --corner ss_cold
+
 clean:
 	rm -rf build

@@ -3,42 +3,48 @@ dr7_decision: es_sum and es_cmp decision against p2d and the summer reset
 * dr7_decision.sp   comparator decision time, reset order, offset, kickback
 * ------------------------------------------------------------------------------
 
-* Timing (clk 12.6 MHz, falls at half period), as es_clkgen gives it at tt
+* Clock
 .param period = 79.365n
 .param half_period = {period / 2}
 .param edge = 0.5n
-.param p1_rise = 2n
-.param p1_fall = 0.3n
-.param p1d_lag = 0.5n
-.param clkc_fall = 0.3n
-.param p2d_delay = 2n
 .param ramp_cycles = 40
 .param ramp_span = 6m
 
-* Supplies and clocks (100 ohm, 0.5 ns edges)
+* Supplies, clk and rst_n (100 ohm, 0.5 ns edges)
 vdd supply 0 {vdd}
 vhalf half 0 {vdd / 2}
-vclk clk 0 pulse(0 {vdd} {-edge / 2} {edge} {edge} {half_period - edge} {period})
-vp1 p1_source 0 pulse(0 {vdd} {p1_rise - edge / 2} {edge} {edge} {half_period + p1_fall - p1_rise} {period})
-vp1d p1d_source 0 pulse(0 {vdd} {p1_rise + p1d_lag - edge / 2} {edge} {edge} {half_period + p1_fall - p1_rise} {period})
-vp1db p1db_source 0 pulse({vdd} 0 {p1_rise + p1d_lag - edge / 2} {edge} {edge} {half_period + p1_fall - p1_rise} {period})
-vclkc clkc_source 0 pulse(0 {vdd} {half_period + p1_fall + p1d_lag - edge / 2} {edge} {edge} {half_period - p1_fall - p1d_lag + clkc_fall} {period})
-vp2d p2d 0 pulse(0 {vdd} {half_period + p2d_delay - edge / 2} {edge} {edge} {half_period - 1.7n} {period})
-vrst rst_source 0 pwl(0 {vdd} 20n {vdd} {20n + edge} 0)
+vclk clk_source 0 pulse(0 {vdd} {-edge / 2} {edge} {edge} {half_period - edge} {period})
+rclk clk_source clk 100
+vrstn rstn_source 0 pwl(0 0 20n 0 {20n + edge} {vdd})
+rrstn rstn_source rst_n 100
+
+* Phases from es_clkgen itself, so that they move with the corner. The
+* integrators' gate loads on its phases are estimates, as in the modulator.
+xclock clk rst_n p1_source p1b p1d_source p1db_source p2 p2b p2d p2db clkc_source rst_source supply 0 es_clkgen
+cload_p1 p1_source 0 100f
+cload_p1b p1b 0 100f
+cload_p2 p2 0 130f
+cload_p2b p2b 0 100f
+cload_p1d p1d_source 0 60f
+cload_p1db p1db_source 0 60f
+cload_p2d p2d 0 60f
+cload_p2db p2db 0 60f
 
 * One summer and comparator per case, the summer's u branch driven through
 * 100 ohm a side and its x1 and x2 branches on vcm, so y = u. Cases:
-* a: y = +1 mV, b: +10 uV, c: -10 uV, d: slow ramp of y over ramp_span.
+* a: y = +6.25 mV (1 mV at the comparator: 3/18 of y, less 4% of parasitics),
+* b: y = +10 uV, c: -10 uV, d: slow ramp of y over ramp_span.
 * The summer's top nodes float between its resets, as in the modulator, so
 * charge left by the comparator's reset would read as offset in case d.
 .subckt case up_source un_source vcm clkc_source p1_source p1d_source p1db_source rst_source supply
 + dp dn rs inp inn bs
 vmeter supply vdd_local 0
-rclkc clkc_source clkc 100
-rp1 p1_source p1 100
-rp1d p1d_source p1d 100
-rp1db p1db_source p1db 100
-rrst rst_source rst 100
+* phase wiring to this case
+rclkc clkc_source clkc 1
+rp1 p1_source p1 1
+rp1d p1d_source p1d 1
+rp1db p1db_source p1db 1
+rrst rst_source rst 1
 rup up_source up 100
 run un_source un 100
 vtmode tmode 0 0
@@ -54,8 +60,8 @@ cbs bs 0 10f
 vcmsrc vcm_s 0 {vcm}
 rcm vcm_s vcm 10
 ccm vcm 0 100p
-vup_a up_a 0 {vcm + 0.5m}
-vun_a un_a 0 {vcm - 0.5m}
+vup_a up_a 0 {vcm + 3.125m}
+vun_a un_a 0 {vcm - 3.125m}
 vup_b up_b 0 {vcm + 5u}
 vun_b un_b 0 {vcm - 5u}
 vup_c up_c 0 {vcm - 5u}
@@ -76,11 +82,14 @@ xd up_d un_d vcm clkc_source p1_source p1d_source p1db_source rst_source supply 
 run
 let level = v(half)[0]
 
-* 1 mV: second decision, cycle 1
-meas tran clkc_rise when v(xa.clkc)=$&level rise=2
-meas tran p2d_rise when v(p2d)=$&level rise=2
-meas tran dp_rise_a when v(dp_a)=$&level rise=2
-let dn_peak_a = vecmax(v(dn_a))
+* Cycle 0 starts from the operating point, before any summer reset, so every
+* figure comes from cycle 2 on (td = 1.5 periods).
+
+* 1 mV at the comparator: cycle 2
+meas tran clkc_rise when v(xa.clkc)=$&level rise=1 td=119n
+meas tran p2d_rise when v(p2d)=$&level rise=1 td=119n
+meas tran dp_rise_a when v(dp_a)=$&level rise=1 td=119n
+meas tran dn_peak_a max v(dn_a) from=119n
 if dn_peak_a < level
   let decide_ns_1mv = (dp_rise_a - clkc_rise) * 1e9
   let p2d_margin_ns = (p2d_rise - dp_rise_a) * 1e9
@@ -109,24 +118,24 @@ echo "kick_diff_mv = $&kick_diff_mv"
 * 10 uV cases: no DAC gate or summer reset while undecided
 let decided_b = (v(dp_b) + v(dn_b) + abs(v(dp_b) - v(dn_b))) / 2
 let decided_c = (v(dp_c) + v(dn_c) + abs(v(dp_c) - v(dn_c))) / 2
-let both_b = (v(dp_b) + v(dn_b) - abs(v(dp_b) - v(dn_b))) / 2
-let both_c = (v(dp_c) + v(dn_c) - abs(v(dp_c) - v(dn_c))) / 2
+let both_b = (time gt 119n) * (v(dp_b) + v(dn_b) - abs(v(dp_b) - v(dn_b))) / 2
+let both_c = (time gt 119n) * (v(dp_c) + v(dn_c) - abs(v(dp_c) - v(dn_c))) / 2
 * while the comparator is clocked; rs ends at p1, after dp and dn clear
-let clocked = v(xa.clkc) gt level
+let clocked = (v(xa.clkc) gt level) & (time gt 119n)
 let early_b = (v(rs_b) gt level) & (decided_b lt level) & clocked
 let early_c = (v(rs_c) gt level) & (decided_c lt level) & clocked
 let rs_before_valid = max(vecmax(early_b), vecmax(early_c))
 let both_high = (vecmax(both_b) gt level) | (vecmax(both_c) gt level)
-meas tran decided_rise_b when decided_b=$&level rise=2
-meas tran decided_rise_c when decided_c=$&level rise=2
+meas tran decided_rise_b when decided_b=$&level rise=1 td=119n
+meas tran decided_rise_c when decided_c=$&level rise=1 td=119n
 let decide_ns_10uv = (max(decided_rise_b, decided_rise_c) - clkc_rise) * 1e9
 echo "rs_before_valid = $&rs_before_valid"
 echo "both_high = $&both_high"
 echo "decide_ns_10uv = $&decide_ns_10uv"
 
 * Decision kept for the counter: bs after the first clk fall, d held low by rst
-meas tran clk_fall when v(clk)=$&level fall=1
-meas tran bs_rise_a when v(bs_a)=$&level rise=1
+meas tran clk_fall when v(clk)=$&level fall=1 td=100n
+meas tran bs_rise_a when v(bs_a)=$&level rise=1 td=100n
 meas tran bs_in_reset find v(bs_a) at=19n
 let bs_ns = (bs_rise_a - clk_fall) * 1e9
 let rst_holds_d = bs_in_reset lt level
@@ -134,7 +143,7 @@ echo "bs_ns = $&bs_ns"
 echo "rst_holds_d = $&rst_holds_d"
 
 * Offset from the slow ramp, referred to y: input at the first dp decision
-meas tran first_dp when v(dp_d)=$&level rise=1
+meas tran first_dp when v(dp_d)=$&level rise=1 td=119n
 meas tran ramp_p find v(up_d) at=first_dp
 meas tran ramp_n find v(un_d) at=first_dp
 let offset_mv = (ramp_p - ramp_n) * 1e3

@@ -28,6 +28,14 @@ BRANCH_SHARE = 0.10
 DECISION_MARGIN = 0.03
 
 
+def step_errors(u, x1, x2, v, vref):
+    """Largest departures of the x1 and x2 steps from their equations, V."""
+    x1, x2, v = (np.asarray(values, dtype=float) for values in (x1, x2, v))
+    error1 = np.diff(x1) - B * (u - v * vref)
+    error2 = np.diff(x2) - x1[:-1]
+    return float(np.max(np.abs(error1))), float(np.max(np.abs(error2)))
+
+
 def check(u, x1, x2, v, vref):
     """Failing cycles of each equation: (step1, step2, decision)."""
     x1, x2, v = (np.asarray(values, dtype=float) for values in (x1, x2, v))
@@ -79,6 +87,9 @@ def main(argv):
     arguments = parser.parse_args(argv)
     x1, x2, v = states(arguments.path, arguments.vdd, arguments.cycles)
     step1, step2, decision = check(arguments.vin, x1, x2, v, arguments.vref)
+    worst1, worst2 = step_errors(arguments.vin, x1, x2, v, arguments.vref)
+    print(f"step1_worst_mv = {worst1 * 1e3:.3f}")
+    print(f"step2_worst_mv = {worst2 * 1e3:.3f}")
     print(f"step1_errors = {step1}")
     print(f"step2_errors = {step2}")
     print(f"decision_errors = {decision}")

@@ -63,6 +63,17 @@ def test_reference_sign_matters():
     assert check(0.1, x1, x2, v, -0.6)[0] > 0
 
 
+def test_step_errors_known_offset():
+    from measure.loopcheck import step_errors
+
+    x1, x2, v = trajectory(0.1, 0.6, 32)
+    x1 = x1.copy()
+    x1[5:] += 0.002
+    worst1, worst2 = step_errors(0.1, x1, x2, v, 0.6)
+    assert worst1 == pytest.approx(0.002, abs=1e-9)
+    assert worst2 == pytest.approx(0.002, abs=1e-9)
+
+
 def test_bad_input_fails():
     x1, x2, v = trajectory(0.1, 0.6, 16)
     with pytest.raises(MeasureError):

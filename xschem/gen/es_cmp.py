@@ -8,6 +8,7 @@ LENGTH = 0.15
 GATE = (0.65, 1.3)
 DRIVER = (1.0, 2.0)
 LATCH = (1.0, 1.3)
+SENSE = (2.0, 1.3)
 
 sheet = Sheet("es_cmp", "StrongARM comparator, SR latch and reset logic", __file__, first_number=21)
 sheet.pins("ipin", "inp inn clkc p1 rst")
@@ -31,11 +32,13 @@ sheet.fet("M0", NFET, 300, 400, "tail", "clkc", "vss", "vss", 8, LENGTH, 2, "tai
 sheet.cap("C1", 800, -50, "lm", "vss", "2f", "wire estimate")
 sheet.cap("C2", 900, -50, "lp", "vss", "2f", "wire estimate")
 
-# return-to-zero decision
+# decision sense
 
-sheet.text(1100, -190, "return-to-zero decision: sense_p when inp > inn", 0.3)
-sheet.inv(None, 1100, -100, "lm", "sense_p", GATE, note="equal loads on lm and lp")
-sheet.inv(None, 1300, -100, "lp", "sense_n", GATE)
+sheet.text(1100, -190, "decision sense: set_p when lm falls, cross-coupled NORs", 0.3)
+sheet.text(1100, 20, "Both latch nodes dip together (0.78 V at ss_cold) before they part. The\n"
+           "cross-coupled pair lets only one of set_p and set_n rise.", 0.2)
+sheet.nor(None, 1500, -60, ("lm", "set_n"), "set_p", SENSE)
+sheet.nor(None, 1800, -60, ("lp", "set_p"), "set_n", SENSE)
 
 # held decision for the DAC
 
@@ -43,9 +46,9 @@ sheet.text(1100, 140, "dp and dn: set by the decision, cleared when p1 rises", 0
 sheet.text(1100, 560, "The StrongARM resets when clk rises, before p2d falls. The held\n"
            "decision keeps the DAC gate closed until p2d has opened the switch.", 0.2)
 sheet.nor(None, 1100, 300, ("p1", "hold_p"), "keep_p", GATE)
-sheet.nor(None, 1400, 300, ("sense_p", "keep_p"), "hold_p", GATE)
+sheet.nor(None, 1400, 300, ("set_p", "keep_p"), "hold_p", GATE)
 sheet.nor(None, 1700, 300, ("p1", "hold_n"), "keep_n", GATE)
-sheet.nor(None, 2000, 300, ("sense_n", "keep_n"), "hold_n", GATE)
+sheet.nor(None, 2000, 300, ("set_n", "keep_n"), "hold_n", GATE)
 sheet.inv(None, 2300, 300, "hold_p", "dp", DRIVER, note="drives the DAC gating")
 sheet.inv(None, 2500, 300, "hold_n", "dn", DRIVER)
 
