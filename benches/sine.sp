@@ -22,6 +22,9 @@ bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
 
 .save v(clk) v(bs) v(rst_n) v(x1) v(x2)
 .tran 1n {t_stop} 0 5n
+* A relative tolerance of 2e-3 runs the 4096 cycles in about 30% less time;
+* the density record at tt keeps its worst x1 step within 0.07 mV with it
+.options reltol=2e-3
 
 * integrator swings, to set beside the difference equations' 0.29 V and 0.48 V
 .meas tran x1_max max v(x1) from={t_release} to={t_stop}

@@ -9,6 +9,8 @@ GATE = (0.65, 1.3)
 DRIVER = (1.0, 2.0)
 LATCH = (1.0, 1.3)
 SENSE = (2.0, 1.3)
+DELAY = (0.5, 1.0)
+DELAY_LENGTH = 1.0
 
 sheet = Sheet("es_cmp", "StrongARM comparator, SR latch and reset logic", __file__, first_number=21)
 sheet.pins("ipin", "inp inn clkc p1 rst")
@@ -36,9 +38,10 @@ sheet.cap("C2", 900, -50, "lp", "vss", "2f", "wire estimate")
 
 sheet.text(1100, -190, "decision sense: set_p when lm falls, cross-coupled NORs", 0.3)
 sheet.text(1100, 20, "Both latch nodes dip together (0.78 V at ss_cold) before they part. The\n"
-           "cross-coupled pair lets only one of set_p and set_n rise.", 0.2)
-sheet.nor(None, 1500, -60, ("lm", "set_n"), "set_p", SENSE)
-sheet.nor(None, 1800, -60, ("lp", "set_p"), "set_n", SENSE)
+           "cross-coupled pair lets only one of set_p and set_n rise, and a held decision\n"
+           "blocks the other side for the rest of the cycle.", 0.2)
+sheet.nor(None, 1500, -60, ("lm", "set_n", "dn"), "set_p", SENSE)
+sheet.nor(None, 1900, -60, ("lp", "set_p", "dp"), "set_n", SENSE)
 
 # held decision for the DAC
 
@@ -54,11 +57,15 @@ sheet.inv(None, 2500, 300, "hold_n", "dn", DRIVER)
 
 # summer reset
 
-sheet.text(2800, 140, "rs = valid: from the decision until p1 rises,\n"
+sheet.text(2800, 140, "rs: valid, delayed on its rise, until p1 rises,\n"
            "so the summer also takes the StrongARM's reset kick", 0.3)
-sheet.nand(None, 2800, 300, ("hold_p", "hold_n"), "rs_drive", GATE)
-sheet.inv(None, 3100, 300, "rs_drive", "rsb", DRIVER)
-sheet.inv(None, 3300, 300, "rsb", "rs", DRIVER, note="drives the summer reset")
+sheet.text(2800, 560, "A summer reset during regeneration moves the inputs and flipped a\n"
+           "half-made decision, so rs waits about 1 ns after valid.", 0.2)
+sheet.nand(None, 2800, 300, ("hold_p", "hold_n"), "valid", GATE)
+sheet.inv(None, 3100, 300, "valid", "valid_slow", DELAY, DELAY_LENGTH)
+sheet.inv(None, 3300, 300, "valid_slow", "valid_late", DELAY, DELAY_LENGTH)
+sheet.nand(None, 3500, 300, ("valid", "valid_late"), "rsb", DRIVER)
+sheet.inv(None, 3800, 300, "rsb", "rs", DRIVER, note="drives the summer reset")
 
 # SR latch
 

@@ -15,7 +15,7 @@ The following table lists the gates and their sizes.
 
 ## 2. Result
 
-The testbench benches/ron_tg.sp closes each gate inside its own cell with static phases, sweeps the signal side from 0.55 to 1.25 V in 5 mV steps and holds the capacitor side 1 mV below it. The run recorded here is that deck at ss_cold (ss, 1.71 V, -40 C, resistor and capacitor corners high), in ngspice with the kit's combined models and the header that signoff writes for that corner. The `make ron` target did not exist yet, so the run was made outside signoff.
+The testbench benches/ron_tg.sp closes each gate inside its own cell with static phases, sweeps the signal side from 0.55 to 1.25 V in 5 mV steps and holds the capacitor side 1 mV below it. The run recorded here is `make ron`, which is `signoff sim` of that deck at ss_cold (ss, 1.71 V, -40 C, resistor and capacitor corners high) on the schematic. The sweep points between the maxima come from the same deck run in ngspice with the header that signoff writes for that corner.
 
 The following table gives the resistance in ohms at ss_cold.
 
