@@ -106,6 +106,8 @@ bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
 .control
 run
 wrdata density_bits.txt v(clk) v(bs) v(rst_n) v(x1) v(x2)
+* quit ends the batch run here: with .tran in the netlist, ngspice -b would run it again
+quit
 .endc
 .end
 "

@@ -154,5 +154,7 @@ let cycle_end = clkc_rise + 79.365n
 meas tran supply_avg avg i(v.xa.vmeter) from=clkc_rise to=cycle_end
 let current_ua = supply_avg * 1e6
 echo "current_ua = $&current_ua"
+* quit ends the batch run here: with .tran in the netlist, ngspice -b would run it again
+quit
 .endc
 .end

@@ -22,20 +22,14 @@ bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
 
 .save v(clk) v(bs) v(rst_n) v(x1) v(x2)
 .tran 1n {t_stop} 0 5n
-* A relative tolerance of 2e-3 runs the 4096 cycles in about 30% less time;
-* the density record at tt keeps its worst x1 step within 0.07 mV with it
-.options reltol=2e-3
-
-* integrator swings, to set beside the difference equations' 0.29 V and 0.48 V
-.meas tran x1_max max v(x1) from={t_release} to={t_stop}
-.meas tran x1_min min v(x1) from={t_release} to={t_stop}
-.meas tran x2_max max v(x2) from={t_release} to={t_stop}
-.meas tran x2_min min v(x2) from={t_release} to={t_stop}
-.meas tran x1_peak_v param='max(abs(x1_max), abs(x1_min))'
-.meas tran x2_peak_v param='max(abs(x2_max), abs(x2_min))'
+* Device bypass saves about a fifth of the run time; the density record at tt
+* keeps its worst x1 step within 0.1 mV of the run without it
+.options bypass=1
 
 .control
 run
-wrdata sine_bits.txt v(clk) v(bs) v(rst_n)
+wrdata sine_bits.txt v(clk) v(bs) v(rst_n) v(x1) v(x2)
+* quit ends the batch run here: with .tran in the netlist, ngspice -b would run it again
+quit
 .endc
 .end

@@ -51,5 +51,7 @@ echo "settle_us = $&settle_us"
 echo "iref_ua = $&iref_ua"
 echo "vcmi_v = $&vcmi_v"
 echo "bias_ua = $&bias_ua"
+* quit ends the batch run here: with .tran in the netlist, ngspice -b would run it again
+quit
 .endc
 .end

@@ -21,11 +21,13 @@ bx1 x1 0 v = v(xmod.x1p) - v(xmod.x1n)
 
 .save v(clk) v(bs) v(rst_n) v(x1)
 .tran 1n {t_stop} 0 5n
-.meas tran x1_mean avg v(x1) from={t_release} to={t_stop}
-.meas tran x1_mean_mv param='x1_mean * 1000'
+* x1's mean in V, the analog figure beside the count
+.meas tran x1_mean_v avg v(x1) from={t_release} to={t_stop}
 
 .control
 run
 wrdata testmode_bits.txt v(clk) v(bs) v(rst_n)
+* quit ends the batch run here: with .tran in the netlist, ngspice -b would run it again
+quit
 .endc
 .end

@@ -10,6 +10,7 @@ import numpy as np
 from .decimate import sinc3
 from .sinefit import fit_sine, sinad_db
 from .count import ones, transistor_bits
+from .loopcheck import states
 from .waveform import MeasureError
 
 CLOCK_HZ = 12.6e6
@@ -19,15 +20,26 @@ RATIO = 64
 SETTLE_OUTPUTS = 2
 
 
+SINE_COLUMNS = ("clk", "bs", "rst_n", "x1", "x2")
+
+
 def sine(folder, vdd):
-    """SINAD of 4096 cycles after sinc3 by 64 and a three-parameter fit."""
-    stream = 2 * transistor_bits(os.path.join(folder, "sine_bits.txt"), vdd, CYCLES) - 1
+    """SINAD of 4096 cycles after sinc3 by 64 and a three-parameter fit.
+
+    Also the peaks of the integrator states, sampled in p1 of each cycle, to
+    set beside the difference equations' 0.29 V and 0.47 V.
+    """
+    record = os.path.join(folder, "sine_bits.txt")
+    stream = 2 * transistor_bits(record, vdd, CYCLES, SINE_COLUMNS) - 1
+    x1, x2, _ = states(record, vdd, CYCLES)
     decimated = sinc3(stream, RATIO)[SETTLE_OUTPUTS:]
     amplitude, _, offset, _ = fit_sine(decimated, TONE_HZ, CLOCK_HZ / RATIO)
     print(f"sinad_db = {sinad_db(decimated, TONE_HZ, CLOCK_HZ / RATIO):.2f}")
     print(f"fit_amplitude = {amplitude:.5f}")
     print(f"fit_offset = {offset:.6f}")
     print(f"ones = {int(np.sum(stream > 0))}")
+    print(f"x1_peak_v = {np.max(np.abs(x1)):.4f}")
+    print(f"x2_peak_v = {np.max(np.abs(x2)):.4f}")
 
 
 def count(folder, vdd, record, name, cycles):

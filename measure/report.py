@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from .count import transistor_bits
-from .post import CLOCK_HZ, CYCLES, RATIO, SETTLE_OUTPUTS, TONE_HZ
+from .post import CLOCK_HZ, CYCLES, RATIO, SETTLE_OUTPUTS, SINE_COLUMNS, TONE_HZ
 from .decimate import sinc3
 from .sinefit import sinad_db
 from .spectrum import power_spectrum
@@ -23,7 +23,7 @@ def main(argv):
     parser.add_argument("--vdd", type=float, default=1.8)
     arguments = parser.parse_args(argv)
 
-    bits = transistor_bits(os.path.join(arguments.folder, "sine_bits.txt"), arguments.vdd, CYCLES)
+    bits = transistor_bits(os.path.join(arguments.folder, "sine_bits.txt"), arguments.vdd, CYCLES, SINE_COLUMNS)
     stream = 2.0 * bits - 1.0
     sinad = sinad_db(sinc3(stream, RATIO)[SETTLE_OUTPUTS:], TONE_HZ, CLOCK_HZ / RATIO)
 

@@ -87,20 +87,10 @@ def test_bad_input_fails():
 
 def test_states_from_record(tmp_path):
     from measure.loopcheck import states
+    from records import write_record
 
     x1, x2, v = trajectory(0.21, 0.6, 12)
-    period, release, step = 10.0, 22.5, 0.05
-    time = np.arange(0.0, period * 16, step)
-    clock = np.where(np.mod(time, period) < period / 2, 1.8, 0.0)
-    # states change in mid-p2, decisions at the falling edge of p1
-    state_index = np.clip(np.floor((time - 17.5) / period).astype(int), 0, len(x1) - 1)
-    bit_index = np.floor((time - 25.0) / period).astype(int)
-    bits = np.where((bit_index >= 0) & (bit_index < len(v)), np.take((v > 0) * 1.8, np.clip(bit_index, 0, len(v) - 1)), 0.0)
-    reset = np.where(time > release, 1.8, 0.0)
-    columns = []
-    for value in (clock, bits, reset, x1[state_index], x2[state_index]):
-        columns += [time, value]
-    np.savetxt(tmp_path / "record.txt", np.column_stack(columns))
+    write_record(tmp_path / "record.txt", x1, x2, v)
     got1, got2, gotv = states(tmp_path / "record.txt", 1.8, 11)
     assert got1 == pytest.approx(x1[:12])
     assert got2 == pytest.approx(x2[:12])

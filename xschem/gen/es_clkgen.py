@@ -59,12 +59,15 @@ sheet.text(650, 1500, "Phase drivers: p1, p2 2/4 (about 130 fF each); the rest 1
 # comparator clock and reset
 
 y = 1900
-sheet.text(-60, y - 200, "Comparator clock: rises as p1d falls, falls as clk rises.\n"
-           "The comparator holds dp and dn itself until p1 rises.")
-sheet.nor("CK", 0, y, ("clock", "p1_late"), "clkc", LOGIC)
-sheet.text(400, y - 140, "Reset, buffered")
-sheet.inv("R1", 400, y, "rst_n", "reset_early", RESET)
-sheet.inv("R2", 600, y, "reset_early", "reset_early_b", RESET)
-sheet.inv("R3", 800, y, "reset_early_b", "rst", LOGIC)
+sheet.text(-60, y - 200, "Comparator clock: rises 0.3-0.5 ns after p1d has fallen, falls as clk rises.\n"
+           "The comparator holds dp and dn itself until p1 rises. Taken from the loaded\n"
+           "p1d net, so the summer's gates are off before the StrongARM's kickback.")
+sheet.inv("CJ", 0, y, "p1d", "p1d_sensed", DELAY)
+sheet.inv("CL", 200, y, "p1d_sensed", "p1d_late", DELAY)
+sheet.nor("CK", 450, y, ("clock", "p1d_late"), "clkc", LOGIC)
+sheet.text(800, y - 140, "Reset, buffered")
+sheet.inv("R1", 800, y, "rst_n", "reset_early", RESET)
+sheet.inv("R2", 1000, y, "reset_early", "reset_early_b", RESET)
+sheet.inv("R3", 1200, y, "reset_early_b", "rst", LOGIC)
 
 sheet.write()

@@ -29,12 +29,19 @@ for column, (side, signal, first, second, top) in enumerate((("p", "up", "x1p", 
     sheet.tg(f"T{tag}", x, 140, "vcm", f"input_{side}", "test_on", "test_on_b", SWITCH)
     sheet.tg(f"A{tag}", x, 280, first, f"first_{side}", "p1d", "p1db", SWITCH)
     sheet.tg(f"B{tag}", x, 420, second, f"second_{side}", "p1d", "p1db", SWITCH)
+    sheet.dummy_tg(f"DU{tag}", x + 1600, 0, f"input_{side}", "input_on", "input_on_b", SWITCH)
+    sheet.dummy_tg(f"DT{tag}", x + 1600, 140, f"input_{side}", "test_on", "test_on_b", SWITCH)
+    sheet.dummy_tg(f"DA{tag}", x + 1600, 280, f"first_{side}", "p1d", "p1db", SWITCH)
+    sheet.dummy_tg(f"DB{tag}", x + 1600, 420, f"second_{side}", "p1d", "p1db", SWITCH)
     sheet.tg(f"RU{tag}", x, 600, "vcm", f"input_{side}", "rs", "rsb", SWITCH)
     sheet.tg(f"RA{tag}", x, 740, "vcm", f"first_{side}", "rs", "rsb", SWITCH)
     sheet.tg(f"RB{tag}", x, 880, "vcm", f"second_{side}", "rs", "rsb", SWITCH)
     sheet.tg(f"RT{tag}", x, 1020, "vcm", top, "rs", "rsb", RESET, RESET_FINGERS)
     sheet.cap(f"CWT{tag}", x + 330, 1020, top, "vss", "10f")
-sheet.text(-60, 520, "Reset to vcm on rs (p2 AND valid)")
+sheet.text(-60, 520, "Reset to vcm on rs (valid, until p1 rises)")
+sheet.text(1540, -80, "Half-size dummies: the top node floats, so the gates'\n"
+           "channel charge at p1d's fall would reach the comparator.\n"
+           "Without them ff_hot read 28 mV of error at the comparator.")
 sheet.text(830, 1000, "wire\nestimates")
 
 # capacitor groups

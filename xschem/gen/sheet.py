@@ -117,6 +117,13 @@ class Sheet:
         self.fet(nmos, NFET_LVT, x, y, drain, on, source, "vss", widths[0], 0.15, fingers[0])
         self.fet(pmos, PFET_LVT, x + 150, y, drain, off, source, "vdd", widths[1], 0.35, fingers[1])
 
+    def dummy_tg(self, name, x, y, node, on, off, widths):
+        """Half-size gate shorted on node, driven the other way, so that it takes
+        back the channel charge that the transmission gate leaves there."""
+        nmos, pmos = self.names(name, ("N", "P"))
+        self.fet(nmos, NFET_LVT, x, y, node, off, node, "vss", widths[0] / 2, 0.15)
+        self.fet(pmos, PFET_LVT, x + 150, y, node, on, node, "vdd", widths[1] / 2, 0.35)
+
     def inv(self, name, x, y, signal, output, widths, length=LOGIC_LENGTH, note=None):
         """Inverter, PMOS above NMOS."""
         pmos, nmos = self.names(name, ("P", "N"))

@@ -1,0 +1,39 @@
+# -----------------------------------------------------------------------------
+# records.py   synthetic transistor records for the measurement tests
+# -----------------------------------------------------------------------------
+
+import numpy as np
+
+from measure.loopcheck import A1, A2, B
+
+VDD = 1.8
+
+
+def trajectory(inputs, vref=0.6, x2_gain=1.0, a2=A2):
+    """Ideal loop states x1[n], x2[n] (one more than the bits) and bits v[n]."""
+    x1, x2, v = [0.0], [0.0], []
+    for u in inputs:
+        bit = 1.0 if u + A1 * x1[-1] + a2 * x2[-1] > 0 else -1.0
+        v.append(bit)
+        x2.append(x2[-1] + x2_gain * x1[-1])
+        x1.append(x1[-1] + B * (u - bit * vref))
+    return np.array(x1), np.array(x2), np.array(v)
+
+
+def write_record(path, x1, x2, v, period=10.0, release=22.5, step=0.5):
+    """clk, bs, rst_n, x1, x2 as wrdata writes them.
+
+    p1 of cycle n is [20 + 10 n, 25 + 10 n); the states change in mid-p2 and
+    the bit of cycle n is put out as its p1 ends.
+    """
+    time = np.arange(0.0, period * (len(v) + 4), step)
+    clock = np.where(np.mod(time, period) < period / 2, VDD, 0.0)
+    state_index = np.clip(np.floor((time - 17.5) / period).astype(int), 0, len(x1) - 1)
+    bit_index = np.floor((time - 25.0) / period).astype(int)
+    inside = (bit_index >= 0) & (bit_index < len(v))
+    bits = np.where(inside, np.take((v > 0) * VDD, np.clip(bit_index, 0, len(v) - 1)), 0.0)
+    reset = np.where(time > release, VDD, 0.0)
+    columns = []
+    for value in (clock, bits, reset, x1[state_index], x2[state_index]):
+        columns += [time, value]
+    np.savetxt(path, np.column_stack(columns))

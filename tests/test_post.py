@@ -1,0 +1,67 @@
+# -----------------------------------------------------------------------------
+# test_post.py   the sine and count figures of the decks, from known records
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import post
+from measure.waveform import MeasureError
+from records import trajectory, write_record
+
+
+def sine_record(path, amplitude):
+    n = np.arange(post.CYCLES + 2)
+    inputs = amplitude * np.sin(2 * np.pi * post.TONE_HZ / post.CLOCK_HZ * n)
+    x1, x2, v = trajectory(inputs)
+    write_record(path, x1, x2, v)
+    return x1, x2
+
+
+def figures(capsys):
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return printed
+
+
+def test_sine_of_ideal_loop(tmp_path, capsys):
+    x1, x2 = sine_record(tmp_path / "sine_bits.txt", 0.4)
+    post.sine(tmp_path, 1.8)
+    printed = figures(capsys)
+    # ideal difference equations: 75 to 77 dB after sinc3/64 and the fit,
+    # by the tone's phase over its 1.2 periods
+    assert 75.0 < printed["sinad_db"] < 77.5
+    assert printed["fit_amplitude"] == pytest.approx(0.4 / 0.6, rel=0.01)
+    assert printed["x1_peak_v"] == pytest.approx(np.max(np.abs(x1[: post.CYCLES])), abs=1e-4)
+    assert printed["x2_peak_v"] == pytest.approx(np.max(np.abs(x2[: post.CYCLES])), abs=1e-4)
+
+
+def test_sine_half_amplitude(tmp_path, capsys):
+    sine_record(tmp_path / "sine_bits.txt", 0.2)
+    post.sine(tmp_path, 1.8)
+    assert figures(capsys)["fit_amplitude"] == pytest.approx(0.2 / 0.6, rel=0.01)
+
+
+def test_sine_short_record_fails(tmp_path):
+    x1, x2, v = trajectory(np.zeros(300))
+    write_record(tmp_path / "sine_bits.txt", x1, x2, v)
+    with pytest.raises(MeasureError):
+        post.sine(tmp_path, 1.8)
+
+
+def test_count_record(tmp_path, capsys):
+    x1, x2, v = trajectory(np.full(260, 0.3))
+    write_record(tmp_path / "bits.txt", x1, x2, v)
+    # count reads clk, bs and rst_n only
+    table = np.loadtxt(tmp_path / "bits.txt")
+    np.savetxt(tmp_path / "three.txt", table[:, :6])
+    post.count(tmp_path, 1.8, "three.txt", "count", 256)
+    assert figures(capsys)["count"] == int(np.sum(v[:256] > 0))
+
+
+def test_post_needs_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        post.main(["sine"])

@@ -22,7 +22,33 @@ failure met so far has a short note under docs/notes/.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim BENCH --corner C` runs of 2026-12-23 on the schematic
+(xschem netlists with junction areas and wire estimates), except where a row says otherwise. The
+behavioural-model rows (SNDR and SFDR) and the counter's rows are not built yet and stand in
+signoff/pending.
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | SINE_TT | | | SINE_RUN |
+| density: ones error against the model at -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | DENSITY_FF | density |
+| loop_equations (project row): failing cycles | 0 | 0 | 0 | LOOP_FF | density |
+| testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 127 to 129 | | | testmode |
+| power: es_mod, counter not built | <= 4 mW, tt | 1.16 mW | | | power |
+| ota1_gain: worst of rest and +-0.35 V out | >= 60 dB | 68.0 dB | 68.7 dB | 62.9 dB | ota1_ac |
+| ota1_pm_dm: worse phase | >= 60 deg | 80.4 deg | 82.1 deg | 78.8 deg | ota1_loop |
+| ota1_pm_cm: worse phase | >= 60 deg | 61.9 deg | 63.1 deg | 63.3 deg | ota1_loop |
+| ota2_pm_dm | >= 60 deg | 83.9 deg | 85.7 deg | 83.1 deg | ota2_loop |
+| ota2_pm_cm | >= 60 deg | 73.9 deg | 72.3 deg | 74.8 deg | ota2_loop |
+| startup: settle after 1 us and 20 us ramps | <= 50 us | 18.9 us | 19.1 us | 18.8 us | startup |
+| bias_on: reference current after the ramps | >= 2 uA | 10.1 uA | 6.95 uA | 14.4 uA | startup |
+| tg_ron (project row): es_sc1 gates, 0.55 to 1.25 V | <= 500 ohm | | 393 ohm | | ron_tg |
+| phase_gap (project row) | 1 to 4 ns | 1.72 ns | 2.09 ns | 1.47 ns | clkgen |
+| decision_before_dac (project row) | >= 0 ns | 0.71 ns | 0.63 ns | | dr7_decision |
+| sndr, sfdr: model | >= 80 dB | pending | | | model bench not built |
+
+OTA1's in-band input noise is 29 uV rms at tt by .noise (an estimate, from the ota1 characterisation
+run), against a budget of 6 uV, so the noise terms of the model will need a quieter OTA1 or chopping
+before the SNDR row can be met.
 
 ## Set-up and use
 
