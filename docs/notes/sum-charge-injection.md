@@ -1,0 +1,10 @@
+# Summer: channel charge on a floating top node
+
+At ff_hot the density loop check found 7 to 9 cycles at +-0.3 V where the comparator decided
+against a y of -0.12 to -0.22 V. The summer's output was right until p1d fell, then the two sides
+moved by +53 and +25 mV as the bottom-plate gates turned off: the top node floats, so the gates'
+signal-dependent channel charge reaches the comparator, and 28 mV of differential error was left at
+its input. Each bottom plate now carries a half-size gate shorted on itself and driven the other
+way, which takes that charge back. The same runs then show no failing cycle at ff_hot. The
+comparator's clock was also moved to follow the loaded p1d net by two inverters, so the summer's
+gates are off before the StrongARM's kickback.
