@@ -60,13 +60,16 @@ sheet.inv(None, 2500, 300, "hold_n", "dn", DRIVER)
 sheet.text(2800, 140, "rs: valid, delayed on its rise, until p1 rises,\n"
            "so the summer also takes the StrongARM's reset kick", 0.3)
 sheet.text(2800, 560, "A summer reset during regeneration moves the inputs and flipped a\n"
-           "half-made decision, so rs waits about 1 ns after valid. rst holds rs, so\n"
-           "that a summer node left out of range at power-up cannot stop the decisions.", 0.2)
+           "half-made decision, so rs waits about 1 ns after valid. rst also holds rs\n"
+           "outside p1, so that a summer node left out of range at power-up cannot stop\n"
+           "the decisions, while the first sample after reset is taken as in operation.", 0.2)
 sheet.nand(None, 2800, 300, ("hold_p", "hold_n"), "valid", GATE)
 sheet.inv(None, 3100, 300, "valid", "valid_slow", DELAY, DELAY_LENGTH)
 sheet.inv(None, 3300, 300, "valid_slow", "valid_late", DELAY, DELAY_LENGTH)
 sheet.nand(None, 3500, 300, ("valid", "valid_late"), "rs_wait", GATE)
-sheet.nand(None, 3800, 300, ("rs_wait", "rstb"), "rs_drive", GATE)
+sheet.nor(None, 2800, 1000, ("rstb", "p1"), "rst_idle", GATE)
+sheet.inv(None, 3200, 1000, "rst_idle", "rst_idle_b", GATE)
+sheet.nand(None, 3800, 300, ("rs_wait", "rst_idle_b"), "rs_drive", GATE)
 sheet.inv(None, 4100, 300, "rs_drive", "rsb", DRIVER)
 sheet.inv(None, 4300, 300, "rsb", "rs", DRIVER, note="drives the summer reset")
 

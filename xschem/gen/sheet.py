@@ -38,6 +38,7 @@ class Sheet:
         self.points = []
         self.label_count = 0
         self.pin_count = 0
+        self.nets_at = {}
 
     # primitives
 
@@ -54,6 +55,9 @@ class Sheet:
             self.text(x, y, words, NOTE_SIZE)
 
     def label(self, x, y, net, left=False):
+        # xschem joins whatever touches one point: two nets there would short
+        if self.nets_at.setdefault((x, y), net) != net:
+            raise ValueError(f"{self.cell}: {net} and {self.nets_at[(x, y)]} meet at ({x}, {y})")
         self.label_count += 1
         self.symbol("devices/lab_pin.sym", x, y,
                     f"name=l{self.label_count} sig_type=std_logic lab={net}", 0 if left else 2)
