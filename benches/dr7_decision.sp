@@ -133,9 +133,10 @@ echo "rs_before_valid = $&rs_before_valid"
 echo "both_high = $&both_high"
 echo "decide_ns_10uv = $&decide_ns_10uv"
 
-* Decision kept for the counter: bs after the first clk fall, d held low by rst
-meas tran clk_fall when v(clk)=$&level fall=1 td=100n
-meas tran bs_rise_a when v(bs_a)=$&level rise=1 td=100n
+* Decision kept for the counter: bs after the first clk fall (cycle 0 decides
+* case a from a summer that rst has reset), d held low by rst
+meas tran clk_fall when v(clk)=$&level fall=1
+meas tran bs_rise_a when v(bs_a)=$&level rise=1
 meas tran bs_in_reset find v(bs_a) at=19n
 let bs_ns = (bs_rise_a - clk_fall) * 1e9
 let rst_holds_d = bs_in_reset lt level
