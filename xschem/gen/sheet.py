@@ -134,13 +134,18 @@ class Sheet:
         self.fet(pmos, PFET, x, y, output, signal, "vdd", "vdd", widths[1], length, note=note)
         self.fet(nmos, NFET, x, y + 100, output, signal, "vss", "vss", widths[0], length)
 
-    def nand(self, name, x, y, inputs, output, widths):
-        """NAND: PMOS in a row, NMOS stack with the first input on top."""
+    def gate_names(self, name, inputs, output):
+        """Device names (PMOS then NMOS, one for each input) and the stack's inner nets."""
         letters = "ABCDEFGH"[:len(inputs)]
         names = self.names(name, [f"P{letter}" for letter in letters] + [f"N{letter}" for letter in letters])
         middles = [self.stack.format(output=output, index=index) for index in range(1, len(inputs))]
         if len(set(middles)) != len(middles):
             raise ValueError(f"{self.cell}: stack names of {output} repeat")
+        return names, middles
+
+    def nand(self, name, x, y, inputs, output, widths):
+        """NAND: PMOS in a row, NMOS stack with the first input on top."""
+        names, middles = self.gate_names(name, inputs, output)
         chain = [output] + middles + ["vss"]
         for index, signal in enumerate(inputs):
             self.fet(names[index], PFET, x + 150 * index, y, output, signal, "vdd", "vdd", widths[1], LOGIC_LENGTH)
@@ -150,11 +155,7 @@ class Sheet:
 
     def nor(self, name, x, y, inputs, output, widths):
         """NOR: NMOS in a row, PMOS stack with the first input at the supply."""
-        letters = "ABCDEFGH"[:len(inputs)]
-        names = self.names(name, [f"P{letter}" for letter in letters] + [f"N{letter}" for letter in letters])
-        middles = [self.stack.format(output=output, index=index) for index in range(1, len(inputs))]
-        if len(set(middles)) != len(middles):
-            raise ValueError(f"{self.cell}: stack names of {output} repeat")
+        names, middles = self.gate_names(name, inputs, output)
         chain = ["vdd"] + middles + [output]
         for index, signal in enumerate(inputs):
             self.fet(names[index], PFET, x, y - 80 * (len(inputs) - 1 - index),

@@ -22,33 +22,36 @@ failure met so far has a short note under docs/notes/.
 
 ## Results
 
-The figures below come from `signoff sim BENCH --corner C` runs of 2026-12-23 on the schematic
-(xschem netlists with junction areas and wire estimates), except where a row says otherwise. The
-behavioural-model rows (SNDR and SFDR) and the counter's rows are not built yet and stand in
-signoff/pending.
+The figures below come from the sign-off run that `make test` makes (`signoff run`, in a clean
+clone on 2026-12-23) on the schematic: the xschem netlists with junction areas and wire estimates.
+No layout is drawn yet. The behavioural-model rows (SNDR and SFDR) and the counter's rows are not
+built yet and stand in signoff/pending with the project's own loop check, which misses at tt.
 
-| row | limit | tt | ss_cold | ff_hot | run |
+| row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | SINE_TT | | | SINE_RUN |
-| density: ones error against the model at -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | DENSITY_FF | density |
-| loop_equations (project row): failing cycles | 0 | 0 | 0 | LOOP_FF | density |
-| testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 127 to 129 | | | testmode |
-| power: es_mod, counter not built | <= 4 mW, tt | 1.16 mW | | | power |
+| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 73.4 dB | | | sine |
+| density: ones error against the model, -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
+| testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 127 to 128 | | | testmode |
+| power: es_mod alone (counter not built) | <= 4 mW, tt | 1.17 mW | | | power |
 | ota1_gain: worst of rest and +-0.35 V out | >= 60 dB | 68.0 dB | 68.7 dB | 62.9 dB | ota1_ac |
 | ota1_pm_dm: worse phase | >= 60 deg | 80.4 deg | 82.1 deg | 78.8 deg | ota1_loop |
 | ota1_pm_cm: worse phase | >= 60 deg | 61.9 deg | 63.1 deg | 63.3 deg | ota1_loop |
 | ota2_pm_dm | >= 60 deg | 83.9 deg | 85.7 deg | 83.1 deg | ota2_loop |
 | ota2_pm_cm | >= 60 deg | 73.9 deg | 72.3 deg | 74.8 deg | ota2_loop |
-| startup: settle after 1 us and 20 us ramps | <= 50 us | 18.9 us | 19.1 us | 18.8 us | startup |
-| bias_on: reference current after the ramps | >= 2 uA | 10.1 uA | 6.95 uA | 14.4 uA | startup |
-| tg_ron (project row): es_sc1 gates, 0.55 to 1.25 V | <= 500 ohm | | 393 ohm | | ron_tg |
-| phase_gap (project row) | 1 to 4 ns | 1.72 ns | 2.09 ns | 1.47 ns | clkgen |
-| decision_before_dac (project row) | >= 0 ns | 0.71 ns | 0.63 ns | | dr7_decision |
-| sndr, sfdr: model | >= 80 dB | pending | | | model bench not built |
+| startup: settling after 1 us and 20 us ramps | <= 50 us | 18.9 us | 19.1 us | 18.8 us | startup |
+| bias_on: reference current after the ramps | >= 2 uA | 10.1 uA | 6.9 uA | 14.4 uA | startup |
+| tg_ron (project row): es_sc1 gates, 0.55 to 1.25 V | <= 500 ohm | 200 ohm | 393 ohm | 148 ohm | ron_tg |
+| phase_gap (project row) | 1 to 4 ns | 1.68 ns | 2.10 ns | 1.47 ns | clkgen |
+| decision_before_dac (project row), 1 mV at the comparator | >= 0 ns | 0.61 ns | 0.41 ns | 0.67 ns | dr7_decision |
+| loop_equations (project row): failing cycles of 256 | 0 | 8, 3, 4 | 0 | 0 | density (pending) |
+| sndr, sfdr: model | >= 80 dB | not built | | | model (pending) |
 
-OTA1's in-band input noise is 29 uV rms at tt by .noise (an estimate, from the ota1 characterisation
-run), against a budget of 6 uV, so the noise terms of the model will need a quieter OTA1 or chopping
-before the SNDR row can be met.
+The spectrum of that run's 4096-bit record is docs/plots/sine_tt_spectrum.png (made by
+`python3 -m measure.report`; at 4096 points a bin is 3.1 kHz wide, so the tone is not resolved
+from the band edge). In the sine record the sampled integrator states peak at 0.294 V (x1) and 0.402 V (x2), against
+0.29 V and 0.47 V from the difference equations. OTA1's in-band input noise is 29 uV rms at tt by
+.noise (an estimate, from the OTA's characterisation run), against a budget of 6 uV, so the model's
+noise terms will need a quieter OTA1 or chopping before the SNDR row can be met.
 
 ## Set-up and use
 
@@ -64,7 +67,9 @@ Two commands do all the set-up and work on a fresh machine:
 | `make` | builds the netlists from the xschem leaves and runs the main job: the modulator's transistors at the typical corner with the 0.4 V, 3.797 kHz tone, then the spectrum of its bitstream (docs/plots/sine_tt_spectrum.png) and its figures |
 | `make test` | the tests of the measurement code, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Python packages in requirements.txt and runs `make test`. While designing,
+`.ci/run` installs the Python packages in requirements.txt and runs `make test`, which took
+44 minutes on 8 cores here; the 4096-cycle sine record alone takes about 28 of them, over the
+plan's 30-minute aim for the whole run. While designing,
 `make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the
 mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_cold, and
 `make schematics` rewrites the xschem leaves from their scripts in xschem/gen/.

@@ -78,7 +78,34 @@ scripts in xschem/gen/, and the levels above them are hand-written SPICE.
 
 ## 5. Characteristics
 
-CHARACTERISTICS
+The following table gives the characteristics from the sign-off run (`signoff run` through
+`make test`, 2026-12-23) on the schematic. The corners are those of section 7. None of these
+figures includes noise, since ngspice's devices are silent in a transient.
+
+| parameter | condition | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 73.4 dB | | | >= 70 dB |
+| ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
+| test-mode ones | tmode, 20 mismatch samples | 127 to 128 | | | 122 to 134 |
+| supply power | es_mod, 12.6 MHz | 1.17 mW | | | <= 4 mW with the counter |
+| OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 68.0 dB | 68.7 dB | 62.9 dB | >= 60 dB |
+| OTA1 tail Vsd | worst of the three points | 0.70 V | 0.49 V | 0.94 V | >= 0.2 V |
+| OTA1 phase margin, differential | worse of p1 and p2 | 80.4 deg | 82.1 deg | 78.8 deg | >= 60 deg |
+| OTA1 phase margin, common mode | worse of p1 and p2 | 61.9 deg | 63.1 deg | 63.3 deg | >= 60 deg |
+| OTA2 phase margin, differential | worse of p1 and p2 | 83.9 deg | 85.7 deg | 83.1 deg | >= 60 deg |
+| OTA2 phase margin, common mode | worse of p1 and p2 | 73.9 deg | 72.3 deg | 74.8 deg | >= 60 deg |
+| bias settling | 1 us and 20 us ramps | 18.9 us | 19.1 us | 18.8 us | <= 50 us |
+| bias reference current | after the ramps | 10.1 uA | 6.9 uA | 14.4 uA | >= 2 uA |
+| vcmi | | 0.559 V | 0.504 V | 0.554 V | |
+| es_sc1 gate resistance | 0.55 to 1.25 V | 200 ohm | 393 ohm | 148 ohm | <= 500 ohm |
+| phase gap | with the switch loads | 1.68 ns | 2.10 ns | 1.47 ns | 1 to 4 ns |
+| p1, p2 width | | 38.0, 37.8 ns | 37.7, 37.3 ns | 38.2, 38.1 ns | >= 34 ns |
+| comparator decision, 1 mV at its input | from clkc | 0.86 ns | 1.30 ns | 0.69 ns | before p2d |
+| decision before p2d rises | 1 mV at its input | 0.61 ns | 0.41 ns | 0.67 ns | >= 0 |
+
+The OTA1 figures come from its block benches as first built, which the sign-off run repeats. The
+model rows (SNDR and SFDR at 80 dB) are not built yet. OTA1's .noise estimate is 29 uV rms in band
+at tt against a budget of 6 uV, mostly flicker noise of its NMOS current sinks.
 
 ## 6. Test mode
 

@@ -8,3 +8,9 @@ its input. Each bottom plate now carries a half-size gate shorted on itself and 
 way, which takes that charge back. The same runs then show no failing cycle at ff_hot. The
 comparator's clock was also moved to follow the loaded p1d net by two inverters, so the summer's
 gates are off before the StrongARM's kickback.
+
+The dummies are not yet the whole fix. ss_cold is clean too, but at tt the sign-off run still
+finds 3 to 8 cycles of 256 where the comparator decides against y: there the slower gate edges
+send most of a gate's charge to the driven side, and the dummy takes back more than was left on
+the plate. The loop-check row stays pending until the summer's top node is held by a switch that
+opens before p1d.
