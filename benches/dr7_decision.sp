@@ -15,7 +15,8 @@ vdd supply 0 {vdd}
 vhalf half 0 {vdd / 2}
 vclk clk_source 0 pulse(0 {vdd} {-edge / 2} {edge} {edge} {half_period - edge} {period})
 rclk clk_source clk 100
-vrstn rstn_source 0 pwl(0 0 20n 0 {20n + edge} {vdd})
+* rst_n low for three cycles, so that rst resets the summer in their p2
+vrstn rstn_source 0 pwl(0 0 {3.25 * period} 0 {3.25 * period + edge} {vdd})
 rrstn rstn_source rst_n 100
 
 * Phases from es_clkgen itself, so that they move with the corner. The
@@ -82,14 +83,14 @@ xd up_d un_d vcm clkc_source p1_source p1d_source p1db_source rst_source supply 
 run
 let level = v(half)[0]
 
-* Cycle 0 starts from the operating point, before any summer reset, so every
-* figure comes from cycle 2 on (td = 1.5 periods).
+* Cycles 0 to 2 are held in reset, so every figure comes from cycle 4 on
+* (td = 4.5 periods).
 
-* 1 mV at the comparator: cycle 2
-meas tran clkc_rise when v(xa.clkc)=$&level rise=1 td=119n
-meas tran p2d_rise when v(p2d)=$&level rise=1 td=119n
-meas tran dp_rise_a when v(dp_a)=$&level rise=1 td=119n
-meas tran dn_peak_a max v(dn_a) from=119n
+* 1 mV at the comparator: cycle 4
+meas tran clkc_rise when v(xa.clkc)=$&level rise=1 td=357n
+meas tran p2d_rise when v(p2d)=$&level rise=1 td=357n
+meas tran dp_rise_a when v(dp_a)=$&level rise=1 td=357n
+meas tran dn_peak_a max v(dn_a) from=357n
 if dn_peak_a < level
   let decide_ns_1mv = (dp_rise_a - clkc_rise) * 1e9
   let p2d_margin_ns = (p2d_rise - dp_rise_a) * 1e9
@@ -118,25 +119,25 @@ echo "kick_diff_mv = $&kick_diff_mv"
 * 10 uV cases: no DAC gate or summer reset while undecided
 let decided_b = (v(dp_b) + v(dn_b) + abs(v(dp_b) - v(dn_b))) / 2
 let decided_c = (v(dp_c) + v(dn_c) + abs(v(dp_c) - v(dn_c))) / 2
-let both_b = (time gt 119n) * (v(dp_b) + v(dn_b) - abs(v(dp_b) - v(dn_b))) / 2
-let both_c = (time gt 119n) * (v(dp_c) + v(dn_c) - abs(v(dp_c) - v(dn_c))) / 2
+let both_b = (time gt 357n) * (v(dp_b) + v(dn_b) - abs(v(dp_b) - v(dn_b))) / 2
+let both_c = (time gt 357n) * (v(dp_c) + v(dn_c) - abs(v(dp_c) - v(dn_c))) / 2
 * while the comparator is clocked; rs ends at p1, after dp and dn clear
-let clocked = (v(xa.clkc) gt level) & (time gt 119n)
+let clocked = (v(xa.clkc) gt level) & (time gt 357n)
 let early_b = (v(rs_b) gt level) & (decided_b lt level) & clocked
 let early_c = (v(rs_c) gt level) & (decided_c lt level) & clocked
 let rs_before_valid = max(vecmax(early_b), vecmax(early_c))
 let both_high = (vecmax(both_b) gt level) | (vecmax(both_c) gt level)
-meas tran decided_rise_b when decided_b=$&level rise=1 td=119n
-meas tran decided_rise_c when decided_c=$&level rise=1 td=119n
+meas tran decided_rise_b when decided_b=$&level rise=1 td=357n
+meas tran decided_rise_c when decided_c=$&level rise=1 td=357n
 let decide_ns_10uv = (max(decided_rise_b, decided_rise_c) - clkc_rise) * 1e9
 echo "rs_before_valid = $&rs_before_valid"
 echo "both_high = $&both_high"
 echo "decide_ns_10uv = $&decide_ns_10uv"
 
-* Decision kept for the counter: bs after the first clk fall (cycle 0 decides
-* case a from a summer that rst has reset), d held low by rst
-meas tran clk_fall when v(clk)=$&level fall=1
-meas tran bs_rise_a when v(bs_a)=$&level rise=1
+* Decision kept for the counter: bs after the first clk fall out of reset, d
+* held low by rst
+meas tran clk_fall when v(clk)=$&level fall=1 td=258n
+meas tran bs_rise_a when v(bs_a)=$&level rise=1 td=258n
 meas tran bs_in_reset find v(bs_a) at=19n
 let bs_ns = (bs_rise_a - clk_fall) * 1e9
 let rst_holds_d = bs_in_reset lt level
@@ -144,7 +145,7 @@ echo "bs_ns = $&bs_ns"
 echo "rst_holds_d = $&rst_holds_d"
 
 * Offset from the slow ramp, referred to y: input at the first dp decision
-meas tran first_dp when v(dp_d)=$&level rise=1 td=119n
+meas tran first_dp when v(dp_d)=$&level rise=1 td=357n
 meas tran ramp_p find v(up_d) at=first_dp
 meas tran ramp_n find v(un_d) at=first_dp
 let offset_mv = (ramp_p - ramp_n) * 1e3

@@ -29,9 +29,9 @@ built yet and stand in signoff/pending with the project's own loop check, which 
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 73.4 dB | | | sine |
+| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 74.3 dB | | | sine |
 | density: ones error against the model, -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
-| testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 127 to 128 | | | testmode |
+| testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 127 to 129 | | | testmode |
 | power: es_mod alone (counter not built) | <= 4 mW, tt | 1.17 mW | | | power |
 | ota1_gain: worst of rest and +-0.35 V out | >= 60 dB | 68.0 dB | 68.7 dB | 62.9 dB | ota1_ac |
 | ota1_pm_dm: worse phase | >= 60 deg | 80.4 deg | 82.1 deg | 78.8 deg | ota1_loop |
@@ -48,7 +48,7 @@ built yet and stand in signoff/pending with the project's own loop check, which 
 
 The spectrum of that run's 4096-bit record is docs/plots/sine_tt_spectrum.png (made by
 `python3 -m measure.report`; at 4096 points a bin is 3.1 kHz wide, so the tone is not resolved
-from the band edge). In the sine record the sampled integrator states peak at 0.294 V (x1) and 0.402 V (x2), against
+from the band edge). In the sine record the sampled integrator states peak at 0.278 V (x1) and 0.404 V (x2), against
 0.29 V and 0.47 V from the difference equations. OTA1's in-band input noise is 29 uV rms at tt by
 .noise (an estimate, from the OTA's characterisation run), against a budget of 6 uV, so the model's
 noise terms will need a quieter OTA1 or chopping before the SNDR row can be met.

@@ -84,9 +84,9 @@ figures includes noise, since ngspice's devices are silent in a transient.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 73.4 dB | | | >= 70 dB |
+| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 74.3 dB | | | >= 70 dB |
 | ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
-| test-mode ones | tmode, 20 mismatch samples | 127 to 128 | | | 122 to 134 |
+| test-mode ones | tmode, 20 mismatch samples | 127 to 129 | | | 122 to 134 |
 | supply power | es_mod, 12.6 MHz | 1.17 mW | | | <= 4 mW with the counter |
 | OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 68.0 dB | 68.7 dB | 62.9 dB | >= 60 dB |
 | OTA1 tail Vsd | worst of the three points | 0.70 V | 0.49 V | 0.94 V | >= 0.2 V |
