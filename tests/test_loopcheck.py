@@ -8,18 +8,12 @@ import pytest
 from measure.loopcheck import A1, A2, B, check
 from measure.waveform import MeasureError
 
+import records
 
-def trajectory(u, vref, cycles, x2_gain=1.0, a2=A2, flip=None):
-    x1, x2, v = [0.0], [0.0], []
-    for n in range(cycles):
-        y = u + A1 * x1[-1] + a2 * x2[-1]
-        bit = 1.0 if y > 0 else -1.0
-        if flip == n:
-            bit = -bit
-        v.append(bit)
-        x2.append(x2[-1] + x2_gain * x1[-1])
-        x1.append(x1[-1] + B * (u - bit * vref))
-    return np.array(x1), np.array(x2), np.array(v)
+
+def trajectory(u, vref, cycles, x2_gain=1.0, a2=A2):
+    """Ideal loop at a DC input u."""
+    return records.trajectory(np.full(cycles, u), vref, x2_gain, a2)
 
 
 @pytest.mark.parametrize("u", [-0.3, 0.0, 0.21])
@@ -87,10 +81,9 @@ def test_bad_input_fails():
 
 def test_states_from_record(tmp_path):
     from measure.loopcheck import states
-    from records import write_record
 
     x1, x2, v = trajectory(0.21, 0.6, 12)
-    write_record(tmp_path / "record.txt", x1, x2, v)
+    records.write_record(tmp_path / "record.txt", x1, x2, v)
     got1, got2, gotv = states(tmp_path / "record.txt", 1.8, 11)
     assert got1 == pytest.approx(x1[:12])
     assert got2 == pytest.approx(x2[:12])
