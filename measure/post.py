@@ -29,9 +29,8 @@ def sine(folder, vdd):
     Also the peaks of the integrator states, sampled in p1 of each cycle, to
     set beside the difference equations' 0.29 V and 0.47 V.
     """
-    record = os.path.join(folder, "sine_bits.txt")
-    stream = 2 * transistor_bits(record, vdd, CYCLES, SINE_COLUMNS) - 1
-    x1, x2, _ = states(record, vdd, CYCLES)
+    # one read of the record: the states' bits are bs at the same clock edges
+    x1, x2, stream = states(os.path.join(folder, "sine_bits.txt"), vdd, CYCLES)
     decimated = sinc3(stream, RATIO)[SETTLE_OUTPUTS:]
     amplitude, _, offset, _ = fit_sine(decimated, TONE_HZ, CLOCK_HZ / RATIO)
     print(f"sinad_db = {sinad_db(decimated, TONE_HZ, CLOCK_HZ / RATIO):.2f}")
