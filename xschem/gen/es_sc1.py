@@ -27,9 +27,7 @@ for column, (side, signal, low, high) in enumerate((("p", "inp", "vrefn", "vrefp
     sheet.tg(f"TM{tag}", x, 160, "vcm", bottom, "test_on", "test_on_b", SWITCH, SWITCH_FINGERS)
     sheet.tg(f"RH{tag}", x, 320, high, bottom, "dac_p", "dac_p_b", SWITCH, SWITCH_FINGERS)
     sheet.tg(f"RL{tag}", x, 480, low, bottom, "dac_n", "dac_n_b", SWITCH, SWITCH_FINGERS)
-    sheet.cap(f"CWB{tag}", x + 330, 240, bottom, "vss", "20f")
 sheet.text(-60, 560, "dp: p side to vrefp, n side to vrefn\ndn: the reverse")
-sheet.text(830, 230, "wire\nestimates")
 
 # top-plate and reset switches
 
@@ -39,9 +37,8 @@ sheet.text(x - 60, -200, "Top-plate NMOS, lvt 10/0.15\n"
            "opens on p1/p2 before the bottom plate")
 sheet.text(x - 60, 190, "The inp side feeds sumn: the OTA inverts from sumn\n"
            "to outp, so outp - outn steps by +b (u - v vref).")
-sheet.top_plate(x, 10, 2, 2, "10f")
-sheet.cap("CWTP", x + 400, 120, "top_p", "vss", "5f")
-sheet.cap("CWTN", x + 500, 120, "top_n", "vss", "5f")
+# devices only: es_sc1 is drawn, and its wiring comes from the extraction
+sheet.top_plate(x, 10, 2, 2, None)
 
 # capacitor arrays
 

@@ -190,8 +190,9 @@ class Sheet:
         self.tg("RO", x, 480, "outp", "outn", "rst", "rst_b", (2, 4))
         self.inv("RI", x, 620, "rst", "rst_b", (0.5, 1))
 
-        self.cap("CWSP", x + 400, 0, "sump", "vss", summing_wire)
-        self.cap("CWSN", x + 500, 0, "sumn", "vss", summing_wire)
+        if summing_wire:
+            self.cap("CWSP", x + 400, 0, "sump", "vss", summing_wire)
+            self.cap("CWSN", x + 500, 0, "sumn", "vss", summing_wire)
 
     # output
 
