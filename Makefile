@@ -45,7 +45,7 @@ schematics:
 
 main: netlists
 	signoff sim $(CONFIG) sine --corner tt | tee build/sine_tt.txt
-	$(PYTHON) -m measure.report build/signoff/electrum_sigma.sim.sine/spec/sine/tt docs/plots/sine_tt_spectrum.png
+	$(PYTHON) -m measure.report build/signoff/electrum_sigma.sim.sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

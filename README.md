@@ -16,9 +16,9 @@ quantization noise only. The clock is 12.6 MHz, the oversampling ratio 256 and t
             +------------------ DAC: -vref or +vref, gated by the decision ------+
 ```
 
-The datasheet (docs/datasheet.md) gives the blocks, ports, phases and every figure with the run
-that made it. The design review of the plan and its runs are in docs/review.md, and each design
-failure met so far has a short note under docs/notes/.
+The datasheet (doc/datasheet.md) gives the blocks, ports, phases and every figure with the run
+that made it. The design review of the plan and its runs are in doc/review.md, and each design
+failure met so far has a short note under doc/notes/.
 
 ## Results
 
@@ -46,7 +46,7 @@ built yet and stand in signoff/pending with the project's own loop check, which 
 | loop_equations (project row): failing cycles of 256 | 0 | 8, 3, 4 | 0 | 0 | density (pending) |
 | sndr, sfdr: model | >= 80 dB | not built | | | model (pending) |
 
-The spectrum of that run's 4096-bit record is docs/plots/sine_tt_spectrum.png (made by
+The spectrum of that run's 4096-bit record is doc/plots/sine_tt_spectrum.png (made by
 `python3 -m measure.report`; at 4096 points a bin is 3.1 kHz wide, so the tone is not resolved
 from the band edge). In the sine record the sampled integrator states peak at 0.278 V (x1) and 0.404 V (x2), against
 0.29 V and 0.47 V from the difference equations. OTA1's in-band input noise is 29 uV rms at tt by
@@ -64,7 +64,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists from the xschem leaves and runs the main job: the modulator's transistors at the typical corner with the 0.4 V, 3.797 kHz tone, then the spectrum of its bitstream (docs/plots/sine_tt_spectrum.png) and its figures |
+| `make` | builds the netlists from the xschem leaves and runs the main job: the modulator's transistors at the typical corner with the 0.4 V, 3.797 kHz tone, then the spectrum of its bitstream (doc/plots/sine_tt_spectrum.png) and its figures |
 | `make test` | the tests of the measurement code, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Python packages in requirements.txt and runs `make test`, which took

@@ -10,12 +10,12 @@ its result. No limit was eased.
 
 The following table lists the findings. Every result comes from the schematic (xschem netlists with
 junction areas and wire estimates), from the sign-off run that `make test` makes (2026-12-23),
-except DR2's sweep points, which docs/ron_tg.md gives with their run.
+except DR2's sweep points, which doc/ron_tg.md gives with their run.
 
 | DR | failing case | severity | fix | run or test | result |
 |---|---|---|---|---|---|
 | DR1 | pfet_01v8 input pair at ss_cold leaves the OTA1 tail 0-0.3 V | serious | pfet_01v8_lvt pair, n-well on its source; vcmi from a replica in es_bias | ota1_ac prints tail_vsd beside gain_db | tail_vsd 0.70 V (tt), 0.49 V (ss_cold), 0.94 V (ff_hot) beside gain_db 68.0, 68.7, 62.9 dB |
-| DR2 | standard-Vt transmission gates have a dead band at 0.9 V at ss_cold | serious | nfet_01v8_lvt + pfet_01v8_lvt gates, 30 and 40 um in es_sc1 | `make ron` (ron_tg at ss_cold), recorded in docs/ron_tg.md | es_sc1 input and reference gates 393 ohm at most (limit 500); es_sc2 1.8 kohm, es_sum 4.9 kohm, no limit of their own |
+| DR2 | standard-Vt transmission gates have a dead band at 0.9 V at ss_cold | serious | nfet_01v8_lvt + pfet_01v8_lvt gates, 30 and 40 um in es_sc1 | `make ron` (ron_tg at ss_cold), recorded in doc/ron_tg.md | es_sc1 input and reference gates 393 ohm at most (limit 500); es_sc2 1.8 kohm, es_sum 4.9 kohm, no limit of their own |
 | DR3 | OTA1 current and slew do not close at 300 uA; the DAC may take the old bit | serious | OTA1 at 450 uA; DAC gated by p2d AND the comparator's own decision | the model bench's OTA1 slew and settling | pending: the model bench is not built yet |
 | DR4 | OTA benches with static clocks have no operating point | serious | bench-only DC paths; operating point checked before any figure | ota1_ac, ota1_loop, ota2_loop print outcm_mv and tail_ua | outcm_mv -2.4 (tt), -3.9 (ss_cold), -0.9 (ff_hot); tail 179, 123, 257 uA, each within 10% of 18 x its own reference |
 | DR5 | the noise budget left out OTA1's sampled noise | serious | 490 fF units (Cs1 >= 1.7 pF at cap low); OTA1 noise from .noise | the model bench's noise terms | pending: the model bench is not built yet; OTA1's .noise estimate is 29 uV in band at tt, against a 6 uV budget |
