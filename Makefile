@@ -85,5 +85,25 @@ mc: netlists
 ron: netlists
 	signoff sim $(CONFIG) ron_tg --corner ss_cold
 
+# ------------------------------------------------------------------------------
+# Crossings outside the locked corners, run once and recorded in doc/crossings.md
+# ------------------------------------------------------------------------------
+
+CROSSINGS        := signoff/crossings/crossings.toml
+CROSS_CORNERS    := slow_cold fast_hot_low ss_rc_low ff_rc_high
+CROSS_BENCHES    := startup ota1_ac ota1_loop ota2_loop ron_tg clkgen dr7_decision density
+
+.PHONY: crossings
+
+# one worker a bench, its corners in turn: a bench's run folder is shared by its corners
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do \
+	  ( for corner in $(CROSS_CORNERS); do \
+	      signoff sim $(CROSSINGS) $$bench --corner $$corner; \
+	    done > build/crossings/$$bench.txt 2>&1 ) & \
+	done; wait
+	@grep -h "^row\|failed\|Error" build/crossings/*.txt
+
 clean:
 	rm -rf build
