@@ -58,10 +58,18 @@ pytest:
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the configurations run side by side, each into its own log, printed whole after
 signoff: netlists
 	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "---- signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
