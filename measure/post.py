@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -11,6 +12,7 @@ from .decimate import sinc3
 from .sinefit import fit_sine, sinad_db
 from .count import ones, transistor_bits
 from .loopcheck import states
+from .noise import contributors, read_ascii_raw
 from .waveform import MeasureError
 
 CLOCK_HZ = 12.6e6
@@ -46,6 +48,25 @@ def count(folder, vdd, record, name, cycles):
     print(f"{name} = {ones(transistor_bits(os.path.join(folder, record), vdd, cycles), cycles)}")
 
 
+def noise(folder, raw, inside, shown=5):
+    """The largest contributors of a .noise summary, in uV, and how many of them
+    lie outside the blocks named by the prefixes in inside."""
+    vectors = read_ascii_raw(os.path.join(folder, raw))
+    if "inoise_total" not in vectors:
+        raise MeasureError(f"{raw}: no inoise_total")
+    ranked = contributors(vectors)
+    if len(ranked) < shown:
+        raise MeasureError(f"{raw}: {len(ranked)} contributors, {shown} expected")
+    for rank, (device, total, flicker) in enumerate(ranked[:shown], 1):
+        label = re.sub(r"[^a-z0-9]+", "_", device.lower())
+        print(f"top{rank}_{label}_uv = {1e6 * total:.3f}")
+        print(f"top{rank}_{label}_flicker_uv = {1e6 * flicker:.3f}")
+    outside = sum(1 for device, _, _ in ranked[:shown] if not device.startswith(tuple(inside)))
+    print(f"top{shown}_bench_elements = {outside}")
+    covered = sum(total**2 for _, total, _ in ranked) ** 0.5 / vectors["inoise_total"]
+    print(f"contributors_cover = {covered:.4f}")
+
+
 def main(argv):
     if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_VDD" not in os.environ:
         raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
@@ -54,8 +75,10 @@ def main(argv):
         sine(folder, vdd)
     elif argv[:1] == ["count"] and len(argv) == 4:
         count(folder, vdd, argv[1], argv[2], int(argv[3]))
+    elif argv[:1] == ["noise"] and len(argv) >= 3:
+        noise(folder, argv[1], argv[2:])
     else:
-        raise MeasureError("usage: post sine | post count RECORD NAME CYCLES")
+        raise MeasureError("usage: post sine | post count RECORD NAME CYCLES | post noise RAW BLOCK...")
     return 0
 
 

@@ -1,0 +1,119 @@
+ota1_noise
+* ------------------------------------------------------------------------------
+* ota1_noise.sp   OTA1 in-band input-referred noise by .noise
+* ------------------------------------------------------------------------------
+* es_ota1 holds its integrating-phase load (p2 high) and is driven open loop
+* from the bench, servoed at DC. A clocked circuit's noise is an estimate from
+* .noise: the figure is this linearised p2 state, 1 Hz to 24 kHz.
+
+* sparse solver: KLU breaks .noise
+.options sparse
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vdd      vdd      0        {vdd}
+vss      vss      0        0
+vcms     vcm_s    0        {vcm}
+rcm      vcm_s    vcm      10       noisy=0
+ccm      vcm      0        100p
+vrefps   vrefp_s  0        {vcm+vref/2}
+rrefp    vrefp_s  vrefp    10       noisy=0
+crefp    vrefp    0        100p
+vrefns   vrefn_s  0        {vcm-vref/2}
+rrefn    vrefn_s  vrefn    10       noisy=0
+crefn    vrefn    0        100p
+
+* ------------------------------------------------------------------------------
+* Bias and device under test
+* ------------------------------------------------------------------------------
+xbias    vdd vss ib1 ib2 vcmi es_bias
+vib      ib_ota   ib1      0
+rib2     vdd      ib2      10k      noisy=0
+xota     inp inn outp outn vcm ib_ota p1 p1b p2 p2b vdd vss es_ota1
+
+* integrating phase held: p2 high, p1 low
+vp1      p1_s     0        0
+rp1      p1_s     p1       100      noisy=0
+vp1b     p1b_s    0        {vdd}
+rp1b     p1b_s    p1b      100      noisy=0
+vp2      p2_s     0        {vdd}
+rp2      p2_s     p2       100      noisy=0
+vp2b     p2b_s    0        0
+rp2b     p2b_s    p2b      100      noisy=0
+
+* ------------------------------------------------------------------------------
+* Differential input on vcmi, with a DC-only output servo
+* ------------------------------------------------------------------------------
+* vin is the noise input: it rides on the servo's DC, split half a side.
+* Bench resistors are silent, so the figure is the OTA's and its bias's.
+vin      vdiff    servo    dc 0     ac 1
+einp     inp_s    vcmi     vdiff    0        0.5
+einn     inn_s    vcmi     vdiff    0       -0.5
+rinp     inp_s    inp      100      noisy=0
+rinn     inn_s    inn      100      noisy=0
+cgp      inp      0        0.2p
+cgn      inn      0        0.2p
+bservo   servo_d  0        v = 1e3*(0 - v(outp) + v(outn))
+rservo   servo_d  servo    1e9      noisy=0
+cservo   servo    0        1
+
+* ------------------------------------------------------------------------------
+* Integrating load: Cf1 to a summing node that holds Cs1 (to its reference),
+* the switch and wiring parasitics and the pair's gate
+* ------------------------------------------------------------------------------
+xcfp     sump_l   outn     sky130_fd_pr__cap_mim_m3_1 W=54.1 L=54.1 MF=1
+xcfn     sumn_l   outp     sky130_fd_pr__cap_mim_m3_1 W=54.1 L=54.1 MF=1
+xcsp     sump_l   vrefp    sky130_fd_pr__cap_mim_m3_1 W=31.15 L=31.15 MF=1
+xcsn     sumn_l   vrefn    sky130_fd_pr__cap_mim_m3_1 W=31.15 L=31.15 MF=1
+csump    sump_l   0        1.1p
+csumn    sumn_l   0        1.1p
+cwp      outp     0        0.1p
+cwn      outn     0        0.1p
+
+* ------------------------------------------------------------------------------
+* DC paths for the floating nodes (bench only, silent)
+* ------------------------------------------------------------------------------
+rdcsp    sump_l   vcmi     5.1e11   noisy=0
+rdcsn    sumn_l   vcmi     5.1e11   noisy=0
+bdcfp    cfp_dc   0        v = v(outn) - v(vcm) + v(vcmi)
+bdcfn    cfn_dc   0        v = v(outp) - v(vcm) + v(vcmi)
+rdcfp    sump_l   cfp_dc   1.7e11   noisy=0
+rdcfn    sumn_l   cfn_dc   1.7e11   noisy=0
+bdccm    cm_dc    0        v = (v(outp) + v(outn))/2 - v(vcm) + v(xota.vbcm)
+rdccm    xota.vcms cm_dc   3.9e5    noisy=0
+
+.save v(outp) v(outn) v(vcm) i(vib)
+
+.control
+let design_tail = 18
+
+op
+let tail = 1e6 * @m.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
+let iref = 1e6 * i(vib)
+let cm = 1e3 * ((v(outp) + v(outn))/2 - v(vcm))
+set tail_ua = $&tail
+set iref_ua = $&iref
+set outcm_mv = $&cm
+
+* one summary over the whole band: inoise_total.<device> for each device
+save all
+noise v(outp, outn) vin dec 20 1 24k 10000
+setplot noise2
+let total = 1e6 * inoise_total
+set noise_total = $&total
+
+* operating point checks, then the figure; the post ranks the contributors
+echo "tail_ua = $tail_ua"
+echo "iref_ua = $iref_ua"
+echo "outcm_mv = $outcm_mv"
+let tail_error = abs($tail_ua / (design_tail * $iref_ua) - 1)
+if abs($outcm_mv) < 10 & tail_error < 0.1
+  echo "noise_uv = $noise_total"
+  set filetype = ascii
+  write ota1_noise_summary.raw
+else
+  echo "operating point check failed: no figures"
+end
+.endc
+.end
