@@ -72,13 +72,14 @@ Two commands do all the set-up and work on a fresh machine:
 plan's 30-minute aim for the whole run. While designing,
 `make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the
 mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_cold, and
-`make schematics` rewrites the xschem leaves from their scripts in xschem/gen/.
+`make schematics` rewrites the leaves that still have a script in xschem/gen/ (es_ota1 and
+es_ota2 are drawn by hand).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen), written by the scripts in xschem/gen/ |
+| xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen); es_ota1 and es_ota2 drawn by hand, the others written by the scripts in xschem/gen/ |
 | spice/ | levels above the leaves: es_int1, es_int2, es_mod |
 | benches/ | ngspice decks and the density command bench |
 | model/ | real-number SystemVerilog model and its bench |

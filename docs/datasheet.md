@@ -60,13 +60,14 @@ is the decision at the end of that p1.
 
 ## 4. Blocks
 
-The design is partitioned into the following cells. Leaves are xschem schematics written by the
-scripts in xschem/gen/, and the levels above them are hand-written SPICE.
+The design is partitioned into the following cells. Leaves are xschem schematics (es_ota1 and
+es_ota2 drawn by hand, the others written by the scripts in xschem/gen/), and the levels above
+them are hand-written SPICE.
 
 | cell | kind | contents |
 |---|---|---|
 | es_bias | leaf | constant-gm reference on res_high_po with start-up; 10 uA sinks ib1 and ib2; vcmi from a replica of OTA1's pair and tail, with a follower and 11 pF of decoupling |
-| es_ota1 | leaf | folded cascode, pfet_01v8_lvt pair (288/1) with its n-well on the common source, tail 180 uA, switched-capacitor common-mode feedback |
+| es_ota1 | leaf | folded cascode, pfet_01v8_lvt pair (288/1) with its n-well on the common source, tail 180 uA, long-channel sinks (240/10) and tops (462/4) for flicker noise, switched-capacitor common-mode feedback with a start-up path |
 | es_ota2 | leaf | the same topology at 50 uA of tail |
 | es_sc1 | leaf | Cs1 = 4 and Cf1 = 12 units of 490 fF a side; lvt transmission gates 30/0.15 and 40/0.35; DAC gating; reset switches |
 | es_sc2 | leaf | Cs2 = Cf2 = 4 units of 100 fF a side |
@@ -88,10 +89,11 @@ figures includes noise, since ngspice's devices are silent in a transient.
 | ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
 | test-mode ones | tmode, 20 mismatch samples | 127 to 129 | | | 122 to 134 |
 | supply power | es_mod, 12.6 MHz | 1.17 mW | | | <= 4 mW with the counter |
-| OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 68.0 dB | 68.7 dB | 62.9 dB | >= 60 dB |
+| OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 73.9 dB | 74.2 dB | 68.8 dB | >= 60 dB |
 | OTA1 tail Vsd | worst of the three points | 0.70 V | 0.49 V | 0.94 V | >= 0.2 V |
-| OTA1 phase margin, differential | worse of p1 and p2 | 80.4 deg | 82.1 deg | 78.8 deg | >= 60 deg |
-| OTA1 phase margin, common mode | worse of p1 and p2 | 61.9 deg | 63.1 deg | 63.3 deg | >= 60 deg |
+| OTA1 phase margin, differential | worse of p1 and p2 | 72.3 deg | 68.3 deg | 73.7 deg | >= 60 deg |
+| OTA1 phase margin, common mode | worse of p1 and p2 | 80.3 deg | 79.5 deg | 81.1 deg | >= 60 deg |
+| OTA1 input noise, 1 Hz to 24 kHz | p2 load, .noise (an estimate) | 4.76 uV | 4.50 uV | 4.85 uV | <= 6 uV |
 | OTA2 phase margin, differential | worse of p1 and p2 | 83.9 deg | 85.7 deg | 83.1 deg | >= 60 deg |
 | OTA2 phase margin, common mode | worse of p1 and p2 | 73.9 deg | 72.3 deg | 74.8 deg | >= 60 deg |
 | bias settling | 1 us and 20 us ramps | 18.9 us | 19.1 us | 18.8 us | <= 50 us |
@@ -103,9 +105,11 @@ figures includes noise, since ngspice's devices are silent in a transient.
 | comparator decision, 1 mV at its input | from clkc | 0.86 ns | 1.30 ns | 0.69 ns | before p2d |
 | decision before p2d rises | 1 mV at its input | 0.61 ns | 0.41 ns | 0.67 ns | >= 0 |
 
-The OTA1 figures come from its block benches as first built, which the sign-off run repeats. The
-model rows (SNDR and SFDR at 80 dB) are not built yet. OTA1's .noise estimate is 29 uV rms in band
-at tt against a budget of 6 uV, mostly flicker noise of its NMOS current sinks.
+The OTA1 and OTA2 rows come from their block benches with es_ota1's settled sizes; the SINAD,
+test-mode and power rows were measured with the first OTA1 and are not yet repeated. The model
+rows (SNDR and SFDR at 80 dB) are not built yet. OTA1's in-band input noise by .noise is 4.8 uV
+at most (the first OTA1's was 29 uV), led by its NMOS sinks (2.5 uV each) and its pair (1.9 uV
+each).
 
 ## 6. Test mode
 
@@ -127,6 +131,7 @@ noise, and the noise of the clocked circuit is an estimate from .noise.
 | bench | what it runs |
 |---|---|
 | ota1_ac | OTA1 in its integrating load, open-loop gain at rest and at +-0.35 V out, tail Vsd, operating-point checks |
+| ota1_noise | OTA1 in its integrating load with es_bias, open loop: input-referred .noise from 1 Hz to 24 kHz and its five largest contributors |
 | ota1_loop, ota2_loop | differential and common-mode loop gain by injection, in p1 and in p2 |
 | startup | es_bias from 0 V on 1 us and 20 us ramps |
 | ron_tg | on-resistance of every transmission gate from 0.55 to 1.25 V |
