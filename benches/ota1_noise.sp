@@ -96,7 +96,8 @@ set tail_ua = $&tail
 set iref_ua = $&iref
 set outcm_mv = $&cm
 
-* one summary over the whole band: inoise_total.<device> for each device
+* one summary over the whole band: inoise_total.<device> for each device;
+* ngspice runs .noise only with every vector saved
 save all
 noise v(outp, outn) vin dec 20 1 24k 10000
 setplot noise2

@@ -65,3 +65,42 @@ def test_post_needs_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         post.main(["sine"])
+
+
+def noise_summary(path, vectors):
+    """A one-point ascii raw file as ngspice writes the .noise summary."""
+    lines = ["Title: test", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(vectors)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(vectors)]
+    lines += ["Values:", f" 0\t{list(vectors.values())[0]:e}"]
+    lines += [f"\t{value:e}" for value in list(vectors.values())[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_contributors_ranked(tmp_path, capsys):
+    mos = "inoise_total.m.xota.{}.msky130_fd_pr__nfet_01v8"
+    vectors = {
+        "inoise_total": 5e-6,
+        mos.format("xmsp"): 3e-6, mos.format("xmsp") + ".1overf": 2.9e-6,
+        mos.format("xmsn"): 3e-6, mos.format("xmsn") + ".id": 0.5e-6,
+        mos.format("xm1"): 2e-6,
+        # a resistor's head and body add in power
+        "inoise_total_r.xbias.xr1.x0.rbody": 0.3e-6, "inoise_total_r.xbias.xr1.x0.rhead": 0.4e-6,
+        "inoise_total_r.xbias.xr1.x0.rbody_thermal": 0.3e-6,
+        "inoise_total.rinp": 1e-6,
+    }
+    noise_summary(tmp_path / "summary.raw", vectors)
+    post.noise(tmp_path, "summary.raw", ["xota.", "xbias."])
+    printed = figures(capsys)
+    assert printed["top1_xota_xmsp_uv"] == pytest.approx(3.0)
+    assert printed["top1_xota_xmsp_flicker_uv"] == pytest.approx(2.9)
+    assert printed["top3_xota_xm1_uv"] == pytest.approx(2.0)
+    assert printed["top4_rinp_uv"] == pytest.approx(1.0)
+    assert printed["top5_xbias_xr1_uv"] == pytest.approx(0.5)
+    assert printed["top5_bench_elements"] == 1
+
+
+def test_noise_without_total_fails(tmp_path):
+    noise_summary(tmp_path / "summary.raw", {"inoise_total.m.xota.xm1.msky130_fd_pr__nfet_01v8": 1e-6})
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path, "summary.raw", ["xota."])
