@@ -21,13 +21,14 @@ Attempts (ota1_noise.noise_uv; output CM from ota1_ac; all at tt unless named):
 | 1 | 240/4 | 330/4 | 7.6 | -65 | earlier trial, replica not rescaled |
 | 2 | 120/4 | 82.5/1 | 10.1 | -3.2 | sinks only: sinks 20.1 -> 5.7 uV each |
 | 3 | 160/8 | 82.5/1 | 7.4 | -4.0 | sinks only: sinks 3.0 uV each, tops 3.9 uV each now lead |
-| 4 | 160/8 | 82.5/4 from an own L 4 reference, replica split in two | not taken | -17.8 | the narrow replica pieces (W 2.8, 3.4) miss their ratios by 19%: dropped |
+| 4 | 160/8 | 82.5/4 from an own L 4 reference, replica split in two | not taken | -17.8 | the narrow replica pieces (W 2.8, 3.4, in other width bins than the unit) missed their ratios: dropped |
 | 5 | 160/8 | 195/2 (nf 22) | 5.80 (ss_cold 5.49, ff_hot 5.98) | -6.0 (ss_cold -6.5, ff_hot -4.2) | met, with no margin at ff_hot |
 | 6 | 240/10 | 462/4 (nf 22) | 4.73 (ss_cold 4.48, ff_hot 4.82) | -1.5 (ss_cold -5.1, ff_hot +4.1) | kept |
 
-Kept, with NMOS cascodes W 100 (nf 20, L 1) and no wire estimates in es_ota1: 4.76 uV at tt,
-4.50 at ss_cold, 4.85 at ff_hot. The largest contributors are now the sinks (2.5 uV each), the
-pair (1.9 uV each, the lvt pair's own flicker at W 288, L 1) and the tops (1.2 uV each).
+Kept, with NMOS cascodes W 100 (nf 20, L 1), the CMFB start-up path and no wire estimates in
+es_ota1: 4.76 uV at tt, 4.50 at ss_cold, 4.85 at ff_hot. The largest contributors are now the
+sinks (2.5 uV each), the pair (1.9 uV each, the lvt pair's own flicker at W 288, L 1) and the
+tops (1.2 uV each).
 Rows 2 and 3 changed the sinks alone to measure their length law; rows 5 and 6 are the complete
 sizings. Chopping (architecture section 8) is not needed for this figure.
 
