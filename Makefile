@@ -11,7 +11,7 @@ CONFIG     := signoff/electrum_sigma.toml
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists main test pytest signoff typical slow fast mc ron clean
+.PHONY: all netlists layout layout_png main test pytest signoff typical slow fast mc ron clean
 
 all: main
 
@@ -27,6 +27,19 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout of the first integrator (Magic, kit device generators)
+# ------------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/es_int1.gds
+
+build/layout/es_int1.gds: mag/es_int1.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) mag/es_int1.tcl >build/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Leaf schematics from their generators, run by hand
@@ -58,7 +71,7 @@ pytest:
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
