@@ -87,7 +87,7 @@ set X 0
 set STUBS {}
 set RAILS [dict create]
 
-proc stub {net x y} {global STUBS; lappend STUBS [list $net $x $y]}
+proc stub {net x y {layer metal3}} {global STUBS; lappend STUBS [list $net $x $y $layer]}
 
 # Start a body rail group: its stub to the net's track sits left of the group.
 proc group {rail net} {
@@ -195,6 +195,65 @@ proc mos {name model d g s rail w l nf} {
     set X [expr {$cx + max([lindex $ring 2], $fx2) + 120}]
 }
 
+# A high-resistance poly resistor standing in the row: ends a (top) and b.
+proc res {name model a b rail w l} {
+    global X RAILS TOP
+    box values 0 0 0 0
+    magic::gencell sky130::$model $name w $w l $l guard 1 viagb 100 viagt 0 viagl 0 viagr 0
+    set cell [instance list celldef $name]
+    set gm [geom $cell]
+    lassign [dict get $gm fb] fx1 fy1 fx2 fy2
+    set ring [span [dict get $gm psubdiff]]
+    set bot [lindex [lsort -integer -index 1 [dict get $gm psubdiffcont]] 0]
+    set ends [lsort -integer -index 1 [dict get $gm xpolycontact]]
+    set cx [expr {$X + 100 - [lindex $ring 0] + 200}]
+    set cy [expr {-([lindex $bot 1] + [lindex $bot 3]) / 2}]
+    mv $name [expr {$cx + $fx1}] [expr {$cy + $fy1}]
+    lassign [lindex $ends end] ax1 ay1 ax2 ay2
+    lassign [lindex $ends 0] bx1 by1 bx2 by2
+    set ya [expr {$cy + ($ay1 + $ay2) / 2}]
+    set yb [expr {$cy + ($by1 + $by2) / 2}]
+    set xl [expr {$cx + [lindex $ring 0] - 100}]
+    set xr [expr {$cx + [lindex $ring 2] + 100}]
+    V1 $cx $ya
+    R metal2 [expr {$xl - 40}] [expr {$ya - 40}] $cx [expr {$ya + 40}]
+    V2 $xl $ya
+    stub $a $xl $ya
+    V1 $cx $yb
+    R metal2 $cx [expr {$yb - 40}] [expr {$xr + 40}] [expr {$yb + 40}]
+    V2 $xr $yb
+    stub $b $xr $yb
+    lassign [dict get $RAILS $rail] net rx1 rx2 ry1 ry2 well
+    set rx2 [expr {$cx + [lindex $ring 2]}]
+    set ry1 [expr {$cy + [lindex $bot 1] - 6}]
+    set ry2 [expr {$cy + [lindex $bot 3] + 6}]
+    dict set RAILS $rail [list $net $rx1 $rx2 $ry1 $ry2 $well]
+    set t [expr {$cy + [lindex $ring 3]}]
+    if {![info exists TOP] || $t > $TOP} {set TOP $t}
+    set X [expr {$xr + 160}]
+}
+
+# A single MIM unit above the channel, plate's lower left at (x, y); both
+# plates fall to the channel (top on metal4).  Returns the next free x.
+proc mim {name top bot w l x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx 1 ny 1
+    set cell [instance list celldef $name]
+    set gm [geom $cell]
+    lassign [span [dict get $gm metal3]] mx1 my1 mx2 my2
+    lassign [span [dict get $gm mimcap]] kx1 ky1 kx2 ky2
+    lassign [dict get $gm fb] fx1 fy1 fx2 fy2
+    set cx [expr {$x - $mx1}]
+    set cy [expr {$y - $my1}]
+    mv $name [expr {$cx + $fx1}] [expr {$cy + $fy1}]
+    set bx [expr {$cx + $kx2 + 330}]
+    R metal3 [expr {$bx - 50}] $y [expr {$bx + 50}] [expr {$y + 200}]
+    stub $bot $bx $y
+    set tx [expr {$cx + ($kx1 + $kx2) / 2}]
+    stub $top $tx [expr {$cy + ($ky1 + $ky2) / 2}] metal4
+    return [expr {$cx + $mx2 + 500}]
+}
+
 # Body rails: metal1 under the rings, a stub at the left end, wells merged.
 proc rails {} {
     global RAILS
@@ -231,10 +290,11 @@ proc route {ext} {
     global STUBS TRACK
     set xr [dict create]
     foreach s $STUBS {
-        lassign $s net x y
+        lassign $s net x y layer
         if {![dict exists $TRACK $net]} {error "no track for net $net"}
         set ty [dict get $TRACK $net]
-        R metal3 [expr {$x - 50}] [expr {min($y, $ty) - 50}] [expr {$x + 50}] [expr {max($y, $ty) + 50}]
+        R $layer [expr {$x - 50}] [expr {min($y, $ty) - 50}] [expr {$x + 50}] [expr {max($y, $ty) + 50}]
+        if {$layer eq "metal4"} {V3 $x $ty}
         V2 $x $ty
         dict lappend xr $net $x
     }
@@ -444,16 +504,128 @@ set ext [arrayroute -400]
 set xlab [expr {-400 - 200 * [llength $ANETS] - 200}]
 foreach p $SC1_PORTS {dict lappend ext $p $xlab}
 route $ext
-foreach p $SC1_PORTS {pin $p $xlab metal2}
 set i 1
 foreach p $SC1_PORTS {
-    select clear
-    box values [expr {$xlab - 40}] [expr {[dict get $TRACK $p] - 40}] [expr {$xlab + 40}] [expr {[dict get $TRACK $p] + 40}]
+    pin $p $xlab metal2
     port make $i
     incr i
 }
 puts "es_sc1: [expr {($rowx2 - $xlab) / 200.0}] x [expr {$ay1 / 200.0}] um"
 save es_sc1
 gds write es_sc1.gds
+set SC1 [dict create xlab $xlab track $TRACK x2 $rowx2 y2 $ay1]
+
+# ------------------------------------------------------------------------------
+# es_ota1: folded cascode, its bias, SC CMFB
+# ------------------------------------------------------------------------------
+# Matched pairs are split in halves, A B B A, between dummies whose terminals
+# all sit on the body net.  Ports are labelled at the right end of the channel.
+load es_ota1 -quiet
+box values 0 0 0 0
+set X 0
+unset -nocomplain TOP
+set STUBS {}
+
+group vss vss
+# bias
+mos MNB    sky130_fd_pr__nfet_01v8 vbn vbn vss vss 2 1 1
+mos MNB2   sky130_fd_pr__nfet_01v8 vbpc vbn vss vss 2 1 1
+mos MNC    sky130_fd_pr__nfet_01v8 vbnc vbnc vss vss 1.4 8 1
+mos MRC    sky130_fd_pr__nfet_01v8 vbcm vbnc rf vss 5 1 1
+mos MRS    sky130_fd_pr__nfet_01v8 rf vbcm vss vss 2.5 1 1
+# sinks
+mos MSD1   sky130_fd_pr__nfet_01v8 vss vss vss vss 2.5 1 1
+mos MSPa   sky130_fd_pr__nfet_01v8 foldp vcmfb vss vss 30 1 12
+mos MSNa   sky130_fd_pr__nfet_01v8 foldn vcmfb vss vss 30 1 12
+mos MSNb   sky130_fd_pr__nfet_01v8 foldn vcmfb vss vss 30 1 12
+mos MSPb   sky130_fd_pr__nfet_01v8 foldp vcmfb vss vss 30 1 12
+mos MSD2   sky130_fd_pr__nfet_01v8 vss vss vss vss 2.5 1 1
+# NMOS cascodes
+mos MCD1   sky130_fd_pr__nfet_01v8 vss vss vss vss 5.5 1 1
+mos MCPa   sky130_fd_pr__nfet_01v8 outp vbnc foldp vss 33 1 6
+mos MCNa   sky130_fd_pr__nfet_01v8 outn vbnc foldn vss 33 1 6
+mos MCNb   sky130_fd_pr__nfet_01v8 outn vbnc foldn vss 33 1 6
+mos MCPb   sky130_fd_pr__nfet_01v8 outp vbnc foldp vss 33 1 6
+mos MCD2   sky130_fd_pr__nfet_01v8 vss vss vss vss 5.5 1 1
+# CMFB switches, n side
+mos MS1    sky130_fd_pr__nfet_01v8_lvt cap_ap p2 vcm vss 1 0.15 1
+mos MS7    sky130_fd_pr__nfet_01v8_lvt outp p1 cap_ap vss 1 0.15 1
+mos MS5    sky130_fd_pr__nfet_01v8 cap_bp p2 vbcm vss 1 0.15 1
+mos MS11   sky130_fd_pr__nfet_01v8 vcms p1 cap_bp vss 1 0.15 1
+mos MS12   sky130_fd_pr__nfet_01v8 vcms p1 cap_bn vss 1 0.15 1
+mos MS6    sky130_fd_pr__nfet_01v8 cap_bn p2 vbcm vss 1 0.15 1
+mos MS9    sky130_fd_pr__nfet_01v8_lvt outn p1 cap_an vss 1 0.15 1
+mos MS3    sky130_fd_pr__nfet_01v8_lvt cap_an p2 vcm vss 1 0.15 1
+res RCM    sky130_fd_pr__res_high_po_1p41 vcmfb vcms vss 1.41 2
+incr X 400
+
+group vdd vdd
+mos MS2    sky130_fd_pr__pfet_01v8_lvt cap_ap p2b vcm vdd 2 0.35 1
+mos MS8    sky130_fd_pr__pfet_01v8_lvt outp p1b cap_ap vdd 2 0.35 1
+mos MS10   sky130_fd_pr__pfet_01v8_lvt outn p1b cap_an vdd 2 0.35 1
+mos MS4    sky130_fd_pr__pfet_01v8_lvt cap_an p2b vcm vdd 2 0.35 1
+# bias
+mos MREF   sky130_fd_pr__pfet_01v8 refc ib vdd vdd 7.5 1 1
+mos MREFC  sky130_fd_pr__pfet_01v8 ib vbpc refc vdd 7.5 0.5 1
+mos MB1    sky130_fd_pr__pfet_01v8 vbn ib vdd vdd 3.75 1 1
+mos MPC    sky130_fd_pr__pfet_01v8 vbpc vbpc vdd vdd 1 2.5 1
+mos MB2    sky130_fd_pr__pfet_01v8 b2c ib vdd vdd 3.75 1 1
+mos MB2C   sky130_fd_pr__pfet_01v8 vbnc vbpc b2c vdd 3.75 0.5 1
+mos MB3    sky130_fd_pr__pfet_01v8 b3c ib vdd vdd 6.25 1 1
+mos MB3C   sky130_fd_pr__pfet_01v8 vbcm vbpc b3c vdd 6.25 0.5 1
+# tail
+mos MTAIL  sky130_fd_pr__pfet_01v8 tail ib vdd vdd 135 1 18
+# tops
+mos MTD1   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 7.5 1 1
+mos MTPa   sky130_fd_pr__pfet_01v8 topp ib vdd vdd 45 1 6
+mos MTNa   sky130_fd_pr__pfet_01v8 topn ib vdd vdd 45 1 6
+mos MTNb   sky130_fd_pr__pfet_01v8 topn ib vdd vdd 37.5 1 5
+mos MTPb   sky130_fd_pr__pfet_01v8 topp ib vdd vdd 37.5 1 5
+mos MTD2   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 7.5 1 1
+# PMOS cascodes
+mos MPD1   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 7.5 0.5 1
+mos MPCPa  sky130_fd_pr__pfet_01v8 outp vbpc topp vdd 45 0.5 6
+mos MPCNa  sky130_fd_pr__pfet_01v8 outn vbpc topn vdd 45 0.5 6
+mos MPCNb  sky130_fd_pr__pfet_01v8 outn vbpc topn vdd 37.5 0.5 5
+mos MPCPb  sky130_fd_pr__pfet_01v8 outp vbpc topp vdd 37.5 0.5 5
+mos MPD2   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 7.5 0.5 1
+incr X 400
+
+# input pair, n-well on the common source
+group tail tail
+mos M0D1   sky130_fd_pr__pfet_01v8_lvt tail tail tail tail 9 1 1
+mos M1a    sky130_fd_pr__pfet_01v8_lvt foldn inp tail tail 144 1 16
+mos M2a    sky130_fd_pr__pfet_01v8_lvt foldp inn tail tail 144 1 16
+mos M2b    sky130_fd_pr__pfet_01v8_lvt foldp inn tail tail 144 1 16
+mos M1b    sky130_fd_pr__pfet_01v8_lvt foldn inp tail tail 144 1 16
+mos M0D2   sky130_fd_pr__pfet_01v8_lvt tail tail tail tail 9 1 1
+rails
+set rowx2 $X
+
+set OTA1_PORTS {inp inn outp outn vcm ib p1 p1b p2 p2b vdd vss}
+set OTA1_NETS [concat $OTA1_PORTS {refc vbpc vbn b2c vbnc b3c vbcm rf tail foldn foldp
+    topp topn vcmfb vcms cap_ap cap_bp cap_an cap_bn}]
+set chtop [channel $OTA1_NETS [expr {$TOP + 300}]]
+# CMFB and sampling capacitors above the channel, right of the row's stubs
+set x [expr {$rowx2 + 400}]
+set ycap [expr {$chtop + 600}]
+set x [mim CC1 outp vcms 14 14 $x $ycap]
+set x [mim CC2 outn vcms 14 14 $x $ycap]
+set x [mim CSP cap_ap cap_bp 7 7 $x $ycap]
+set x [mim CSN cap_an cap_bn 7 7 $x $ycap]
+set xr [expr {$x + 200}]
+set ext [dict create]
+foreach p $OTA1_PORTS {dict lappend ext $p $xr}
+route $ext
+set i 1
+foreach p $OTA1_PORTS {
+    pin $p $xr metal2
+    port make $i
+    incr i
+}
+puts "es_ota1: [expr {$xr / 200.0}] x [expr {($ycap + 3200) / 200.0}] um"
+save es_ota1
+gds write es_ota1.gds
+set OTA1 [dict create xr $xr track $TRACK]
 
 quit -noprompt
