@@ -34,12 +34,17 @@ build/xschem/%.spice: xschem/%.sch
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/es_int1.gds
+layout: build/layout/es_int1.gds build/lvs/es_int1.spice
 
 build/layout/es_int1.gds: mag/es_int1.tcl
-	@mkdir -p build/layout
+	@rm -rf build/layout; mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) mag/es_int1.tcl >build/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+
+# the netlist that es_int1's layout is checked against: the level and its leaves
+build/lvs/es_int1.spice: spice/es_int1.spice build/xschem/es_ota1.spice build/xschem/es_sc1.spice
+	@mkdir -p $(@D)
+	cat $^ >$@
 
 # ------------------------------------------------------------------------------
 # Leaf schematics from their generators, run by hand

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # es_int1.tcl   first integrator layout: es_sc1, es_ota1, es_int1
 # ------------------------------------------------------------------------------
-# Run from the project root by `make layout`; writes build/layout/*.mag, *.gds.
+# Run from the project root by `make layout`; writes build/layout/*.mag and
+# es_int1.gds.
 # Units are Magic's internal grid (5 nm); kit device generators only.
 #
 # Plan of each leaf: one row of devices, gates and terminals facing up, body
@@ -511,9 +512,9 @@ foreach p $SC1_PORTS {
     incr i
 }
 puts "es_sc1: [expr {($rowx2 - $xlab) / 200.0}] x [expr {$ay1 / 200.0}] um"
+select top cell
+set SC1 [dict create xlab $xlab track $TRACK bb [box values]]
 save es_sc1
-gds write es_sc1.gds
-set SC1 [dict create xlab $xlab track $TRACK x2 $rowx2 y2 $ay1]
 
 # ------------------------------------------------------------------------------
 # es_ota1: folded cascode, its bias, SC CMFB
@@ -624,8 +625,84 @@ foreach p $OTA1_PORTS {
     incr i
 }
 puts "es_ota1: [expr {$xr / 200.0}] x [expr {($ycap + 3200) / 200.0}] um"
+select top cell
+set OTA1 [dict create xr $xr track $TRACK bb [box values]]
 save es_ota1
-gds write es_ota1.gds
-set OTA1 [dict create xr $xr track $TRACK]
+
+# ------------------------------------------------------------------------------
+# es_int1: es_ota1 left, es_sc1 right; the shared nets jog across the gap
+# ------------------------------------------------------------------------------
+# es_ota1's channel sits below es_sc1's; each shared net leaves the OTA on
+# metal2, rises on its own metal3 column and reaches es_sc1's port on metal2.
+load es_int1 -quiet
+set JOIN {inp sump inn sumn outp outp outn outn vcm vcm p1 p1 p1b p1b p2 p2 p2b p2b vdd vdd vss vss}
+set INT1_PORTS {inp inn vcm vcmi vrefp vrefn tmode rst ib p1 p1b p1d p1db p2 p2b p2d p2db dp dn x1p x1n vdd vss}
+
+proc place {cell inst bb x y} {
+    box values $x $y $x $y
+    getcell $cell
+    identify $inst
+    # origin of the cell's frame
+    return [list [expr {$x - [lindex $bb 0]}] [expr {$y - [lindex $bb 1]}]]
+}
+set otr [dict get $OTA1 track]
+set sct [dict get $SC1 track]
+set oy1 [tcl::mathfunc::max {*}[dict values $otr]]
+set sy0 [tcl::mathfunc::min {*}[dict values $sct]]
+lassign [place es_ota1 xota [dict get $OTA1 bb] 0 0] ox oy
+set dy [expr {$oy + $oy1 + 400 - $sy0}]
+set xj0 [expr {$ox + [dict get $OTA1 xr] + 600}]
+set nj [expr {[llength $JOIN] / 2}]
+set sxlab [expr {$xj0 + 200 * $nj + 600}]
+set sbb [dict get $SC1 bb]
+set sx [expr {$sxlab - [dict get $SC1 xlab]}]
+box values [expr {$sx + [lindex $sbb 0]}] [expr {$dy + [lindex $sbb 1]}] [expr {$sx + [lindex $sbb 0]}] [expr {$dy + [lindex $sbb 1]}]
+getcell es_sc1
+identify xsc
+set sy $dy
+set k 0
+set JX [dict create]
+foreach {op sp} $JOIN {
+    set xj [expr {$xj0 + 200 * $k}]
+    set xo [expr {$ox + [dict get $OTA1 xr]}]
+    set yo [expr {$oy + [dict get $otr $op]}]
+    set ys [expr {$sy + [dict get $sct $sp]}]
+    R metal2 [expr {$xo - 40}] [expr {$yo - 40}] [expr {$xj + 60}] [expr {$yo + 40}]
+    V2 $xj $yo
+    R metal3 [expr {$xj - 50}] [expr {min($yo, $ys) - 50}] [expr {$xj + 50}] [expr {max($yo, $ys) + 50}]
+    V2 $xj $ys
+    R metal2 [expr {$xj - 60}] [expr {$ys - 40}] [expr {$sxlab + 40}] [expr {$ys + 40}]
+    dict set JX $sp [list $xj [expr {($yo + $ys) / 2}]]
+    incr k
+}
+set i 1
+foreach p $INT1_PORTS {
+    if {$p eq "ib"} {
+        set x [expr {$ox + [dict get $OTA1 xr]}]
+        set y [expr {$oy + [dict get $otr ib]}]
+        set layer metal2
+    } elseif {$p eq "x1p" || $p eq "x1n"} {
+        lassign [dict get $JX [expr {$p eq "x1p" ? "outp" : "outn"}]] x y
+        set layer metal3
+    } elseif {[dict exists $JX $p]} {
+        lassign [dict get $JX $p] x y
+        set layer metal3
+    } else {
+        set x $sxlab
+        set y [expr {$sy + [dict get $sct $p]}]
+        set layer metal2
+    }
+    R $layer [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    label $p c $layer
+    port make $i
+    incr i
+}
+select top cell
+puts "es_int1: [expr {([lindex [box values] 2] - [lindex [box values] 0]) / 200.0}] x [expr {([lindex [box values] 3] - [lindex [box values] 1]) / 200.0}] um"
+# every cell as .mag; one GDS, written once (a second GDS write in one
+# session drops the resistor's rpm layer)
+writeall force
+gds write es_int1.gds
 
 quit -noprompt

@@ -2,7 +2,7 @@
 * es_mod.spice   second-order CIFF delta-sigma modulator
 * -----------------------------------------------------------------------------
 
-.include es_int1.spice
+.include es_int1w.spice
 .include es_int2.spice
 
 .subckt es_mod inp inn vcm vrefp vrefn clk rst_n tmode bs vdd vss
@@ -12,7 +12,7 @@ xbias vdd vss ib1 ib2 vcmi es_bias
 xclk  clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db clkc rst vdd vss es_clkgen
 
 * loop filter
-xint1 inp inn vcm vcmi vrefp vrefn tmode rst ib1 p1 p1b p1d p1db p2 p2b p2d p2db dp dn x1p x1n vdd vss es_int1
+xint1 inp inn vcm vcmi vrefp vrefn tmode rst ib1 p1 p1b p1d p1db p2 p2b p2d p2db dp dn x1p x1n vdd vss es_int1w
 xint2 x1p x1n vcm vcmi rst ib2 p1 p1b p1d p1db p2 p2b p2d p2db x2p x2n vdd vss es_int2
 
 * feed-forward summer and quantizer
