@@ -24,7 +24,9 @@ crefn    vrefn    0        100p
 xbias    vdd vss ib1 ib2 vcmi es_bias
 vib      ib_ota   ib1      0
 rib2     vdd      ib2      10k
-xota     inp inn outp outn vcm ib_ota p1 p1b p2 p2b vdd vss es_ota1
+xota     inp inn outp outn vcm ib_ota p1 p1b p2 p2b vdd_ota vss es_ota1
+* OTA1's own supply current: its tail is drawn, so no device can be probed
+vota     vdd      vdd_ota  0
 
 * integrating phase held: p2 high, p1 low
 vp1      p1_s     0        0
@@ -89,17 +91,19 @@ rdccm    xota.vcms cm_dc   3.9e5
 .save all
 
 .control
-let design_tail = 18
+* supply current of OTA1 in units of its reference (tail 18, output branches
+* 2 x 11, bias branches): from the schematic at tt
+let design_supply = 43.8
 
 * at rest
 alter vtarget dc = 0
 op
-let tail = 1e6 * @m.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
+let supply = 1e6 * i(vota)
 let iref = 1e6 * i(vib)
 let cm = 1e3 * ((v(outp) + v(outn))/2 - v(vcm))
 let offset = 1e3 * (v(inp) - v(inn))
 let vsd = v(vdd) - v(xota.tail)
-set tail_ua = $&tail
+set supply_ua = $&supply
 set iref_ua = $&iref
 set outcm_mv = $&cm
 set offset_mv = $&offset
@@ -136,12 +140,12 @@ let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 set gain_neg_db = $&gain
 
 * operating point checks, then the figures
-echo "tail_ua = $tail_ua"
+echo "supply_ua = $supply_ua"
 echo "iref_ua = $iref_ua"
 echo "outcm_mv = $outcm_mv"
-let tail_error = abs($tail_ua / (design_tail * $iref_ua) - 1)
+let supply_error = abs($supply_ua / (design_supply * $iref_ua) - 1)
 let swing_error = max(abs($out_pos - 0.35), abs($out_neg + 0.35))
-if abs($outcm_mv) < 10 & tail_error < 0.1 & swing_error < 0.01
+if abs($outcm_mv) < 10 & supply_error < 0.1 & swing_error < 0.01
   let gain_db = min($gain_rest_db, min($gain_pos_db, $gain_neg_db))
   let tail_vsd = min($vsd_rest, min($vsd_pos, $vsd_neg))
   echo "gain_db = $&gain_db"

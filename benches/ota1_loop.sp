@@ -36,7 +36,9 @@ vp2a     p2a_s    0        {vdd}
 rp2a     p2a_s    p2a      100
 vp2ba    p2ba_s   0        0
 rp2ba    p2ba_s   p2ba     100
-xa       sumap suman oap oan vcm iba p1a p1ba p2a p2ba vdd vss es_ota1
+xa       sumap suman oap oan vcm iba p1a p1ba p2a p2ba vdd_a vss es_ota1
+* the copy's own supply current: its tail is drawn, so no device can be probed
+vsupa    vdd      vdd_a    0
 * loop-breaking probes at the outputs
 vpap     oap_l    oap     dc 0 ac 0
 vpan     oan_l    oan     dc 0 ac 0
@@ -79,7 +81,8 @@ vp2b     p2b_s    0        0
 rp2b     p2b_s    p2b      100
 vp2bb    p2bb_s   0        {vdd}
 rp2bb    p2bb_s   p2bb     100
-xb       sumbp sumbn obp obn vcm ibb p1b p1bb p2b p2bb vdd vss es_ota1
+xb       sumbp sumbn obp obn vcm ibb p1b p1bb p2b p2bb vdd_b vss es_ota1
+vsupb    vdd      vdd_b    0
 * loop-breaking probes at the outputs
 vpbp     obp_l    obp     dc 0 ac 0
 vpbn     obn_l    obn     dc 0 ac 0
@@ -134,16 +137,16 @@ op
 let r = -0.1 / i(vrrep)
 set rcm = $&r
 let ia = 1e6 * i(viba)
-let ta = 1e6 * @m.xa.xmtail.msky130_fd_pr__pfet_01v8[id]
+let ta = 1e6 * i(vsupa)
 let ca = 1e3 * ((v(oap) + v(oan))/2 - v(vcm))
 set iref_a = $&ia
-set tail_a = $&ta
+set supply_a = $&ta
 set outcm_a = $&ca
 let ib = 1e6 * i(vibb)
-let tb = 1e6 * @m.xb.xmtail.msky130_fd_pr__pfet_01v8[id]
+let tb = 1e6 * i(vsupb)
 let cb = 1e3 * ((v(obp) + v(obn))/2 - v(vcm))
 set iref_b = $&ib
-set tail_b = $&tb
+set supply_b = $&tb
 set outcm_b = $&cb
 
 * Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2), from a voltage and a current
@@ -250,13 +253,15 @@ set fc_cm_p1 = $&f
 alter @icib[acmag] = 0
 
 * operating point checks, then the figures
-echo "tail_a_ua = $tail_a"
+echo "supply_a_ua = $supply_a"
 echo "outcm_a_mv = $outcm_a"
-echo "tail_b_ua = $tail_b"
+echo "supply_b_ua = $supply_b"
 echo "outcm_b_mv = $outcm_b"
-let tail_error = max(abs($tail_a / (18 * $iref_a) - 1), abs($tail_b / (18 * $iref_b) - 1))
+* supply current of OTA1 in units of its reference (tail 18, output branches
+* 2 x 11, bias branches): 43.8 from the schematic at tt
+let supply_error = max(abs($supply_a / (43.8 * $iref_a) - 1), abs($supply_b / (43.8 * $iref_b) - 1))
 let cm_error = max(abs($outcm_a), abs($outcm_b))
-if cm_error < 10 & tail_error < 0.1
+if cm_error < 10 & supply_error < 0.1
   let pm_dm_deg = min($pm_dm_p1, $pm_dm_p2)
   let pm_cm_deg = min($pm_cm_p1, $pm_cm_p2)
   echo "pm_dm_deg = $&pm_dm_deg"
