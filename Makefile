@@ -6,6 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
+PYTHON_EXE ?= python3
 CONFIG     := signoff/electrum_sigma.toml
 
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -40,6 +41,11 @@ build/layout/es_int1.gds: mag/es_int1.tcl
 	@rm -rf build/layout; mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) mag/es_int1.tcl >build/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+
+# picture of the layout for the datasheet (committed)
+layout_png: build/layout/es_int1.gds
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) mag/es_int1_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/plots/es_int1_layout.png
 
 # the netlist that es_int1's layout is checked against: the level and its leaves
 build/lvs/es_int1.spice: spice/es_int1.spice build/xschem/es_ota1.spice build/xschem/es_sc1.spice
