@@ -93,7 +93,7 @@ rdccm    xota.vcms cm_dc   3.9e5
 .control
 * supply current of OTA1 in units of its reference (tail 18, output branches
 * 2 x 11, bias branches): from the schematic at tt
-let design_supply = 43.8
+let design_supply = 44.4
 
 * at rest
 alter vtarget dc = 0

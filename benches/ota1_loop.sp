@@ -258,8 +258,8 @@ echo "outcm_a_mv = $outcm_a"
 echo "supply_b_ua = $supply_b"
 echo "outcm_b_mv = $outcm_b"
 * supply current of OTA1 in units of its reference (tail 18, output branches
-* 2 x 11, bias branches): 43.8 from the schematic at tt
-let supply_error = max(abs($supply_a / (43.8 * $iref_a) - 1), abs($supply_b / (43.8 * $iref_b) - 1))
+* 2 x 11, bias branches): 44.4 from the schematic at tt
+let supply_error = max(abs($supply_a / (44.4 * $iref_a) - 1), abs($supply_b / (44.4 * $iref_b) - 1))
 let cm_error = max(abs($outcm_a), abs($outcm_b))
 if cm_error < 10 & supply_error < 0.1
   let pm_dm_deg = min($pm_dm_p1, $pm_dm_p2)

@@ -533,21 +533,21 @@ mos MNB    sky130_fd_pr__nfet_01v8 vbn vbn vss vss 2 1 1
 mos MNB2   sky130_fd_pr__nfet_01v8 vbpc vbn vss vss 2 1 1
 mos MNC    sky130_fd_pr__nfet_01v8 vbnc vbnc vss vss 1.4 8 1
 mos MRC    sky130_fd_pr__nfet_01v8 vbcm vbnc rf vss 5 1 1
-mos MRS    sky130_fd_pr__nfet_01v8 rf vbcm vss vss 2.5 1 1
-# sinks
-mos MSD1   sky130_fd_pr__nfet_01v8 vss vss vss vss 2.5 1 1
-mos MSPa   sky130_fd_pr__nfet_01v8 foldp vcmfb vss vss 30 1 12
-mos MSNa   sky130_fd_pr__nfet_01v8 foldn vcmfb vss vss 30 1 12
-mos MSNb   sky130_fd_pr__nfet_01v8 foldn vcmfb vss vss 30 1 12
-mos MSPb   sky130_fd_pr__nfet_01v8 foldp vcmfb vss vss 30 1 12
-mos MSD2   sky130_fd_pr__nfet_01v8 vss vss vss vss 2.5 1 1
-# NMOS cascodes
-mos MCD1   sky130_fd_pr__nfet_01v8 vss vss vss vss 5.5 1 1
-mos MCPa   sky130_fd_pr__nfet_01v8 outp vbnc foldp vss 33 1 6
-mos MCNa   sky130_fd_pr__nfet_01v8 outn vbnc foldn vss 33 1 6
-mos MCNb   sky130_fd_pr__nfet_01v8 outn vbnc foldn vss 33 1 6
-mos MCPb   sky130_fd_pr__nfet_01v8 outp vbnc foldp vss 33 1 6
-mos MCD2   sky130_fd_pr__nfet_01v8 vss vss vss vss 5.5 1 1
+mos MRS    sky130_fd_pr__nfet_01v8 rf vbcm vss vss 10 10 1
+# sinks (240 / 10 nf 24 a side)
+mos MSD1   sky130_fd_pr__nfet_01v8 vss vss vss vss 10 10 1
+mos MSPa   sky130_fd_pr__nfet_01v8 foldp vcmfb vss vss 120 10 12
+mos MSNa   sky130_fd_pr__nfet_01v8 foldn vcmfb vss vss 120 10 12
+mos MSNb   sky130_fd_pr__nfet_01v8 foldn vcmfb vss vss 120 10 12
+mos MSPb   sky130_fd_pr__nfet_01v8 foldp vcmfb vss vss 120 10 12
+mos MSD2   sky130_fd_pr__nfet_01v8 vss vss vss vss 10 10 1
+# NMOS cascodes (100 / 1 nf 20 a side)
+mos MCD1   sky130_fd_pr__nfet_01v8 vss vss vss vss 5 1 1
+mos MCPa   sky130_fd_pr__nfet_01v8 outp vbnc foldp vss 50 1 10
+mos MCNa   sky130_fd_pr__nfet_01v8 outn vbnc foldn vss 50 1 10
+mos MCNb   sky130_fd_pr__nfet_01v8 outn vbnc foldn vss 50 1 10
+mos MCPb   sky130_fd_pr__nfet_01v8 outp vbnc foldp vss 50 1 10
+mos MCD2   sky130_fd_pr__nfet_01v8 vss vss vss vss 5 1 1
 # CMFB switches, n side
 mos MS1    sky130_fd_pr__nfet_01v8_lvt cap_ap p2 vcm vss 1 0.15 1
 mos MS7    sky130_fd_pr__nfet_01v8_lvt outp p1 cap_ap vss 1 0.15 1
@@ -557,6 +557,9 @@ mos MS12   sky130_fd_pr__nfet_01v8 vcms p1 cap_bn vss 1 0.15 1
 mos MS6    sky130_fd_pr__nfet_01v8 cap_bn p2 vbcm vss 1 0.15 1
 mos MS9    sky130_fd_pr__nfet_01v8_lvt outn p1 cap_an vss 1 0.15 1
 mos MS3    sky130_fd_pr__nfet_01v8_lvt cap_an p2 vcm vss 1 0.15 1
+# CMFB start-up path
+mos MSU1   sky130_fd_pr__nfet_01v8 vcmfb outp su vss 1 0.5 1
+mos MSU2   sky130_fd_pr__nfet_01v8 su outn vbcm vss 1 0.5 1
 res RCM    sky130_fd_pr__res_high_po_1p41 vcmfb vcms vss 1.41 2
 incr X 400
 
@@ -576,14 +579,14 @@ mos MB3    sky130_fd_pr__pfet_01v8 b3c ib vdd vdd 6.25 1 1
 mos MB3C   sky130_fd_pr__pfet_01v8 vbcm vbpc b3c vdd 6.25 0.5 1
 # tail
 mos MTAIL  sky130_fd_pr__pfet_01v8 tail ib vdd vdd 135 1 18
-# tops
-mos MTD1   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 7.5 1 1
-mos MTPa   sky130_fd_pr__pfet_01v8 topp ib vdd vdd 45 1 6
-mos MTNa   sky130_fd_pr__pfet_01v8 topn ib vdd vdd 45 1 6
-mos MTNb   sky130_fd_pr__pfet_01v8 topn ib vdd vdd 37.5 1 5
-mos MTPb   sky130_fd_pr__pfet_01v8 topp ib vdd vdd 37.5 1 5
-mos MTD2   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 7.5 1 1
-# PMOS cascodes
+# tops (462 / 4 nf 22 a side)
+mos MTD1   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 21 4 1
+mos MTPa   sky130_fd_pr__pfet_01v8 topp ib vdd vdd 231 4 11
+mos MTNa   sky130_fd_pr__pfet_01v8 topn ib vdd vdd 231 4 11
+mos MTNb   sky130_fd_pr__pfet_01v8 topn ib vdd vdd 231 4 11
+mos MTPb   sky130_fd_pr__pfet_01v8 topp ib vdd vdd 231 4 11
+mos MTD2   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 21 4 1
+# PMOS cascodes (82.5 / 0.5 nf 11 a side: halves of 6 and 5 fingers)
 mos MPD1   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 7.5 0.5 1
 mos MPCPa  sky130_fd_pr__pfet_01v8 outp vbpc topp vdd 45 0.5 6
 mos MPCNa  sky130_fd_pr__pfet_01v8 outn vbpc topn vdd 45 0.5 6
@@ -592,7 +595,7 @@ mos MPCPb  sky130_fd_pr__pfet_01v8 outp vbpc topp vdd 37.5 0.5 5
 mos MPD2   sky130_fd_pr__pfet_01v8 vdd vdd vdd vdd 7.5 0.5 1
 incr X 400
 
-# input pair, n-well on the common source
+# input pair (288 / 1 nf 32 a side), n-well on the common source
 group tail tail
 mos M0D1   sky130_fd_pr__pfet_01v8_lvt tail tail tail tail 9 1 1
 mos M1a    sky130_fd_pr__pfet_01v8_lvt foldn inp tail tail 144 1 16
@@ -605,7 +608,7 @@ set rowx2 $X
 
 set OTA1_PORTS {inp inn outp outn vcm ib p1 p1b p2 p2b vdd vss}
 set OTA1_NETS [concat $OTA1_PORTS {refc vbpc vbn b2c vbnc b3c vbcm rf tail foldn foldp
-    topp topn vcmfb vcms cap_ap cap_bp cap_an cap_bn}]
+    topp topn vcmfb vcms cap_ap cap_bp cap_an cap_bn su}]
 set chtop [channel $OTA1_NETS [expr {$TOP + 300}]]
 # CMFB and sampling capacitors above the channel, right of the row's stubs
 set x [expr {$rowx2 + 400}]

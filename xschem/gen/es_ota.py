@@ -13,32 +13,35 @@ OTA1 = {
     "vbnc_diode": (1.4, 8),
     "replica_width": 6.25, "replica_note": "5/6 unit, 8.3 uA",
     "replica_cascode_width": 5, "replica_cascode_note": "replica cascode, 8.3 uA",
-    "cascode_width": 66, "cascode_length": 1, "cascode_fingers": 12,
-    "sink_width": 60, "sink_length": 1, "sink_fingers": 24, "sink_note": "sinks 200 uA, CMFB gate",
+    "cascode_width": 100, "cascode_length": 1, "cascode_fingers": 20,
+    "sink_width": 240, "sink_length": 10, "sink_fingers": 24, "sink_note": "sinks 200 uA, CMFB gate; L 10: flicker",
     "tail_width": 135, "tail_fingers": 18, "tail_note": "tail 18 units, 180 uA",
     "pair_width": 288, "pair_length": 1, "pair_fingers": 32,
-    "top_width": 82.5, "top_fingers": 11, "top_note": "11 units, 110 uA",
-    "pmos_cascode_width": 82.5,
+    "top_width": 462, "top_fingers": 22, "top_note": "11 units, 110 uA; L 4: flicker, W for 110 uA at L 4",
+    "top_length": 4, "pmos_cascode_width": 82.5, "pmos_cascode_fingers": 11,
     "sense_side": 14, "sense_note": "sense 0.4 pF",
     "refresh_side": 7, "refresh_note": "refresh 0.1 pF",
     "probe_length": 2,
     "switch_width": 1,
     "output_wire": "10f",
+    "wire_estimates": False, "startup": True,
 }
 
 OTA2 = {
     **OTA1,
     "description": "second integrator OTA, folded cascode",
+    "vbpc_diode": (1, 2.5), "vbnc_diode": (1.4, 8),
     "replica_width": 8.25, "replica_note": "1.1 units, 11 uA",
     "replica_cascode_width": 4.4, "replica_cascode_note": "replica cascode, 11 uA",
-    "cascode_width": 12, "cascode_fingers": 2,
-    "sink_width": 12.5, "sink_fingers": 5, "sink_note": "sinks 55 uA, CMFB gate",
+    "cascode_width": 12, "cascode_length": 1, "cascode_fingers": 2,
+    "sink_width": 12.5, "sink_length": 1, "sink_fingers": 5, "sink_note": "sinks 55 uA, CMFB gate",
     "tail_width": 37.5, "tail_fingers": 5, "tail_note": "tail 5 units, 50 uA",
     "pair_width": 80, "pair_fingers": 8,
     "top_width": 22.5, "top_fingers": 3, "top_note": "3 units, 30 uA",
-    "pmos_cascode_width": 22.5,
+    "top_length": 1, "pmos_cascode_width": 22.5, "pmos_cascode_fingers": 3,
     "sense_side": 8, "sense_note": "sense 0.13 pF",
     "refresh_side": 4, "refresh_note": "refresh 0.03 pF",
+    "wire_estimates": True, "startup": False,
 }
 
 
@@ -61,7 +64,9 @@ def bias(sheet, size):
     sheet.fet("MB3C", PFET, 1200, 250, "vbcm", "vbpc", "b3c", "vdd", replica, 0.5, 1)
     sheet.fet("MRC", NFET, 1200, 500, "vbcm", "vbnc", "rf", "vss", size["replica_cascode_width"],
               size["cascode_length"], 1, size["replica_cascode_note"])
-    sheet.fet("MRS", NFET, 1200, 750, "rf", "vbcm", "vss", "vss", size["sink_width"] / size["sink_fingers"],
+    finger = size["sink_width"] / size["sink_fingers"]
+    finger = int(finger) if finger == int(finger) else finger
+    sheet.fet("MRS", NFET, 1200, 750, "rf", "vbcm", "vss", "vss", finger,
               size["sink_length"], 1, "replica sink, one finger: vbcm")
 
 
@@ -74,8 +79,8 @@ def core(sheet, size):
     sheet.fet("M1", PFET_LVT, 150, 1400, "foldn", "inp", "tail", "tail", *pair, "lvt pair, well on source")
     sheet.fet("M2", PFET_LVT, 450, 1400, "foldp", "inn", "tail", "tail", *pair)
 
-    top = (size["top_width"], 1, size["top_fingers"])
-    pmos_cascode = (size["pmos_cascode_width"], 0.5, size["top_fingers"])
+    top = (size["top_width"], size["top_length"], size["top_fingers"])
+    pmos_cascode = (size["pmos_cascode_width"], 0.5, size["pmos_cascode_fingers"])
     cascode = (size["cascode_width"], size["cascode_length"], size["cascode_fingers"])
     sink = (size["sink_width"], size["sink_length"], size["sink_fingers"])
     sheet.fet("MTP", PFET, 900, 1100, "topp", "ib", "vdd", "vdd", *top, size["top_note"])
@@ -114,6 +119,11 @@ def common_mode(sheet, size):
     switch("MS5", NFET, 2300, 1750, "cap_bp", "p2", "vbcm", "vss")
     switch("MS6", NFET, 2600, 1750, "cap_bn", "p2", "vbcm", "vss")
 
+    if size["startup"]:
+        sheet.text(2900, 1600, "start-up: both outputs high ties vcmfb to vbcm", 0.2)
+        sheet.fet("MSU1", NFET, 2900, 1750, "vcmfb", "outp", "su", "vss", 1, 0.5)
+        sheet.fet("MSU2", NFET, 2900, 1950, "su", "outn", "vbcm", "vss", 1, 0.5)
+
     sheet.text(1700, 2100, "p1: onto the outputs", 0.2)
     switch("MS7", NFET_LVT, 1700, 2250, "outp", "p1", "cap_ap", "vss")
     switch("MS8", PFET_LVT, 1700, 2450, "outp", "p1b", "cap_ap", "vdd")
@@ -144,6 +154,7 @@ for cell, size in (("es_ota1", OTA1), ("es_ota2", OTA2)):
     bias(sheet, size)
     core(sheet, size)
     common_mode(sheet, size)
-    wires(sheet, size)
+    if size["wire_estimates"]:
+        wires(sheet, size)
 
     sheet.write()
