@@ -11,9 +11,10 @@
 .subckt es_int1w inp inn vcm vcmi vrefp vrefn tmode rst ib p1 p1b p1d p1db p2 p2b p2d p2db dp dn x1p x1n vdd vss
 xi    inp inn vcm vcmi vrefp vrefn tmode rst ib p1 p1b p1d p1db p2 p2b p2d p2db dp dn x1p x1n vdd vss es_int1
 
-* wire estimates, OTA to capacitor array
-cwsp  xi.sump vss 20f
-cwsn  xi.sumn vss 20f
-cwxp  x1p     vss 30f
-cwxn  x1n     vss 30f
+* wiring between the leaves: es_int1's extraction less its leaves' (7.5 to
+* 9.9 fF on these nets), rounded up
+cwsp  xi.sump vss 10f
+cwsn  xi.sumn vss 10f
+cwxp  x1p     vss 10f
+cwxn  x1n     vss 10f
 .ends es_int1w
