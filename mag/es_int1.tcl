@@ -83,8 +83,10 @@ proc span {rects} {
 # ------------------------------------------------------------------------------
 # Device row
 # ------------------------------------------------------------------------------
-# X: next free x; STUBS: {net x y}; RAILS: rail -> {net x1 x2 y1 y2 well}
+# X: next free x; Y0: the row's rail; STUBS: {net x y layer};
+# RAILS: rail -> {net x1 x2 y1 y2 well}
 set X 0
+set Y0 0
 set STUBS {}
 set RAILS [dict create]
 
@@ -101,7 +103,7 @@ proc group {rail net} {
 # One MOSFET of the row.  d g s b as in SPICE; w is the total width.
 # Even diffusion strips are s, odd strips d; the gate contacts face up.
 proc mos {name model d g s rail w l nf} {
-    global X RAILS
+    global X Y0 RAILS
     box values 0 0 0 0
     magic::gencell sky130::$model $name w [expr {double($w)/$nf}] l $l nf $nf \
         guard 1 topc 1 botc 0 viagb 100 viagt 0 viagl 0 viagr 0
@@ -127,7 +129,7 @@ proc mos {name model d g s rail w l nf} {
     set x_g [expr {min([lindex $ring 0] - 100, $x_s - 180)}]
     # place: stack of the gate at X + 60, ring bottom contact centred on y 0
     set cx [expr {$X + 60 - $x_g}]
-    set cy [expr {-([lindex $bot 1] + [lindex $bot 3]) / 2}]
+    set cy [expr {$Y0 - ([lindex $bot 1] + [lindex $bot 3]) / 2}]
     mv $name [expr {$cx + $fx1}] [expr {$cy + $fy1}]
     # source and drain
     if {$nf == 1} {
@@ -198,7 +200,7 @@ proc mos {name model d g s rail w l nf} {
 
 # A high-resistance poly resistor standing in the row: ends a (top) and b.
 proc res {name model a b rail w l} {
-    global X RAILS TOP
+    global X Y0 RAILS TOP
     box values 0 0 0 0
     magic::gencell sky130::$model $name w $w l $l guard 1 viagb 100 viagt 0 viagl 0 viagr 0
     set cell [instance list celldef $name]
@@ -208,7 +210,7 @@ proc res {name model a b rail w l} {
     set bot [lindex [lsort -integer -index 1 [dict get $gm psubdiffcont]] 0]
     set ends [lsort -integer -index 1 [dict get $gm xpolycontact]]
     set cx [expr {$X + 100 - [lindex $ring 0] + 200}]
-    set cy [expr {-([lindex $bot 1] + [lindex $bot 3]) / 2}]
+    set cy [expr {$Y0 - ([lindex $bot 1] + [lindex $bot 3]) / 2}]
     mv $name [expr {$cx + $fx1}] [expr {$cy + $fy1}]
     lassign [lindex $ends end] ax1 ay1 ax2 ay2
     lassign [lindex $ends 0] bx1 by1 bx2 by2
@@ -520,7 +522,11 @@ save es_sc1
 # es_ota1: folded cascode, its bias, SC CMFB
 # ------------------------------------------------------------------------------
 # Matched pairs are split in halves, A B B A, between dummies whose terminals
-# all sit on the body net.  Ports are labelled at the right end of the channel.
+# all sit on the body net.  Two rows: the sinks below, with their channel;
+# the rest above (NMOS, PMOS, the pair in its own well), with theirs.  Every
+# net of the lower channel rises to the upper one on a metal3 trunk right of
+# the rows; the capacitors stand right of the trunks, and the ports are
+# labelled at the upper channel's right end.
 load es_ota1 -quiet
 box values 0 0 0 0
 set X 0
@@ -528,12 +534,6 @@ unset -nocomplain TOP
 set STUBS {}
 
 group vss vss
-# bias
-mos MNB    sky130_fd_pr__nfet_01v8 vbn vbn vss vss 2 1 1
-mos MNB2   sky130_fd_pr__nfet_01v8 vbpc vbn vss vss 2 1 1
-mos MNC    sky130_fd_pr__nfet_01v8 vbnc vbnc vss vss 1.4 8 1
-mos MRC    sky130_fd_pr__nfet_01v8 vbcm vbnc rf vss 5 1 1
-mos MRS    sky130_fd_pr__nfet_01v8 rf vbcm vss vss 10 10 1
 # sinks (240 / 10 nf 24 a side)
 mos MSD1   sky130_fd_pr__nfet_01v8 vss vss vss vss 10 10 1
 mos MSPa   sky130_fd_pr__nfet_01v8 foldp vcmfb vss vss 120 10 12
@@ -541,6 +541,26 @@ mos MSNa   sky130_fd_pr__nfet_01v8 foldn vcmfb vss vss 120 10 12
 mos MSNb   sky130_fd_pr__nfet_01v8 foldn vcmfb vss vss 120 10 12
 mos MSPb   sky130_fd_pr__nfet_01v8 foldp vcmfb vss vss 120 10 12
 mos MSD2   sky130_fd_pr__nfet_01v8 vss vss vss vss 10 10 1
+rails
+set rowxa $X
+set netsa {}
+foreach st $STUBS {if {[lsearch $netsa [lindex $st 0]] < 0} {lappend netsa [lindex $st 0]}}
+set chtopa [channel $netsa [expr {$TOP + 300}]]
+set tracka $TRACK
+set stubsa $STUBS
+set STUBS {}
+
+# upper row, above the lower channel
+set X 0
+set Y0 [expr {$chtopa + 700}]
+unset -nocomplain TOP
+group vss vss
+# bias
+mos MNB    sky130_fd_pr__nfet_01v8 vbn vbn vss vss 2 1 1
+mos MNB2   sky130_fd_pr__nfet_01v8 vbpc vbn vss vss 2 1 1
+mos MNC    sky130_fd_pr__nfet_01v8 vbnc vbnc vss vss 1.4 8 1
+mos MRC    sky130_fd_pr__nfet_01v8 vbcm vbnc rf vss 5 1 1
+mos MRS    sky130_fd_pr__nfet_01v8 rf vbcm vss vss 10 10 1
 # NMOS cascodes (100 / 1 nf 20 a side)
 mos MCD1   sky130_fd_pr__nfet_01v8 vss vss vss vss 5 1 1
 mos MCPa   sky130_fd_pr__nfet_01v8 outp vbnc foldp vss 50 1 10
@@ -604,23 +624,43 @@ mos M2b    sky130_fd_pr__pfet_01v8_lvt foldp inn tail tail 144 1 16
 mos M1b    sky130_fd_pr__pfet_01v8_lvt foldn inp tail tail 144 1 16
 mos M0D2   sky130_fd_pr__pfet_01v8_lvt tail tail tail tail 9 1 1
 rails
-set rowx2 $X
+set rowxb $X
 
 set OTA1_PORTS {inp inn outp outn vcm ib p1 p1b p2 p2b vdd vss}
 set OTA1_NETS [concat $OTA1_PORTS {refc vbpc vbn b2c vbnc b3c vbcm rf tail foldn foldp
     topp topn vcmfb vcms cap_ap cap_bp cap_an cap_bn su}]
 set chtop [channel $OTA1_NETS [expr {$TOP + 300}]]
-# CMFB and sampling capacitors above the channel, right of the row's stubs
-set x [expr {$rowx2 + 400}]
+set trackb $TRACK
+set stubsb $STUBS
+# trunks: one a net of the lower channel, right of both rows
+set xt [expr {max($rowxa, $rowxb) + 400}]
+set exta [dict create]
+set extb [dict create]
+foreach net $netsa {
+    dict lappend exta $net $xt
+    dict lappend extb $net $xt
+    set ya [dict get $tracka $net]
+    set yb [dict get $trackb $net]
+    R metal3 [expr {$xt - 50}] [expr {$ya - 50}] [expr {$xt + 50}] [expr {$yb + 50}]
+    V2 $xt $ya
+    V2 $xt $yb
+    incr xt 200
+}
+set TRACK $tracka
+set STUBS $stubsa
+route $exta
+set TRACK $trackb
+set STUBS $stubsb
+# CMFB and sampling capacitors above the upper channel, right of the trunks
+set x [expr {$xt + 400}]
 set ycap [expr {$chtop + 600}]
 set x [mim CC1 outp vcms 14 14 $x $ycap]
 set x [mim CC2 outn vcms 14 14 $x $ycap]
 set x [mim CSP cap_ap cap_bp 7 7 $x $ycap]
 set x [mim CSN cap_an cap_bn 7 7 $x $ycap]
 set xr [expr {$x + 200}]
-set ext [dict create]
-foreach p $OTA1_PORTS {dict lappend ext $p $xr}
-route $ext
+foreach p $OTA1_PORTS {dict lappend extb $p $xr}
+route $extb
 set i 1
 foreach p $OTA1_PORTS {
     pin $p $xr metal2
@@ -631,6 +671,7 @@ puts "es_ota1: [expr {$xr / 200.0}] x [expr {($ycap + 3200) / 200.0}] um"
 select top cell
 set OTA1 [dict create xr $xr track $TRACK bb [box values]]
 save es_ota1
+set Y0 0
 
 # ------------------------------------------------------------------------------
 # es_int1: es_ota1 left, es_sc1 right; the shared nets jog across the gap
