@@ -19,8 +19,9 @@ set cycles       256
 set rst_cycles   30
 set probe_cycle  10
 
-# OTA1 tail device, through its flattened instance name
-set tail_probe {@m.xmod.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8[id]}
+# OTA1 tail node, through its flattened name (the tail device is drawn, and
+# an extracted device cannot be probed)
+set tail_node {xmod.xint1.xi.xota.tail}
 
 proc fail {message} {
     puts stderr "density: $message"
@@ -99,10 +100,11 @@ xmod inp inn vcm vrefp vrefn clk rst_n tmode bs vdd 0 es_mod
 cbs bs 0 5f
 bx1 x1 0 v = v(xmod.x1p) - v(xmod.x1n)
 bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
-.save v(clk) v(bs) v(rst_n) v(x1) v(x2) $tail_probe
+btail tail_vsd 0 v = v(vdd) - v($tail_node)
+.save v(clk) v(bs) v(rst_n) v(x1) v(x2) v(tail_vsd)
 .tran 1n {t_stop} 0 5n
 .meas tran x1_probe find v(x1) at={t_probe}
-.meas tran tail_min min $tail_probe from={t_release} to={t_release + $probe_cycle * period}
+.meas tran tail_vsd_min min v(tail_vsd) from={t_release} to={t_release + $probe_cycle * period}
 .control
 run
 wrdata density_bits.txt v(clk) v(bs) v(rst_n) v(x1) v(x2)
@@ -114,8 +116,8 @@ quit
 spit $dir/density_mod.sp [deck "* es_mod density run" $body]
 set log [ngspice density_mod]
 set x1_transistor [figure $log x1_probe]
-set tail_min [figure $log tail_min]
-puts "ota1_tail_min_ua = [format %.2f [expr {abs($tail_min) * 1e6}]]"
+set tail_vsd_min [figure $log tail_vsd_min]
+puts "ota1_tail_vsd_min_v = [format %.3f $tail_vsd_min]"
 puts "x1_cycle10_mv = [format %.3f [expr {$x1_transistor * 1e3}]]"
 
 if {[catch {exec $python -m measure.count transistor $dir/density_bits.txt --vdd $vdd --cycles $cycles --columns clk,bs,rst_n,x1,x2} ones_transistor]} {

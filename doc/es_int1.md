@@ -1,0 +1,32 @@
+# es_int1: first integrator, drawn
+
+OTA1 (es_ota1) and its switches and capacitors (es_sc1), drawn by one Magic script
+(`mag/es_int1.tcl`, `make layout`) from the kit's device generators. The script writes
+build/layout/*.mag and es_int1.gds; `make layout_png` draws the picture below.
+
+![es_int1 layout](plots/es_int1_layout.png)
+
+## Plan
+
+| cell | size (um) | plan |
+|---|---|---|
+| es_sc1 | 254 x 178 | one row of switches and gating gates (NMOS on a vss rail, PMOS on a vdd rail), a metal2 channel above it, and the Cs1 / Cf1 array above the channel: 10 x 6 units of 15.5 x 15.5 um, core 8 x 4 (Cs1 4 and Cf1 12 a side) point-symmetric about the centre, a ring of 28 dummies with both plates on vss |
+| es_ota1 | 657 x 81 | two rows: the sinks below; bias, NMOS cascodes, CMFB switches and resistor, PMOS bias, tail, tops, PMOS cascodes and the input pair (own n-well on the tail) above; each row with its channel, joined by metal3 trunks; CMFB and sampling capacitors right of the trunks |
+| es_int1 | 927 x 234 | es_ota1 left, its channel under es_sc1's; the eleven shared nets jog across the gap on metal3 |
+
+Matched devices (input pair, tops, both cascodes, sinks) are split in halves placed
+A B B A between dummies whose terminals all sit on the body net. Every device has its own guard
+ring; every terminal rises on a metal3 stub to its net's metal2 track.
+
+## Specification
+
+| figure | tt | ss_cold | ff_hot | limit | how |
+|---|---|---|---|---|---|
+| DRC (KLayout deck and Magic) | 0 | | | 0 | `signoff run signoff/es_int1.toml --only drc,lvs` |
+| LVS | match | | | match | the same run |
+| int1_ac.gain_db, OTA1 in situ, extracted | 73.97 | 74.23 | 68.83 | >= 60 dB | `signoff sim signoff/es_int1.toml int1_ac --corner C` |
+| wiring between the leaves on sump, sumn, x1p, x1n | 7.5, 9.9, 9.9, 9.1 fF | | | | es_int1's extraction less its leaves' (`signoff extract`); 10 fF each in spice/es_int1w.spice |
+| area | 216,620 um2 | | | | es_int1.area_um2 |
+
+Fault 3 (tests/faults/cf1_unit_other_side.patch) turns the top-left Cf1 unit of the p side into
+an n-side unit; lvs then fails on XCFP0 and XCFN0 (2643 and 3123 um2 of MIM against 2883).
