@@ -24,7 +24,7 @@ failure met so far has a short note under docs/notes/.
 
 The figures below come from the sign-off run that `make test` makes (`signoff run`, in a clean
 clone on 2026-12-23) on the schematic: the xschem netlists with junction areas and wire estimates.
-No layout is drawn yet. The behavioural-model rows (SNDR and SFDR) and the counter's rows are not
+The first integrator (es_ota1 and es_sc1 in es_int1) is now drawn; its page is doc/es_int1.md. The behavioural-model rows (SNDR and SFDR) and the counter's rows are not
 built yet and stand in signoff/pending with the project's own loop check, which misses at tt.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
@@ -71,8 +71,9 @@ Two commands do all the set-up and work on a fresh machine:
 44 minutes on 8 cores here; the 4096-cycle sine record alone takes about 28 of them, over the
 plan's 30-minute aim for the whole run. While designing,
 `make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the
-mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_cold, and
-`make schematics` rewrites the xschem leaves from their scripts in xschem/gen/.
+mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_cold,
+`make schematics` rewrites the xschem leaves from their scripts in xschem/gen/, `make layout`
+draws es_int1 with Magic (mag/es_int1.tcl) and `make layout_png` its picture.
 
 ## Layout of the repository
 
