@@ -406,7 +406,8 @@ set CORE {
 }
 # group -> top net, bottom net (the top plate comes first in the netlist)
 set PLATES {Sp {top_p bottom_p} Sn {top_n bottom_n} Fp {sumn outp} Fn {sump outn} D {vss vss}}
-set ANETS {vss top_p top_n sumn sump bottom_p bottom_n outp outn}
+# the summing nodes on the channel's two edges, apart
+set ANETS {sumn top_p bottom_p outp vss outn bottom_n top_n sump}
 
 proc mimunit {name} {
     box values 0 0 0 0
@@ -497,8 +498,11 @@ proc arrayroute {xt0} {
 }
 
 set SC1_PORTS {inp inn vcm vcmi vrefp vrefn tmode rst p1 p1b p1d p1db p2 p2b p2d p2db dp dn sump sumn outp outn vdd vss}
-set SC1_NETS [concat $SC1_PORTS {bottom_p bottom_n top_p top_n input_on input_on_b test_on test_on_b
-    dac_p dac_p_b dac_n dac_n_b input_on_b_stack test_on_b_stack dac_p_b_stack dac_n_b_stack rst_b tmode_b}]
+# tracks bottom up; the summing nodes on the channel's two edges, apart
+set SC1_NETS {sumn outp inp inn vcm vcmi vrefp vrefn tmode rst p1 p1b p1d p1db p2 p2b p2d p2db
+    dp dn vdd vss bottom_p bottom_n top_p top_n input_on input_on_b test_on test_on_b
+    dac_p dac_p_b dac_n dac_n_b input_on_b_stack test_on_b_stack dac_p_b_stack dac_n_b_stack
+    rst_b tmode_b outn sump}
 
 set chtop [channel $SC1_NETS [expr {$TOP + 300}]]
 set ASTUBS {}
@@ -627,8 +631,9 @@ rails
 set rowxb $X
 
 set OTA1_PORTS {inp inn outp outn vcm ib p1 p1b p2 p2b vdd vss}
-set OTA1_NETS [concat $OTA1_PORTS {refc vbpc vbn b2c vbnc b3c vbcm rf tail foldn foldp
-    topp topn vcmfb vcms cap_ap cap_bp cap_an cap_bn su}]
+# tracks bottom up; the inputs on the channel's two edges, apart
+set OTA1_NETS {inn outp vcm ib p1 p1b p2 p2b vdd vss refc vbpc vbn b2c vbnc b3c vbcm rf tail
+    foldn foldp topp topn vcmfb vcms cap_ap cap_bp cap_an cap_bn su outn inp}
 set chtop [channel $OTA1_NETS [expr {$TOP + 300}]]
 set trackb $TRACK
 set stubsb $STUBS

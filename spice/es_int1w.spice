@@ -11,8 +11,8 @@
 .subckt es_int1w inp inn vcm vcmi vrefp vrefn tmode rst ib p1 p1b p1d p1db p2 p2b p2d p2db dp dn x1p x1n vdd vss
 xi    inp inn vcm vcmi vrefp vrefn tmode rst ib p1 p1b p1d p1db p2 p2b p2d p2db dp dn x1p x1n vdd vss es_int1
 
-* wiring between the leaves: es_int1's extraction less its leaves' (7.5 to
-* 9.9 fF on these nets), rounded up
+* wiring between the leaves: es_int1's extraction less its leaves' (4.8 to
+* 7.0 fF on these nets), rounded up
 cwsp  xi.sump vss 10f
 cwsn  xi.sumn vss 10f
 cwxp  x1p     vss 10f

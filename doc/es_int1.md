@@ -25,7 +25,8 @@ ring; every terminal rises on a metal3 stub to its net's metal2 track.
 | DRC (KLayout deck and Magic) | 0 | | | 0 | `signoff run signoff/es_int1.toml --only drc,lvs` |
 | LVS | match | | | match | the same run |
 | int1_ac.gain_db, OTA1 in situ, extracted | 73.97 | 74.23 | 68.83 | >= 60 dB | `signoff sim signoff/es_int1.toml int1_ac --corner C` |
-| wiring between the leaves on sump, sumn, x1p, x1n | 7.5, 9.9, 9.9, 9.1 fF | | | | es_int1's extraction less its leaves' (`signoff extract`); 10 fF each in spice/es_int1w.spice |
+| wiring between the leaves on sump, sumn, x1p, x1n | 4.8, 6.5, 7.0, 5.4 fF | | | | es_int1's extraction less its leaves' (`signoff extract`); 10 fF each in spice/es_int1w.spice |
+| summing-node capacitance in es_int1's extraction, sump / sumn | 512 / 492 fF | | | | of which about 280 fF is the Cf1 array's own fringe between its plates' nets, in parallel with Cf1 (4.7%, matched by 4.5% on Cs1) |
 | area | 216,620 um2 | | | | es_int1.area_um2 |
 
 Fault 3 (tests/faults/cf1_unit_other_side.patch) turns the top-left Cf1 unit of the p side into
