@@ -6,12 +6,13 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
+PYTHON_EXE ?= python3
 CONFIG     := signoff/electrum_sigma.toml
 
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists main test pytest signoff typical slow fast mc ron clean
+.PHONY: all netlists layout layout_png main test pytest signoff typical slow fast mc ron clean
 
 all: main
 
@@ -27,6 +28,29 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout of the first integrator (Magic, kit device generators)
+# ------------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/es_int1.gds build/lvs/es_int1.spice
+
+build/layout/es_int1.gds: mag/es_int1.tcl
+	@rm -rf build/layout; mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) mag/es_int1.tcl >build/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+
+# picture of the layout for the datasheet (committed)
+layout_png: build/layout/es_int1.gds
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) mag/es_int1_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/plots/es_int1_layout.png
+
+# the netlist that es_int1's layout is checked against: the level and its leaves
+build/lvs/es_int1.spice: spice/es_int1.spice build/xschem/es_ota1.spice build/xschem/es_sc1.spice
+	@mkdir -p $(@D)
+	cat $^ >$@
 
 # ------------------------------------------------------------------------------
 # Leaf schematics from their generators, run by hand
@@ -59,7 +83,7 @@ pytest:
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the configurations run side by side, each into its own log, printed whole after
-signoff: netlists
+signoff: netlists layout
 	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
