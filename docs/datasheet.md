@@ -85,10 +85,10 @@ figures includes noise, since ngspice's devices are silent in a transient.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 74.3 dB | | | >= 70 dB |
+| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 73.7 dB | | | >= 70 dB |
 | ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
 | test-mode ones | tmode, 20 mismatch samples | 127 to 129 | | | 122 to 134 |
-| supply power | es_mod, 12.6 MHz | 1.17 mW | | | <= 4 mW with the counter |
+| supply power | es_mod, 12.6 MHz | 1.18 mW | | | <= 4 mW with the counter |
 | OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 73.9 dB | 74.2 dB | 68.8 dB | >= 60 dB |
 | OTA1 tail Vsd | worst of the three points | 0.70 V | 0.49 V | 0.94 V | >= 0.2 V |
 | OTA1 phase margin, differential | worse of p1 and p2 | 72.3 deg | 68.3 deg | 73.7 deg | >= 60 deg |
@@ -105,8 +105,9 @@ figures includes noise, since ngspice's devices are silent in a transient.
 | comparator decision, 1 mV at its input | from clkc | 0.86 ns | 1.30 ns | 0.69 ns | before p2d |
 | decision before p2d rises | 1 mV at its input | 0.61 ns | 0.41 ns | 0.67 ns | >= 0 |
 
-The OTA1 and OTA2 rows come from their block benches with es_ota1's settled sizes; the SINAD,
-test-mode and power rows were measured with the first OTA1 and are not yet repeated. The model
+The OTA1, OTA2, SINAD, power and ones-error rows come from runs with es_ota1's settled sizes (the
+ones error at ss_cold and ff_hot at +0.3 V only); the test-mode row was measured with the first
+OTA1. The model
 rows (SNDR and SFDR at 80 dB) are not built yet. OTA1's in-band input noise by .noise is 4.8 uV
 at most (the first OTA1's was 29 uV), led by its NMOS sinks (2.5 uV each) and its pair (1.9 uV
 each).
