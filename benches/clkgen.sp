@@ -83,7 +83,7 @@ ccmp2  rst  0  10f
 csp    sp   0  20f
 csn    sn   0  20f
 
-.save v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(clkc) v(rst)
+.save v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2d) v(clkc)
 +     i(vclock) i(vcells) v(vdd_clock)
 
 .control
@@ -97,12 +97,13 @@ meas tran t_p1_rise  when v(p1)=vhalf   rise=1 td=$&t0
 meas tran t_p1d_rise when v(p1d)=vhalf  rise=1 td=$&t0
 meas tran t_p1_fall  when v(p1)=vhalf   fall=1 td=$&tq
 meas tran t_p1d_fall when v(p1d)=vhalf  fall=1 td=$&tq
+meas tran t_clk_fall  when v(clk)=vhalf   fall=1 td=$&tq
 meas tran t_clkc_rise when v(clkc)=vhalf rise=1 td=$&tq
 meas tran t_p2_rise  when v(p2)=vhalf   rise=1 td=$&tq
 meas tran t_p2d_rise when v(p2d)=vhalf  rise=1 td=$&tq
 meas tran t_p2_fall  when v(p2)=vhalf   fall=1 td=$&t3
 meas tran t_p2d_fall when v(p2d)=vhalf  fall=1 td=$&t3
-meas tran t_clkc_fall when v(clkc)=vhalf fall=1 td=$&t3
+meas tran t_clkc_fall when v(clkc)=vhalf fall=1 td=$&th
 meas tran t_p1_next  when v(p1)=vhalf   rise=1 td=$&t3
 meas tran t_p1d_next when v(p1d)=vhalf  rise=1 td=$&t3
 meas tran t_p1_skew  when v(p1b)=vhalf  fall=1 td=$&t0
@@ -126,8 +127,9 @@ let p1d_lag_ns = (t_p1d_fall - t_p1_fall)*1e9
 let p2d_lag_ns = (t_p2d_fall - t_p2_fall)*1e9
 let p1d_rise_lag_ns = (t_p1d_rise - t_p1_rise)*1e9
 let p2d_rise_lag_ns = (t_p2d_rise - t_p2_rise)*1e9
-let clkc_rise_ns = (t_clkc_rise - t_p1d_fall)*1e9
-let clkc_fall_ns = (t_clkc_fall - t_p2d_fall)*1e9
+let clkc_rise_ns = (t_clkc_rise - t_clk_fall)*1e9
+let clkc_fall_ns = (t_clkc_fall - t_p2d_rise)*1e9
+let strobe_to_p1d_ns = (t_p1d_fall - t_clkc_rise)*1e9
 let clkc_high_ns = (t_clkc_fall - t_clkc_rise)*1e9
 let p1_skew_ns = (t_p1_skew - t_p1_rise)*1e9
 let p1d_skew_ns = (t_p1d_skew - t_p1d_fall)*1e9
@@ -136,7 +138,7 @@ let iswitch_ua = -i_cells*1e6
 print gap_min_ns gap_p1_p2_ns gap_p2_p1_ns gap_delayed_ns
 print p1_width_ns p2_width_ns
 print p1d_lag_ns p2d_lag_ns p1d_rise_lag_ns p2d_rise_lag_ns
-print clkc_rise_ns clkc_fall_ns clkc_high_ns
+print clkc_rise_ns clkc_fall_ns clkc_high_ns strobe_to_p1d_ns
 print p1_skew_ns p1d_skew_ns
 print iavg_ua iswitch_ua
 .endc

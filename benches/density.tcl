@@ -142,6 +142,7 @@ if {[catch {exec vvp -n $dir/model.vvp +cycles=$cycles +vin=$vin +vref=$vref \
 }
 set x1_model [figure $model_log x1_probe_v]
 puts "x1_cycle10_model_mv = [format %.3f [expr {$x1_model * 1e3}]]"
+puts "x1_cycle10_error_mv = [format %.3f [expr {abs($x1_transistor - $x1_model) * 1e3}]]"
 
 if {[catch {exec $python -m measure.count model $dir/model_bits.txt --cycles $cycles} ones_model]} {
     fail "model count: $ones_model"

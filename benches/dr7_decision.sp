@@ -37,12 +37,12 @@ cload_p2db p2db 0 60f
 * b: y = +10 uV, c: -10 uV, d: slow ramp of y over ramp_span.
 * The summer's top nodes float between its resets, as in the modulator, so
 * charge left by the comparator's reset would read as offset in case d.
-.subckt case up_source un_source vcm clkc_source p1_source p1d_source p1db_source rst_source supply
+.subckt case up_source un_source vcm clkc_source p2_source p1d_source p1db_source rst_source supply
 + dp dn rs inp inn bs
 vmeter supply vdd_local 0
 * phase wiring to this case
 rclkc clkc_source clkc 1
-rp1 p1_source p1 1
+rp2 p2_source p2 1
 rp1d p1d_source p1d 1
 rp1db p1db_source p1db 1
 rrst rst_source rst 1
@@ -50,7 +50,7 @@ rup up_source up 100
 run un_source un 100
 vtmode tmode 0 0
 xsum up un vcm vcm vcm vcm vcm tmode p1d p1db rs rsb inp inn vdd_local 0 es_sum
-xcmp inp inn clkc p1 rst dp dn rs rsb d db bs vdd_local 0 es_cmp
+xcmp inp inn clkc p2 rst dp dn rs rsb d db bs vdd_local 0 es_cmp
 * DAC gating of es_sc1: 4 gates of 1-2 um plus wire (estimate)
 cdp dp 0 25f
 cdn dn 0 25f
@@ -69,15 +69,15 @@ vup_c up_c 0 {vcm - 5u}
 vun_c un_c 0 {vcm + 5u}
 vup_d up_d 0 pwl(0 {vcm - ramp_span / 4} {ramp_cycles * period} {vcm + ramp_span / 4})
 vun_d un_d 0 pwl(0 {vcm + ramp_span / 4} {ramp_cycles * period} {vcm - ramp_span / 4})
-xa up_a un_a vcm clkc_source p1_source p1d_source p1db_source rst_source supply dp_a dn_a rs_a inp_a inn_a bs_a case
-xb up_b un_b vcm clkc_source p1_source p1d_source p1db_source rst_source supply dp_b dn_b rs_b inp_b inn_b bs_b case
-xc up_c un_c vcm clkc_source p1_source p1d_source p1db_source rst_source supply dp_c dn_c rs_c inp_c inn_c bs_c case
-xd up_d un_d vcm clkc_source p1_source p1d_source p1db_source rst_source supply dp_d dn_d rs_d inp_d inn_d bs_d case
+xa up_a un_a vcm clkc_source p2 p1d_source p1db_source rst_source supply dp_a dn_a rs_a inp_a inn_a bs_a case
+xb up_b un_b vcm clkc_source p2 p1d_source p1db_source rst_source supply dp_b dn_b rs_b inp_b inn_b bs_b case
+xc up_c un_c vcm clkc_source p2 p1d_source p1db_source rst_source supply dp_c dn_c rs_c inp_c inn_c bs_c case
+xd up_d un_d vcm clkc_source p2 p1d_source p1db_source rst_source supply dp_d dn_d rs_d inp_d inn_d bs_d case
 
 .tran 0.05n {(ramp_cycles + 1) * period}
-.save v(half) v(p2d) v(xa.clkc) v(dp_a) v(dn_a) v(rs_a) v(inp_a) v(inn_a) i(v.xa.vmeter)
-+ v(dp_b) v(dn_b) v(rs_b) v(dp_c) v(dn_c) v(rs_c) v(dp_d) v(dn_d) v(up_d) v(un_d)
-+ v(bs_a) v(clk)
+.save v(half) v(p2d) v(p1d_source) v(xa.clkc) v(dp_a) v(dn_a) v(rs_a) v(inp_a) v(inn_a) i(v.xa.vmeter)
++ v(dp_b) v(dn_b) v(rs_b) v(dp_c) v(dn_c) v(rs_c) v(dp_d) v(dn_d) v(rs_d) v(up_d) v(un_d)
++ v(bs_d) v(clk)
 
 .control
 run
@@ -121,10 +121,11 @@ let decided_b = (v(dp_b) + v(dn_b) + abs(v(dp_b) - v(dn_b))) / 2
 let decided_c = (v(dp_c) + v(dn_c) + abs(v(dp_c) - v(dn_c))) / 2
 let both_b = (time gt 357n) * (v(dp_b) + v(dn_b) - abs(v(dp_b) - v(dn_b))) / 2
 let both_c = (time gt 357n) * (v(dp_c) + v(dn_c) - abs(v(dp_c) - v(dn_c))) / 2
-* while the comparator is clocked; rs ends at p1, after dp and dn clear
-let clocked = (v(xa.clkc) gt level) & (time gt 357n)
-let early_b = (v(rs_b) gt level) & (decided_b lt level) & clocked
-let early_c = (v(rs_c) gt level) & (decided_c lt level) & clocked
+* dp and dn are held from the decision until the next strobe, so an
+* undecided comparator with rs high is an early reset at any time
+let after = time gt 357n
+let early_b = (v(rs_b) gt level) & (decided_b lt level) & after
+let early_c = (v(rs_c) gt level) & (decided_c lt level) & after
 let rs_before_valid = max(vecmax(early_b), vecmax(early_c))
 let both_high = (vecmax(both_b) gt level) | (vecmax(both_c) gt level)
 meas tran decided_rise_b when decided_b=$&level rise=1 td=357n
@@ -134,15 +135,19 @@ echo "rs_before_valid = $&rs_before_valid"
 echo "both_high = $&both_high"
 echo "decide_ns_10uv = $&decide_ns_10uv"
 
-* Decision kept for the counter: bs after the first clk fall out of reset, d
-* held low by rst
-meas tran clk_fall when v(clk)=$&level fall=1 td=258n
-meas tran bs_rise_a when v(bs_a)=$&level rise=1 td=258n
-meas tran bs_in_reset find v(bs_a) at=19n
-let bs_ns = (bs_rise_a - clk_fall) * 1e9
-let rst_holds_d = bs_in_reset lt level
-echo "bs_ns = $&bs_ns"
-echo "rst_holds_d = $&rst_holds_d"
+* Summer reset during p1d (DR20): one flag for each case that shows it
+let p1d_high = v(p1d_source) gt level
+let overlap_a = vecmax((v(rs_a) gt level) & p1d_high)
+let overlap_b = vecmax((v(rs_b) gt level) & p1d_high)
+let overlap_c = vecmax((v(rs_c) gt level) & p1d_high)
+let overlap_d = vecmax((v(rs_d) gt level) & p1d_high)
+let rs_in_p1d = overlap_a + overlap_b + overlap_c + overlap_d
+echo "rs_in_p1d = $&rs_in_p1d"
+
+* Strobe inside p1 (DR12): p1d falls after the 10 uV decision
+meas tran p1d_fall when v(p1d_source)=$&level fall=1 td=357n
+let p1d_after_decision_ns = (p1d_fall - max(decided_rise_b, decided_rise_c)) * 1e9
+echo "p1d_after_decision_ns = $&p1d_after_decision_ns"
 
 * Offset from the slow ramp, referred to y: input at the first dp decision
 meas tran first_dp when v(dp_d)=$&level rise=1 td=357n
@@ -150,6 +155,14 @@ meas tran ramp_p find v(up_d) at=first_dp
 meas tran ramp_n find v(un_d) at=first_dp
 let offset_mv = (ramp_p - ramp_n) * 1e3
 echo "offset_mv = $&offset_mv"
+
+* Decision kept for the counter: bs rises in the cycle where the ramp's
+* first dp decision lands, measured from that cycle's clk fall
+meas tran bs_rise_d when v(bs_d)=$&level rise=1 td=357n
+let before_dp = first_dp - 5n
+meas tran clk_fall_d when v(clk)=$&level fall=1 td=$&before_dp
+let bs_ns = (bs_rise_d - clk_fall_d) * 1e9
+echo "bs_ns = $&bs_ns"
 
 * Supply current, one period
 let cycle_end = clkc_rise + 79.365n

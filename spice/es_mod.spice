@@ -17,7 +17,7 @@ xint2 x1p x1n vcm vcmi rst ib2 p1 p1b p1d p1db p2 p2b p2d p2db x2p x2n vdd vss e
 
 * feed-forward summer and quantizer
 xsum  inp inn x1p x1n x2p x2n vcm tmode p1d p1db rs rsb sp sn vdd vss es_sum
-xcmp  sp sn clkc p1 rst dp dn rs rsb d db bs vdd vss es_cmp
+xcmp  sp sn clkc p2 rst dp dn rs rsb d db bs vdd vss es_cmp
 
 * wire estimates, phase lines across the core
 cwp1  p1   vss 40f
