@@ -75,8 +75,8 @@ xc up_c un_c vcm clkc_source p2 p1d_source p1db_source rst_source supply dp_c dn
 xd up_d un_d vcm clkc_source p2 p1d_source p1db_source rst_source supply dp_d dn_d rs_d inp_d inn_d bs_d case
 
 .tran 0.05n {(ramp_cycles + 1) * period}
-.save v(half) v(p2d) v(p1d_source) v(xa.clkc) v(dp_a) v(dn_a) v(rs_a) v(inp_a) v(inn_a) i(v.xa.vmeter)
-+ v(dp_b) v(dn_b) v(rs_b) v(dp_c) v(dn_c) v(rs_c) v(dp_d) v(dn_d) v(rs_d) v(up_d) v(un_d)
+.save v(half) v(p2) v(p2d) v(p1d_source) v(xa.clkc) v(dp_a) v(dn_a) v(rs_a) v(inp_a) v(inn_a) i(v.xa.vmeter)
++ v(dp_b) v(dn_b) v(rs_b) v(dp_c) v(dn_c) v(rs_c) v(dp_d) v(rs_d) v(up_d) v(un_d)
 + v(bs_d) v(clk)
 
 .control
@@ -148,6 +148,17 @@ echo "rs_in_p1d = $&rs_in_p1d"
 meas tran p1d_fall when v(p1d_source)=$&level fall=1 td=357n
 let p1d_after_decision_ns = (p1d_fall - max(decided_rise_b, decided_rise_c)) * 1e9
 echo "p1d_after_decision_ns = $&p1d_after_decision_ns"
+
+* DAC gate release: dp falls once p2 has fallen (the held decision is
+* cleared while p2 and clkc are low), so the DAC switch opens after the
+* top-plate switch, by dp or by p2d, whichever falls first
+meas tran p2_fall when v(p2)=$&level fall=1 td=357n
+meas tran p2d_fall when v(p2d)=$&level fall=1 td=357n
+meas tran dp_fall_a when v(dp_a)=$&level fall=1 td=357n
+let dp_fall_after_p2_ns = (dp_fall_a - p2_fall) * 1e9
+let dp_fall_after_p2d_ns = (dp_fall_a - p2d_fall) * 1e9
+echo "dp_fall_after_p2_ns = $&dp_fall_after_p2_ns"
+echo "dp_fall_after_p2d_ns = $&dp_fall_after_p2d_ns"
 
 * Offset from the slow ramp, referred to y: input at the first dp decision
 meas tran first_dp when v(dp_d)=$&level rise=1 td=357n

@@ -33,6 +33,17 @@ rtm   tm_s   tmode 100
 * the 5 ns step ceiling is left to the edges to refine
 .options klu trtol=10
 
+* Time marks: breakpoints from 0.3 to 2.4 ns after clk starts to fall, where
+* the comparator strobes and regenerates. Without them the solver crossed a
+* regeneration at ff_hot in one 0.2 ns step and decided against 43 mV. The
+* marks drive only their own loads, so they touch no block.
+vmark1 mark1 0 pulse(0 1 {period/2 + 0.3n} 0.1n 0.1n 0.1n {period})
+vmark2 mark2 0 pulse(0 1 {period/2 + 0.7n} 0.2n 0.2n 0.2n {period})
+vmark3 mark3 0 pulse(0 1 {period/2 + 1.5n} 0.3n 0.3n 0.3n {period})
+rmark1 mark1 0 1meg
+rmark2 mark2 0 1meg
+rmark3 mark3 0 1meg
+
 * differential input: 100 ohm a side
 vinp  inp_s 0 sin({vcm + vin/2}  {amp/2} {fin} {t_release})
 vinn  inn_s 0 sin({vcm - vin/2} {-amp/2} {fin} {t_release})
