@@ -25,11 +25,13 @@ failure met so far has a short note under docs/notes/.
 The figures below come from the sign-off run that `make test` makes (`signoff run`, in a clean
 clone on 2026-12-23) on the schematic: the xschem netlists with junction areas and wire estimates.
 No layout is drawn yet. The behavioural-model rows (SNDR and SFDR) and the counter's rows are not
-built yet and stand in signoff/pending with the project's own loop check, which misses at tt.
+built yet and stand in signoff/pending. The rows of es_sum, es_cmp and es_clkgen (clkgen, dr7_decision,
+density, sine) were rerun with `signoff sim` at each corner after the comparator was moved into p1;
+the sine record then took 23 minutes at tt on one thread.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 74.3 dB | | | sine |
+| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 74.7 dB | | | sine |
 | density: ones error against the model, -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
 | testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 127 to 129 | | | testmode |
 | power: es_mod alone (counter not built) | <= 4 mW, tt | 1.17 mW | | | power |
@@ -41,9 +43,12 @@ built yet and stand in signoff/pending with the project's own loop check, which 
 | startup: settling after 1 us and 20 us ramps | <= 50 us | 18.9 us | 19.1 us | 18.8 us | startup |
 | bias_on: reference current after the ramps | >= 2 uA | 10.1 uA | 6.9 uA | 14.4 uA | startup |
 | tg_ron (project row): es_sc1 gates, 0.55 to 1.25 V | <= 500 ohm | 200 ohm | 393 ohm | 148 ohm | ron_tg |
-| phase_gap (project row) | 1 to 4 ns | 1.68 ns | 2.10 ns | 1.47 ns | clkgen |
-| decision_before_dac (project row), 1 mV at the comparator | >= 0 ns | 0.61 ns | 0.41 ns | 0.67 ns | dr7_decision |
-| loop_equations (project row): failing cycles of 256 | 0 | 8, 3, 4 | 0 | 0 | density (pending) |
+| phase_gap (project row) | 1 to 4 ns | 1.61 ns | 1.91 ns | 1.41 ns | clkgen |
+| phase_width, phase_width_p1 (project rows) | >= 34 ns | 37.8, 37.8 ns | 37.4, 37.4 ns | 37.9, 38.1 ns | clkgen |
+| decision_before_dac (project row), 1 mV at the comparator | >= 0 ns | 4.08 ns | 4.80 ns | 3.61 ns | dr7_decision |
+| no_early_reset, no_double_dac, rs_outside_p1d (project rows) | 0 flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | dr7_decision |
+| loop_equations (project row): failing cycles of 256, -0.3, 0, +0.3 V | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
+| x1_cycle10 (project row): x1 at cycle 10 less the model's, -0.3, 0, +0.3 V | <= 5 mV, tt | 0.31, 1.11, 0.29 mV | | | density |
 | sndr, sfdr: model | >= 80 dB | not built | | | model (pending) |
 
 The spectrum of that run's 4096-bit record is docs/plots/sine_tt_spectrum.png (made by
@@ -78,7 +83,7 @@ mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen), written by the scripts in xschem/gen/ |
+| xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen); es_sum, es_cmp and es_clkgen drawn by hand, the others written by the scripts in xschem/gen/ |
 | spice/ | levels above the leaves: es_int1, es_int2, es_mod |
 | benches/ | ngspice decks and the density command bench |
 | model/ | real-number SystemVerilog model and its bench |

@@ -44,15 +44,17 @@ The modulator cell es_mod (spice/es_mod.spice) has the following pins.
 Each clock period has two non-overlapping phases. In p1 (clk high) the first integrator's sampling
 capacitors take the input on their bottom plates through transmission gates on p1d, with their
 top plates on vcmi. The second integrator samples x1 in the same phase, and the summer's bottom
-plates follow u, x1 and x2 while its top nodes float. When p1d falls the summer's charge is frozen
-and the StrongARM comparator is clocked (clkc). In p2 the sampling capacitors move onto the
-summing nodes, and the first integrator's bottom plates go to vrefp or vrefn through gates opened
-by p2d and the held decision.
+plates follow u, x1 and x2 while its top nodes float. As clk falls the StrongARM comparator is
+strobed (clkc), while p1d still holds the summer's bottom plates on their inputs; p1d falls only
+after the decision, so the gates' channel charge at its fall does not reach the comparator. In p2
+the sampling capacitors move onto the summing nodes, and the first integrator's bottom plates go
+to vrefp or vrefn through gates opened by p2d and the held decision.
 
-The comparator holds dp or dn from its decision until p1 rises, so the reference gate opens with
-p2d and never on an old bit, and the StrongARM itself resets as clk rises. The summer resets to
-vcm from about 1 ns after a valid decision until p1 rises, which also clears the charge that the
-StrongARM's reset couples onto its inputs. A NAND latch keeps the decision for bs.
+The comparator holds dp or dn from its decision until p2 has fallen, so the reference gate opens
+with p2d and never on an old bit; the StrongARM itself resets as p2d rises. The summer resets to
+vcm on rs = p2 AND (dp OR dn OR rst): only after a decision and never while p1d is high, and it
+takes the charge that the StrongARM's reset couples onto its inputs. A NAND latch keeps the
+decision for bs.
 
 While rst_n is low, switches tie both summing nodes of each integrator to vcmi and short its
 outputs, so the loop starts from x1 = x2 = 0, as the model does. The first bit after rst_n rises
@@ -60,8 +62,9 @@ is the decision at the end of that p1.
 
 ## 4. Blocks
 
-The design is partitioned into the following cells. Leaves are xschem schematics written by the
-scripts in xschem/gen/, and the levels above them are hand-written SPICE.
+The design is partitioned into the following cells. Leaves are xschem schematics (es_sum, es_cmp
+and es_clkgen drawn by hand, the others still written by the scripts in xschem/gen/), and the
+levels above them are hand-written SPICE.
 
 | cell | kind | contents |
 |---|---|---|
@@ -70,9 +73,9 @@ scripts in xschem/gen/, and the levels above them are hand-written SPICE.
 | es_ota2 | leaf | the same topology at 50 uA of tail |
 | es_sc1 | leaf | Cs1 = 4 and Cf1 = 12 units of 490 fF a side; lvt transmission gates 30/0.15 and 40/0.35; DAC gating; reset switches |
 | es_sc2 | leaf | Cs2 = Cf2 = 4 units of 100 fF a side |
-| es_sum | leaf | 3 : 11 : 4 units of 50 fF a side, bottom plates on p1d, reset on rs |
-| es_cmp | leaf | StrongARM latch, cross-coupled sense NORs, decision held until p1, delayed summer reset, NAND latch and bs buffer |
-| es_clkgen | leaf | NAND non-overlap generator, delayed phases p1d and p2d, comparator clock, reset buffer |
+| es_sum | leaf | 3 : 11 : 4 units of 50 fF a side, bottom plates on p1d until after the decision, reset on rs; 46 MOSFETs |
+| es_cmp | leaf | StrongARM latch strobed inside p1, sense inverters, decision held until p2 has fallen, rs = p2 AND (dp OR dn OR rst), NAND latch and bs buffer; 45 MOSFETs |
+| es_clkgen | leaf | NAND/NOR non-overlap generator, p1d delayed past the decision, p2d, comparator clock NOR(clk, p2d), reset inverter; 38 MOSFETs |
 | es_int1, es_int2 | level | OTA with its switches and capacitors |
 | es_mod | level | bias, both integrators, summer, comparator and clock generator |
 
@@ -84,7 +87,7 @@ figures includes noise, since ngspice's devices are silent in a transient.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 74.3 dB | | | >= 70 dB |
+| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 74.7 dB | | | >= 70 dB |
 | ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
 | test-mode ones | tmode, 20 mismatch samples | 127 to 129 | | | 122 to 134 |
 | supply power | es_mod, 12.6 MHz | 1.17 mW | | | <= 4 mW with the counter |
@@ -98,11 +101,21 @@ figures includes noise, since ngspice's devices are silent in a transient.
 | bias reference current | after the ramps | 10.1 uA | 6.9 uA | 14.4 uA | >= 2 uA |
 | vcmi | | 0.559 V | 0.504 V | 0.554 V | |
 | es_sc1 gate resistance | 0.55 to 1.25 V | 200 ohm | 393 ohm | 148 ohm | <= 500 ohm |
-| phase gap | with the switch loads | 1.68 ns | 2.10 ns | 1.47 ns | 1 to 4 ns |
-| p1, p2 width | | 38.0, 37.8 ns | 37.7, 37.3 ns | 38.2, 38.1 ns | >= 34 ns |
-| comparator decision, 1 mV at its input | from clkc | 0.86 ns | 1.30 ns | 0.69 ns | before p2d |
-| decision before p2d rises | 1 mV at its input | 0.61 ns | 0.41 ns | 0.67 ns | >= 0 |
+| phase gap | with the switch loads | 1.61 ns | 1.91 ns | 1.41 ns | 1 to 4 ns |
+| p1, p2 width | | 37.8, 37.8 ns | 37.4, 37.4 ns | 38.1, 37.9 ns | >= 34 ns |
+| p1d after p1 falls | | 1.53 ns | 1.79 ns | 1.39 ns | |
+| comparator strobe | clkc rise after clk falls | 0.25 ns | 0.35 ns | 0.18 ns | |
+| comparator decision, 1 mV at its input | from clkc | 0.37 ns | 0.61 ns | 0.28 ns | before p2d |
+| comparator decision, 10 uV of y | from clkc | 0.43 ns | 0.74 ns | 0.31 ns | |
+| decision before p2d rises | 1 mV at its input | 4.08 ns | 4.80 ns | 3.61 ns | >= 0 |
+| p1d falls after the 10 uV decision | | 1.66 ns | 1.70 ns | 1.59 ns | > 0 |
+| summer reset during p1d | four cases | 0 | 0 | 0 | 0 flags |
+| comparator offset, referred to y | slow ramp | -0.52 mV | -2.02 mV | -0.37 mV | |
+| loop-check failures | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | 0 |
+| x1 at cycle 10 less the model's | -0.3, 0, +0.3 V | 0.3, 1.1, 0.3 mV | 8.4, 16.4, 8.4 mV | 0.8, 0.0, 0.8 mV | <= 5 mV at tt |
 
+The clock, comparator, loop-check and sine figures come from `signoff sim` runs of clkgen,
+dr7_decision, density and sine at each corner after the comparator's strobe was moved into p1.
 The OTA1 figures come from its block benches as first built, which the sign-off run repeats. The
 model rows (SNDR and SFDR at 80 dB) are not built yet. OTA1's .noise estimate is 29 uV rms in band
 at tt against a budget of 6 uV, mostly flicker noise of its NMOS current sinks.
@@ -131,7 +144,7 @@ noise, and the noise of the clocked circuit is an estimate from .noise.
 | startup | es_bias from 0 V on 1 us and 20 us ramps |
 | ron_tg | on-resistance of every transmission gate from 0.55 to 1.25 V |
 | clkgen | phase gaps, widths and delays with the switches as load |
-| dr7_decision | es_sum and es_cmp from es_clkgen: decision time, reset order, offset with floating summer nodes |
+| dr7_decision | es_sum and es_cmp from es_clkgen: decision time, reset order, summer reset against p1d, offset with floating summer nodes |
 | density | 256 cycles of es_mod at -0.3, 0 and +0.3 V against the model with OTA1's gain and offset from its own run, and the loop check |
 | testmode | 256 cycles with tmode high, 20 mismatch samples |
 | power | supply power over 256 cycles |

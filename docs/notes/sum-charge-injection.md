@@ -14,3 +14,6 @@ finds 3 to 8 cycles of 256 where the comparator decides against y: there the slo
 send most of a gate's charge to the driven side, and the dummy takes back more than was left on
 the plate. The loop-check row stays pending until the summer's top node is held by a switch that
 opens before p1d.
+
+Later the comparator was moved instead: it now strobes inside p1, before p1d falls, and the
+dummies are gone (cmp-strobe-in-p1.md).
