@@ -77,7 +77,7 @@ Two commands do all the set-up and work on a fresh machine:
 plan's 30-minute aim for the whole run. While designing,
 `make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the
 mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_cold, and
-`make schematics` rewrites the xschem leaves from their scripts in xschem/gen/.
+`make schematics` rewrites the xschem leaves that still have scripts in xschem/gen/ (es_sum, es_cmp and es_clkgen are drawn by hand).
 
 ## Layout of the repository
 
