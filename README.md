@@ -24,15 +24,9 @@ failure met so far has a short note under doc/notes/.
 
 The figures below come from the sign-off run that `make test` makes (`signoff run`, in a clean
 clone on 2026-12-23) on the schematic: the xschem netlists with junction areas and wire estimates.
-<<<<<<< HEAD
-The first integrator (es_ota1 and es_sc1 in es_int1) is now drawn; its page is doc/es_int1.md. The behavioural-model rows (SNDR and SFDR) and the counter's rows are not
-built yet and stand in signoff/pending with the project's own loop check, which misses at tt.
-=======
-No layout is drawn yet. The behavioural-model rows (SNDR and SFDR) and the counter's rows are not
-built yet and stand in signoff/pending. The rows of es_sum, es_cmp and es_clkgen (clkgen, dr7_decision,
-density, sine) were rerun with `signoff sim` at each corner after the comparator was moved into p1;
-the sine record then took 23 minutes at tt on one thread.
->>>>>>> cmp
+The first integrator (es_ota1 and es_sc1 in es_int1) is drawn; its page is doc/es_int1.md.
+The behavioural-model rows (SNDR and SFDR) and the counter's rows are not built yet and stand in
+signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -81,23 +75,14 @@ Two commands do all the set-up and work on a fresh machine:
 44 minutes on 8 cores here; the 4096-cycle sine record alone takes about 28 of them, over the
 plan's 30-minute aim for the whole run. While designing,
 `make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the
-<<<<<<< HEAD
 mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_cold,
 `make layout` draws es_int1 with Magic (mag/es_int1.tcl) and `make layout_png` its picture.
-=======
-mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_cold, and
-`make schematics` rewrites the xschem leaves that still have scripts in xschem/gen/ (es_sum, es_cmp and es_clkgen are drawn by hand).
->>>>>>> cmp
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-<<<<<<< HEAD
-| xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen); es_ota1 and es_ota2 drawn by hand, the others written by the scripts in xschem/gen/ |
-=======
-| xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen); es_sum, es_cmp and es_clkgen drawn by hand, the others written by the scripts in xschem/gen/ |
->>>>>>> cmp
+| xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen), each drawn by hand |
 | spice/ | levels above the leaves: es_int1, es_int2, es_mod |
 | benches/ | ngspice decks and the density command bench |
 | model/ | real-number SystemVerilog model and its bench |

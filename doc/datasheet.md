@@ -62,15 +62,9 @@ is the decision at the end of that p1.
 
 ## 4. Blocks
 
-<<<<<<< HEAD:doc/datasheet.md
-The design is partitioned into the following cells. Leaves are xschem schematics (es_ota1 and
-es_ota2 drawn by hand, the others written by the scripts in xschem/gen/), and the levels above
-them are hand-written SPICE.
-=======
-The design is partitioned into the following cells. Leaves are xschem schematics (es_sum, es_cmp
-and es_clkgen drawn by hand, the others still written by the scripts in xschem/gen/), and the
-levels above them are hand-written SPICE.
->>>>>>> cmp:docs/datasheet.md
+The design is partitioned into the following cells. Every leaf is an xschem schematic drawn by
+hand, and the levels above them are hand-written SPICE. es_ota1 and es_sc1 are also drawn in
+layout (mag/es_int1.tcl) and simulated from their extraction.
 
 | cell | kind | contents |
 |---|---|---|
@@ -93,11 +87,7 @@ figures includes noise, since ngspice's devices are silent in a transient.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-<<<<<<< HEAD:doc/datasheet.md
-| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 73.7 dB | | | >= 70 dB |
-=======
 | SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 74.7 dB | | | >= 70 dB |
->>>>>>> cmp:docs/datasheet.md
 | ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
 | test-mode ones | tmode, 20 mismatch samples | 127 to 129 | | | 122 to 134 |
 | supply power | es_mod, 12.6 MHz | 1.18 mW | | | <= 4 mW with the counter |
@@ -125,20 +115,8 @@ figures includes noise, since ngspice's devices are silent in a transient.
 | loop-check failures | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | 0 |
 | x1 at cycle 10 less the model's | -0.3, 0, +0.3 V | 0.3, 1.1, 0.3 mV | 8.4, 16.4, 8.4 mV | 0.8, 0.0, 0.8 mV | <= 5 mV at tt |
 
-<<<<<<< HEAD:doc/datasheet.md
-The OTA1, OTA2, SINAD, power and ones-error rows come from runs with es_ota1's settled sizes (the
-ones error at ss_cold and ff_hot at +0.3 V only); the test-mode row was measured with the first
-OTA1. The model
-rows (SNDR and SFDR at 80 dB) are not built yet. OTA1's in-band input noise by .noise is 4.8 uV
-at most (the first OTA1's was 29 uV), led by its NMOS sinks (2.5 uV each) and its pair (1.9 uV
-each).
-=======
-The clock, comparator, loop-check and sine figures come from `signoff sim` runs of clkgen,
-dr7_decision, density and sine at each corner after the comparator's strobe was moved into p1.
-The OTA1 figures come from its block benches as first built, which the sign-off run repeats. The
-model rows (SNDR and SFDR at 80 dB) are not built yet. OTA1's .noise estimate is 29 uV rms in band
-at tt against a budget of 6 uV, mostly flicker noise of its NMOS current sinks.
->>>>>>> cmp:docs/datasheet.md
+The model rows (SNDR and SFDR at 80 dB) are not built yet. OTA1's in-band input noise by .noise
+is 4.8 uV at most (the first OTA1's was 29 uV), led by its NMOS sinks and its pair.
 
 ## 6. Test mode
 
