@@ -27,11 +27,11 @@ clone on 2026-12-23) on the schematic: the xschem netlists with junction areas a
 No layout is drawn yet. The behavioural-model rows (SNDR and SFDR) and the counter's rows are not
 built yet and stand in signoff/pending. The rows of es_sum, es_cmp and es_clkgen (clkgen, dr7_decision,
 density, sine) were rerun with `signoff sim` at each corner after the comparator was moved into p1;
-the sine record then took 23 minutes at tt on one thread.
+the sine record then took 23.1, 23.2 and 21.3 minutes (tt, ss_cold, ff_hot) on one thread.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 74.7 dB | | | sine |
+| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 74.7 dB | 77.5 dB | 74.4 dB | sine |
 | density: ones error against the model, -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
 | testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 127 to 129 | | | testmode |
 | power: es_mod alone (counter not built) | <= 4 mW, tt | 1.17 mW | | | power |

@@ -87,7 +87,7 @@ figures includes noise, since ngspice's devices are silent in a transient.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 74.7 dB | | | >= 70 dB |
+| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 74.7 dB | 77.5 dB | 74.4 dB | >= 70 dB at tt |
 | ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
 | test-mode ones | tmode, 20 mismatch samples | 127 to 129 | | | 122 to 134 |
 | supply power | es_mod, 12.6 MHz | 1.17 mW | | | <= 4 mW with the counter |
