@@ -30,7 +30,7 @@ signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 74.7 dB | | | sine |
+| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 74.7 dB | 77.5 dB | 74.4 dB | sine |
 | density: ones error against the model, -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
 | testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 127 to 129 | | | testmode |
 | power: es_mod alone (counter not built) | <= 4 mW, tt | 1.17 mW | | | power |
