@@ -30,7 +30,9 @@ crefn    vrefn    0        100p
 xbias    vdd vss ib1 ib2 vcmi es_bias
 vib      ib_ota   ib1      0
 rib2     vdd      ib2      10k      noisy=0
-xota     inp inn outp outn vcm ib_ota p1 p1b p2 p2b vdd vss es_ota1
+xota     inp inn outp outn vcm ib_ota p1 p1b p2 p2b vdd_ota vss es_ota1
+* OTA1's own supply current: its tail is drawn, so no device can be probed
+vota     vdd      vdd_ota  0
 
 * integrating phase held: p2 high, p1 low
 vp1      p1_s     0        0
@@ -83,16 +85,17 @@ rdcfn    sumn_l   cfn_dc   1.7e11   noisy=0
 bdccm    cm_dc    0        v = (v(outp) + v(outn))/2 - v(vcm) + v(xota.vbcm)
 rdccm    xota.vcms cm_dc   3.9e5    noisy=0
 
-.save v(outp) v(outn) v(vcm) i(vib)
+.save v(outp) v(outn) v(vcm) i(vib) i(vota)
 
 .control
-let design_tail = 18
+* supply current of OTA1 in units of its reference, as in ota1_ac
+let design_supply = 44.4
 
 op
-let tail = 1e6 * @m.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
+let supply = 1e6 * i(vota)
 let iref = 1e6 * i(vib)
 let cm = 1e3 * ((v(outp) + v(outn))/2 - v(vcm))
-set tail_ua = $&tail
+set supply_ua = $&supply
 set iref_ua = $&iref
 set outcm_mv = $&cm
 
@@ -105,11 +108,11 @@ let total = 1e6 * inoise_total
 set noise_total = $&total
 
 * operating point checks, then the figure; the post ranks the contributors
-echo "tail_ua = $tail_ua"
+echo "supply_ua = $supply_ua"
 echo "iref_ua = $iref_ua"
 echo "outcm_mv = $outcm_mv"
-let tail_error = abs($tail_ua / (design_tail * $iref_ua) - 1)
-if abs($outcm_mv) < 10 & tail_error < 0.1
+let supply_error = abs($supply_ua / (design_supply * $iref_ua) - 1)
+if abs($outcm_mv) < 10 & supply_error < 0.1
   echo "noise_uv = $noise_total"
   set filetype = ascii
   write ota1_noise_summary.raw
