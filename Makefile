@@ -53,17 +53,6 @@ build/lvs/es_int1.spice: spice/es_int1.spice build/xschem/es_ota1.spice build/xs
 	cat $^ >$@
 
 # ------------------------------------------------------------------------------
-# Leaf schematics from their generators, run by hand
-# ------------------------------------------------------------------------------
-
-.PHONY: schematics
-
-schematics:
-	@for script in $(filter-out %/sheet.py,$(wildcard xschem/gen/*.py)); do \
-	  $(PYTHON) $$script || exit 1; \
-	done
-
-# ------------------------------------------------------------------------------
 # Main job: the modulator at the typical corner
 # ------------------------------------------------------------------------------
 
