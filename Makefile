@@ -56,7 +56,7 @@ build/lvs/es_int1.spice: spice/es_int1.spice build/xschem/es_ota1.spice build/xs
 # Main job: the modulator at the typical corner
 # ------------------------------------------------------------------------------
 
-main: netlists
+main: netlists layout
 	signoff sim $(CONFIG) sine --corner tt | tee build/sine_tt.txt
 	$(PYTHON) -m measure.report build/signoff/electrum_sigma.sim.sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
 
@@ -91,19 +91,19 @@ signoff: netlists layout
 
 BENCH ?= density
 
-typical: netlists
+typical: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner tt
 
-slow: netlists
+slow: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner ss_cold
 
-fast: netlists
+fast: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner ff_hot
 
-mc: netlists
+mc: netlists layout
 	signoff sim $(CONFIG) testmode --corner tt
 
-ron: netlists
+ron: netlists layout
 	signoff sim $(CONFIG) ron_tg --corner ss_cold
 
 # ------------------------------------------------------------------------------
@@ -117,7 +117,7 @@ CROSS_BENCHES    := startup ota1_ac ota1_loop ota2_loop ron_tg clkgen dr7_decisi
 .PHONY: crossings
 
 # one worker a bench, its corners in turn: a bench's run folder is shared by its corners
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do \
 	  ( for corner in $(CROSS_CORNERS); do \
