@@ -1,0 +1,191 @@
+electrum-sigma: design review
+=============================
+
+1. Review of the plan
+---------------------
+
+The plan was reviewed once, by reading, against the specification and its locked limits, in three
+parts: ordinary operation at the typical corner, limits and mode changes, and budgets. A second
+reading of the plan added DR8 and DR9, and the first integration of the whole modulator found
+DR10. The first circuit was then reviewed against its netlists, benches and records (DR11 to
+DR16), and the revised plan once more (DR17 to DR20). No limit was eased.
+
+The following table gives each finding with its failing case, severity, fix, the run or test that
+covers it, and its result. Unless a row says otherwise, every result comes from the sign-off run
+of a clean clone (`bash .ci/run`, which runs `make test`, on 2026-12-23), with es_ota1 and es_sc1
+simulated from their extracted layout (capacitance only) and every other leaf from its xschem
+netlist with junction areas and wire estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 18 26
+
+   * - DR
+     - failing case
+     - severity
+     - fix
+     - run or test
+     - result
+   * - DR1
+     - pfet_01v8 input pair at ss_cold leaves the OTA1 tail 0 to 0.3 V
+     - serious
+     - pfet_01v8_lvt pair, n-well on its source; vcmi from a replica in es_bias
+     - ota1_ac prints tail_vsd beside gain_db
+     - tail_vsd 0.70, 0.49, 0.94 V (tt, ss_cold, ff_hot) beside gain_db 74.0, 74.2, 68.8 dB
+   * - DR2
+     - standard-Vt transmission gates have a dead band at 0.9 V at ss_cold
+     - serious
+     - nfet_01v8_lvt and pfet_01v8_lvt gates, 30 and 40 um in es_sc1
+     - project row tg_ron (ron_tg) at every corner; `make ron` sweep in doc/ron_tg.md
+     - es_sc1 gates 190, 393, 138 ohm at most (tt, ss_cold, ff_hot; limit 500)
+   * - DR3
+     - OTA1 current and slew do not close at 300 uA; the DAC may take the old bit
+     - serious
+     - OTA1 at 450 uA; DAC gated by p2d AND the comparator's own held decision
+     - the model bench's OTA1 slew and settling
+     - pending: the model bench is not built yet (signoff/pending, model_terms)
+   * - DR4
+     - OTA benches with static clocks have no operating point
+     - serious
+     - bench-only DC paths; operating point checked before any figure
+     - ota1_ac, ota1_loop, ota1_noise, ota2_loop print outcm_mv and the supply current beside
+       their figures
+     - ota1_ac: outcm_mv -2.1, -5.4, +3.3 (tt, ss_cold, ff_hot); OTA1 supply 435, 290, 640 uA, each within 10% of 44.4 times its own reference; every OTA figure printed only after these checks
+   * - DR5
+     - the noise budget left out OTA1's sampled noise
+     - serious
+     - 490 fF units (Cs1 >= 1.7 pF at cap low); OTA1 noise from .noise
+     - the model bench's noise terms
+     - pending: the model bench is not built yet; OTA1's in-band input noise by .noise (an
+       estimate) is in DR11
+   * - DR6
+     - a reset that shorts Cf1 turns the lvt pair off and loses charge
+     - serious
+     - reset ties the summing nodes to vcmi and shorts outp to outn, 30 cycles
+     - density prints OTA1's tail Vsd over the first 10 cycles and x1 at cycle 10 beside the
+       model's
+     - no failing cycle and a ones error of 1 at every corner and input; x1 at cycle 10 misses the model's by 384, 18 and 16 mV at tt with the extracted core (pending, signoff/pending)
+   * - DR7
+     - a slow decision is erased by the summer reset and races the DAC
+     - serious
+     - DAC gated by p2d AND the held decision; summer reset rs = p2 AND (dp OR dn OR rst)
+     - dr7_decision at y = +1 mV, +10 uV, -10 uV; rows decision_before_dac, no_early_reset,
+       no_double_dac
+     - 1 mV decided 4.08, 4.80, 3.61 ns before p2d rises (tt, ss_cold, ff_hot); no summer reset before valid and never dp and dn together, at every corner
+   * - DR8
+     - with es_sc2 dead at a corner, every row still passes (first-order loop)
+     - serious
+     - each density record is held cycle by cycle to the loop's difference equations
+     - project row loop_equations (density.loop_errors), every corner
+     - loop_equations 0 failing cycles at -0.3, 0 and +0.3 V at tt, ss_cold and ff_hot
+   * - DR9
+     - the counter has no defined start, so a programmed window may never be counted
+     - serious
+     - scan_en falling loads the window, clears the count and starts it; done captures the
+       count for shifting
+     - es_count's bench
+     - pending: es_count is not built yet (signoff/pending holds the rule)
+   * - DR10
+     - the StrongARM's reset, after the summer reset had ended, left its kick on the floating
+       summer node: over 60 mV of y of hysteresis
+     - serious
+     - the StrongARM resets as p2d rises, inside rs, and es_cmp holds dp and dn until p2 has
+       fallen, so the summer reset takes the kick
+     - dr7_decision's ramp case with a floating summer; density's loop check
+     - no repeated decisions in the density records (loop_equations 0 everywhere); the ramp case's figures are printed by dr7_decision at each corner
+   * - DR11
+     - OTA1's in-band input noise was 29 uV (tt), 20 uV of it from each L = 1 NMOS sink,
+       which holds the SNDR row under 80 dB
+     - serious
+     - sinks 240/10, tops 462/4, replica sink one finger of the sinks, NMOS cascodes 100/1, a
+       start-up path for the common-mode loop; seven recorded attempts in
+       doc/notes/ota1-flicker-noise.md
+     - deck ota1_noise (.noise without KLU, input-referred, 1 Hz to 24 kHz, five largest
+       contributors printed), project row ota1_noise <= 6 uV, every corner
+     - ota1_noise 4.75, 4.50, 4.84 uV (tt, ss_cold, ff_hot; row <= 6 uV), extracted es_ota1; met on the third complete sizing (rows 5 and 6 of the note)
+   * - DR12
+     - the comparator decided against y: es_sum's top node floated as p1d fell and its gates'
+       channel charge reached the StrongARM
+     - serious
+     - strobe as clk falls, inside p1, while the bottom plates still hold u, x1 and x2; p1d
+       falls after the decision; the summer's dummies removed
+     - rows loop_equations (every corner) and x1_cycle10 (tt, within 5 mV of the model);
+       dr7_decision.p1d_after_decision_ns
+     - loop_equations 0 at every corner; x1_cycle10 met with the schematic core (0.3, 1.1, 0.3 mV at tt, `signoff sim` before the layout was merged) but missed with the extracted core (384, 18, 16 mV): pending
+   * - DR13
+     - OTA1 gain 62.9 dB at ff_hot and CMFB phase margin 61.9 deg at tt on the schematic leave
+       no room for the layout
+     - serious
+     - longer sinks and tops (DR11) raise the gain; wider NMOS cascodes restore the
+       differential margin; the larger sink gate area slows the common-mode loop
+     - rows ota1_gain, ota1_pm_dm, ota1_pm_cm on the extracted es_ota1; es_int1's int1_ac,
+       extracted
+     - extracted es_ota1: ota1_gain 74.0, 74.2, 68.8 dB; ota1_pm_dm 72.1, 68.0, 73.4 deg; ota1_pm_cm 81.7, 80.8, 82.7 deg (tt, ss_cold, ff_hot); es_int1 int1_ac 68.8 dB worst; the differential margin at ss_cold (68.0 deg) is over the row (60) and the aim (65)
+   * - DR14
+     - the 4096-cycle sine record took 28 minutes on one thread; CI 39 to 44 minutes
+     - serious
+     - es_cmp 45 transistors (93 before), es_clkgen 38 (70 before); decks save only what their
+       posts read; the two configurations run side by side
+     - the sine bench's run time and CI's wall time
+     - es_cmp 45 and es_clkgen 38 transistors; every timing row met. The sine record with the extracted core did not finish within 45 minutes in that run (it ran beside `make crossings`), so the bench is now allowed 70; the 25-minute aim is missed. CI took 78 minutes on 8 cores
+   * - DR15
+     - the leaves were grids of labelled devices written by a Python library
+     - serious for review and LVS
+     - every leaf drawn in xschem with its topology wired; xschem/gen/ retired
+     - `make netlists` builds every netlist from the .sch alone; each leaf's SVG export looked
+       at before its commit
+     - every leaf's netlist equals the generated one device by device, except where its circuit
+       changed (es_ota1, es_sum, es_cmp, es_clkgen); the exports show wired topologies
+   * - DR16
+     - the review table was not where the specification asks
+     - minor
+     - doc/ holds the datasheet, this table, notes and plots
+     - this file
+     - done
+   * - DR17
+     - a patch to a drawn cell's schematic no longer reaches the simulation, so faults 1 and 2
+       would go blind
+     - serious
+     - fault 2 is dp and dn exchanged at es_int1 in spice/es_mod.spice; fault 1 patches
+       es_bias.sch, which stays schematic; fault 3 patches the layout script
+     - faults check of both configurations
+     - faults check of electrum_sigma: dp_dn_exchanged caught by the density row; es_int1: fault 3 caught by lvs; fault 1 waits for the model bench (pending)
+   * - DR18
+     - es_int1's LVS would read ideal capacitors
+     - serious
+     - every netlist that LVS reads holds devices only; the wire estimates between es_ota1 and
+       es_sc1 live in spice/es_int1w.spice, which only the decks read, and come from es_int1's
+       extraction less its leaves'
+     - es_int1's lvs, clean and under fault 3
+     - es_int1 lvs match and drc clean; fault 3 fails lvs; signoff PASS on es_int1
+   * - DR19
+     - a closed-loop noise bench measures its own DC-path resistors (about 14 uV)
+     - serious
+     - ota1_noise drives OTA1's inputs from the bench, servoed at DC, and gives every bench
+       resistor noisy=0
+     - ota1_noise prints its contributors and how many are bench elements
+     - top5_bench_elements = 0 at every corner; every bench resistor has noisy=0
+   * - DR20
+     - a strobe inside p1 with the old reset (no p2 term) would reset the summer while it
+       samples
+     - serious
+     - rs = p2 AND (dp OR dn OR rst); p2 waits for p1d to fall
+     - project row rs_outside_p1d (dr7_decision.rs_in_p1d), every corner
+     - rs_outside_p1d 0 flags at tt, ss_cold and ff_hot
+
+2. Notes on the runs
+--------------------
+
+The loop check of DR8 allows each summer branch 10% and the comparator 30 mV of y. A dead
+integrator or summer branch moves y by far more than that.
+
+x1 at cycle 10 differs from the model's by 8 to 16 mV at ss_cold, where the model does not yet
+carry the integrators' settling and own offset (charge injection at -40 C with the slow devices),
+so the x1_cycle10 row holds at tt only; the counts agree at every corner. The model of the next
+stage of work takes both terms from block simulations.
+
+The noise of a clocked circuit is an estimate from .noise, since ngspice's devices are silent in a
+transient. No transient figure here includes noise. Extracted, es_ota1's devices are listed finger
+by finger, so ota1_noise's five largest contributors name single fingers of the sinks.
+
+The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md.
