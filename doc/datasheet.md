@@ -81,9 +81,11 @@ layout (mag/es_int1.tcl) and simulated from their extraction.
 
 ## 5. Characteristics
 
-The following table gives the characteristics from the sign-off run (`signoff run` through
-`make test`, 2026-12-23) on the schematic. The corners are those of section 7. None of these
-figures includes noise, since ngspice's devices are silent in a transient.
+The following table gives the characteristics from `signoff sim` runs of each bench at each
+corner (2026-12-23), most of them before the drawn core was merged, so they are schematic figures
+unless the row says extracted. The clean-clone sign-off run with es_ota1 and es_sc1 extracted is
+in the README, and doc/es_int1.md gives the drawn integrator. The corners are those of section 7.
+None of these figures includes noise, since ngspice's devices are silent in a transient.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
