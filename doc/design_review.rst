@@ -111,7 +111,7 @@ netlist with junction areas and wire estimates.
        falls after the decision; the summer's dummies removed
      - rows loop_equations (every corner) and x1_cycle10 (tt, within 5 mV of the model);
        dr7_decision.p1d_after_decision_ns
-     - loop_equations 0 at every corner; x1_cycle10 met with the schematic core (0.3, 1.1, 0.3 mV at tt, `signoff sim` before the layout was merged) but missed with the extracted core (384, 18, 16 mV): pending
+     - loop_equations 0 at every corner; x1_cycle10 met with the schematic core (0.3, 1.1, 0.3 mV at tt, `signoff sim` before the layout was merged) but missed with the extracted core (384, 18, 16 mV) from an offset of the drawn es_sc1 (doc/notes/layout-sc1-offset.md): pending
    * - DR13
      - OTA1 gain 62.9 dB at ff_hot and CMFB phase margin 61.9 deg at tt on the schematic leave
        no room for the layout
