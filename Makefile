@@ -35,12 +35,20 @@ build/xschem/%.spice: xschem/%.sch
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/es_int1.gds build/lvs/es_int1.spice
+layout: build/layout/es_int1.gds build/lvs/es_int1.spice build/pex/done
 
 build/layout/es_int1.gds: mag/es_int1.tcl
 	@rm -rf build/layout; mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) mag/es_int1.tcl >build/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+
+# the drawn cells' netlists that the benches simulate (parallel fingers merged;
+# signoff compares each with its schematic and its own extraction)
+build/pex/done: build/layout/es_int1.gds mag/extract.tcl
+	@rm -rf build/pex; mkdir -p build/pex
+	magic -dnull -noconsole -rcfile $(MAGICRC) mag/extract.tcl >build/pex/magic.log 2>&1 </dev/null
+	@test -s build/pex/es_ota1.spice -a -s build/pex/es_sc1.spice || { echo "magic wrote no build/pex netlists (see build/pex/magic.log)"; exit 1; }
+	@touch $@
 
 # picture of the layout for the datasheet (committed)
 layout_png: build/layout/es_int1.gds

@@ -17,7 +17,7 @@ xmod inp inn vcm vrefp vrefn clk rst_n tmode bs vdd 0 es_mod
 cbs bs 0 5f
 
 .save i(vsupply)
-.tran 1n {t_stop} 0 5n
+.tran 1n {t_stop} 0 2n
 
 * whole cycles after the release, supply only (references and clock are the bench's)
 .meas tran supply_avg avg i(vsupply) from={t_release + 10 * period} to={t_release + 266 * period}

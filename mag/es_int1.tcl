@@ -289,7 +289,10 @@ proc channel {nets y0} {
     foreach n $nets {dict set TRACK $n [expr {$y0 + 120 * $i}]; incr i}
     return [expr {$y0 + 120 * ($i - 1)}]
 }
-proc route {ext} {
+# Each inner net's track carries its name, so that the extraction names the
+# net as the schematic does (benches probe tail, vbcm and vcms); the ports are
+# labelled by pin.
+proc route {ext {ports {}}} {
     global STUBS TRACK
     set xr [dict create]
     foreach s $STUBS {
@@ -306,6 +309,10 @@ proc route {ext} {
         set ty [dict get $TRACK $net]
         set xl [lsort -integer $xl]
         R metal2 [expr {[lindex $xl 0] - 60}] [expr {$ty - 40}] [expr {[lindex $xl end] + 60}] [expr {$ty + 40}]
+        if {[lsearch -exact $ports $net] < 0} {
+            box values [expr {[lindex $xl 0] - 40}] [expr {$ty - 40}] [expr {[lindex $xl 0] + 40}] [expr {$ty + 40}]
+            label $net c metal2
+        }
     }
     set STUBS {}
 }
@@ -331,11 +338,18 @@ mos MINPN  sky130_fd_pr__nfet_01v8_lvt bottom_p input_on inp   vss 30 0.15 6
 mos MTMPN  sky130_fd_pr__nfet_01v8_lvt bottom_p test_on  vcm   vss 30 0.15 6
 mos MRHPN  sky130_fd_pr__nfet_01v8_lvt bottom_p dac_p    vrefp vss 30 0.15 6
 mos MRLPN  sky130_fd_pr__nfet_01v8_lvt bottom_p dac_n    vrefn vss 30 0.15 6
-# top-plate switches (lvt, 10 / 0.15 nf 2)
+# top-plate switches (lvt, 10 / 0.15 nf 2), 5 um apart: each one's drain
+# strap ends beside the next one's gate stub, and the gap keeps that phase
+# off the top plate (the same for each plate)
+incr X 1000
 mos MTSP   sky130_fd_pr__nfet_01v8_lvt top_p    p1       vcmi  vss 10 0.15 2
+incr X 1000
 mos MTTP   sky130_fd_pr__nfet_01v8_lvt top_p    p2       sumn  vss 10 0.15 2
+incr X 1000
 mos MTTN   sky130_fd_pr__nfet_01v8_lvt top_n    p2       sump  vss 10 0.15 2
+incr X 1000
 mos MTSN   sky130_fd_pr__nfet_01v8_lvt top_n    p1       vcmi  vss 10 0.15 2
+incr X 1000
 mos MRLNN  sky130_fd_pr__nfet_01v8_lvt bottom_n dac_n    vrefp vss 30 0.15 6
 mos MRHNN  sky130_fd_pr__nfet_01v8_lvt bottom_n dac_p    vrefn vss 30 0.15 6
 mos MTMNN  sky130_fd_pr__nfet_01v8_lvt bottom_n test_on  vcm   vss 30 0.15 6
@@ -498,11 +512,18 @@ proc arrayroute {xt0} {
 }
 
 set SC1_PORTS {inp inn vcm vcmi vrefp vrefn tmode rst p1 p1b p1d p1db p2 p2b p2d p2db dp dn sump sumn outp outn vdd vss}
-# tracks bottom up; the summing nodes on the channel's two edges, apart
-set SC1_NETS {sumn outp inp inn vcm vcmi vrefp vrefn tmode rst p1 p1b p1d p1db p2 p2b p2d p2db
-    dp dn vdd vss bottom_p bottom_n top_p top_n input_on input_on_b test_on test_on_b
-    dac_p dac_p_b dac_n dac_n_b input_on_b_stack test_on_b_stack dac_p_b_stack dac_n_b_stack
-    rst_b tmode_b outn sump}
+# Tracks bottom up.  The phases and gating nearest the devices, so that their
+# stubs stay short; they run the whole row (SC1_FULL), so that every plate
+# stub rising through them crosses each of them once, p and n alike.  Above
+# them the plates, outputs and summing nodes, the p half the mirror image of
+# the n half, each plate between two DC nets: no switching net lies beside a
+# top plate or a summing node.
+set SC1_FULL {input_on_b_stack test_on_b_stack dac_p_b_stack dac_n_b_stack
+    rst_b tmode_b input_on input_on_b test_on test_on_b dac_p dac_p_b dac_n dac_n_b
+    dp dn p2d p2db p1d p1db p2 p2b p1 p1b rst tmode}
+set SC1_NETS [concat $SC1_FULL {
+    vrefp inp bottom_p vss top_p vcmi outp sumn
+    sump outn vcm top_n vdd bottom_n inn vrefn}]
 
 set chtop [channel $SC1_NETS [expr {$TOP + 300}]]
 set ASTUBS {}
@@ -510,7 +531,8 @@ lassign [mimarray 0 [expr {$chtop + 400}]] ax1 ay1
 set ext [arrayroute -400]
 set xlab [expr {-400 - 200 * [llength $ANETS] - 200}]
 foreach p $SC1_PORTS {dict lappend ext $p $xlab}
-route $ext
+foreach n $SC1_FULL {dict lappend ext $n $xlab $rowx2}
+route $ext $SC1_PORTS
 set i 1
 foreach p $SC1_PORTS {
     pin $p $xlab metal2
@@ -653,7 +675,7 @@ foreach net $netsa {
 }
 set TRACK $tracka
 set STUBS $stubsa
-route $exta
+route $exta $OTA1_PORTS
 set TRACK $trackb
 set STUBS $stubsb
 # CMFB and sampling capacitors above the upper channel, right of the trunks
@@ -665,7 +687,7 @@ set x [mim CSP cap_ap cap_bp 7 7 $x $ycap]
 set x [mim CSN cap_an cap_bn 7 7 $x $ycap]
 set xr [expr {$x + 200}]
 foreach p $OTA1_PORTS {dict lappend extb $p $xr}
-route $extb
+route $extb $OTA1_PORTS
 set i 1
 foreach p $OTA1_PORTS {
     pin $p $xr metal2
