@@ -13,8 +13,8 @@ DR16), and the revised plan once more (DR17 to DR20). No limit was eased.
 The following table gives each finding with its failing case, severity, fix, the run or test that
 covers it, and its result. Unless a row says otherwise, every result comes from the sign-off run
 of a clean clone (`bash .ci/run`, which runs `make test`, on 2026-12-23), with es_ota1 and es_sc1
-simulated from their extracted layout (capacitance only) and every other leaf from its xschem
-netlist with junction areas and wire estimates.
+simulated from their extracted layout (capacitance only, mag/extract.tcl, parallel fingers
+merged) and every other leaf from its xschem netlist with junction areas and wire estimates.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ netlist with junction areas and wire estimates.
      - reset ties the summing nodes to vcmi and shorts outp to outn, 30 cycles
      - density prints OTA1's tail Vsd over the first 10 cycles and x1 at cycle 10 beside the
        model's
-     - no failing cycle and a ones error of 1 at every corner and input; x1 at cycle 10 misses the model's by 384, 18 and 16 mV at tt with the extracted core (pending, signoff/pending)
+     - no failing cycle and a ones error of 0 at every corner and input; x1 at cycle 10 misses the model's by 4.0, 5.02 and 2.95 mV at tt with the extracted core (pending, signoff/pending; 384, 18 and 16 mV before es_sc1's channel was redrawn)
    * - DR7
      - a slow decision is erased by the summer reset and races the DAC
      - serious
@@ -111,7 +111,7 @@ netlist with junction areas and wire estimates.
        falls after the decision; the summer's dummies removed
      - rows loop_equations (every corner) and x1_cycle10 (tt, within 5 mV of the model);
        dr7_decision.p1d_after_decision_ns
-     - loop_equations 0 at every corner; x1_cycle10 met with the schematic core (0.3, 1.1, 0.3 mV at tt, `signoff sim` before the layout was merged) but missed with the extracted core (384, 18, 16 mV) from an offset of the drawn es_sc1 (doc/notes/layout-sc1-offset.md): pending
+     - loop_equations 0 at every corner; x1_cycle10 met with the schematic core (0.3, 1.1, 0.3 mV at tt, `signoff sim` before the layout was merged) but missed with the extracted core by 0.02 mV (4.0, 5.02, 2.95 mV; 384, 18, 16 mV before es_sc1's channel was redrawn, doc/notes/layout-sc1-offset.md): pending
    * - DR13
      - OTA1 gain 62.9 dB at ff_hot and CMFB phase margin 61.9 deg at tt on the schematic leave
        no room for the layout
@@ -120,14 +120,14 @@ netlist with junction areas and wire estimates.
        differential margin; the larger sink gate area slows the common-mode loop
      - rows ota1_gain, ota1_pm_dm, ota1_pm_cm on the extracted es_ota1; es_int1's int1_ac,
        extracted
-     - extracted es_ota1: ota1_gain 74.0, 74.2, 68.8 dB; ota1_pm_dm 72.1, 68.0, 73.4 deg; ota1_pm_cm 81.7, 80.8, 82.7 deg (tt, ss_cold, ff_hot); es_int1 int1_ac 68.8 dB worst; the differential margin at ss_cold (68.0 deg) is over the row (60) and the aim (65)
+     - extracted es_ota1: ota1_gain 74.0, 74.2, 68.8 dB; ota1_pm_dm 72.2, 68.0, 73.4 deg; ota1_pm_cm 81.7, 80.8, 82.8 deg (tt, ss_cold, ff_hot); es_int1 int1_ac 68.8 dB worst; the differential margin at ss_cold (68.0 deg) is over the row (60) and the aim (65)
    * - DR14
      - the 4096-cycle sine record took 28 minutes on one thread; CI 39 to 44 minutes
      - serious
      - es_cmp 45 transistors (93 before), es_clkgen 38 (70 before); decks save only what their
        posts read; the two configurations run side by side
      - the sine bench's run time and CI's wall time
-     - es_cmp 45 and es_clkgen 38 transistors; every timing row met. The sine record with the extracted core did not finish within 45 minutes in that run (it ran beside `make crossings`), so the bench is now allowed 70; the 25-minute aim is missed. CI took 78 minutes on 8 cores
+     - es_cmp 45 and es_clkgen 38 transistors; every timing row met. With es_ota1 extracted finger by finger (278 devices) the record took 54 minutes on one thread, and the CI run of that tree failed its spec check after 109 minutes, most likely on the record's 70-minute limit (the log kept shows only the verdict); mag/extract.tcl merges parallel fingers (48 instances, same nets and sizes) and the record took 47 minutes in this run, with the hold-window time marks that keep the solver from flipping the comparator's latch (doc/notes/bench-hold-timestep.md). CI took 66 minutes on 8 cores: the 25-minute aim and the 30-minute CI aim are missed
    * - DR15
      - the leaves were grids of labelled devices written by a Python library
      - serious for review and LVS
@@ -179,13 +179,13 @@ netlist with junction areas and wire estimates.
 The loop check of DR8 allows each summer branch 10% and the comparator 30 mV of y. A dead
 integrator or summer branch moves y by far more than that.
 
-x1 at cycle 10 differs from the model's by 8 to 16 mV at ss_cold, where the model does not yet
+x1 at cycle 10 differs from the model's by up to 13.4 mV at ss_cold, where the model does not yet
 carry the integrators' settling and own offset (charge injection at -40 C with the slow devices),
 so the x1_cycle10 row holds at tt only; the counts agree at every corner. The model of the next
 stage of work takes both terms from block simulations.
 
 The noise of a clocked circuit is an estimate from .noise, since ngspice's devices are silent in a
-transient. No transient figure here includes noise. Extracted, es_ota1's devices are listed finger
-by finger, so ota1_noise's five largest contributors name single fingers of the sinks.
+transient. No transient figure here includes noise. Extracted, es_ota1's fingers of one size are
+merged into one instance, so ota1_noise's five largest contributors name whole devices.
 
 The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md.

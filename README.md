@@ -24,20 +24,22 @@ crossings outside the locked corners are recorded in doc/crossings.md.
 ## Results
 
 The figures below come from the sign-off run of a clean clone (`bash .ci/run`, which runs
-`make test`, on 2026-12-23). es_ota1 and es_sc1 are simulated from their extracted layout
-(capacitance only); every other leaf from its xschem netlist with junction areas and wire
-estimates. The behavioural-model rows (SNDR and SFDR) and the counter's rows are not built yet and
-stand in signoff/pending, with the two rows that this run missed.
+`make test`, 2026-12-23, 66 minutes on 8 cores). es_ota1 and es_sc1 are simulated from their
+drawn layout, extracted by mag/extract.tcl (capacitance only, parallel fingers merged); every
+other leaf from its xschem netlist with junction areas and wire estimates. The behavioural-model
+rows (SNDR and SFDR) and the counter's rows are not built yet and stand in signoff/pending, with
+x1_cycle10, which this run missed by 0.02 mV. electrum_sigma ends SIGNOFF OPEN (everything that
+failed is pending), es_int1 SIGNOFF PASS.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | not finished in 45 minutes (now allowed 70) | | | sine |
-| density: ones error against the model, -0.3, 0, +0.3 V | <= 3 counts | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | density |
-| testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 127 to 128 | | | testmode |
-| power: es_mod alone (counter not built) | <= 4 mW, tt | 1.21 mW | | | power |
+| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles | >= 70 dB, tt | 71.2 dB | | | sine |
+| density: ones error against the model, -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
+| testmode: ones in 256 cycles, 20 mismatch samples | 122 to 134 | 126 to 129 | | | testmode |
+| power: es_mod alone (counter not built) | <= 4 mW, tt | 1.25 mW | | | power |
 | ota1_gain, extracted | >= 60 dB | 74.0 dB | 74.2 dB | 68.8 dB | ota1_ac |
-| ota1_pm_dm, extracted | >= 60 deg | 72.1 deg | 68.0 deg | 73.4 deg | ota1_loop |
-| ota1_pm_cm, extracted | >= 60 deg | 81.7 deg | 80.8 deg | 82.7 deg | ota1_loop |
+| ota1_pm_dm, extracted | >= 60 deg | 72.2 deg | 68.0 deg | 73.4 deg | ota1_loop |
+| ota1_pm_cm, extracted | >= 60 deg | 81.7 deg | 80.8 deg | 82.8 deg | ota1_loop |
 | ota2_pm_dm | >= 60 deg | 83.9 deg | 85.7 deg | 83.1 deg | ota2_loop |
 | ota2_pm_cm | >= 60 deg | 73.9 deg | 72.3 deg | 74.8 deg | ota2_loop |
 | startup: settling after 1 us and 20 us ramps | <= 50 us | 18.9 us | 19.1 us | 18.8 us | startup |
@@ -46,20 +48,21 @@ stand in signoff/pending, with the two rows that this run missed.
 | es_int1 DRC, LVS, fault 3 | 0, match, caught | pass | | | es_int1 |
 | ota1_noise (project row), estimate from .noise, extracted | <= 6 uV | 4.75 uV | 4.50 uV | 4.84 uV | ota1_noise |
 | loop_equations (project row), -0.3, 0, +0.3 V | 0 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
-| x1_cycle10 (project row), -0.3, 0, +0.3 V | <= 5 mV, tt | 384, 18, 16 mV (pending) | | | density |
+| x1_cycle10 (project row), -0.3, 0, +0.3 V | <= 5 mV, tt | 4.0, 5.02, 2.95 mV (pending) | | | density |
 | tg_ron (project row) | <= 500 ohm | 190 ohm | 393 ohm | 138 ohm | ron_tg |
-| phase_gap (project row) | 1 to 4 ns | 1.66 ns | 2.03 ns | 1.44 ns | clkgen |
-| phase_width, phase_width_p1 (project rows) | >= 34 ns | 37.5, 37.8 ns | 37.2, 37.3 ns | 37.8, 38.1 ns | clkgen |
+| phase_gap (project row) | 1 to 4 ns | 1.98 ns | 2.52 ns | 1.74 ns | clkgen |
+| phase_width, phase_width_p1 (project rows) | >= 34 ns | 36.9, 37.2 ns | 36.2, 36.6 ns | 37.3, 37.6 ns | clkgen |
 | decision_before_dac (project row) | >= 0 ns | 4.08 ns | 4.80 ns | 3.61 ns | dr7_decision |
 | no_early_reset, no_double_dac, rs_outside_p1d (project rows) | 0 flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | dr7_decision |
 | sndr, sfdr: model | >= 80 dB | not built | | | model (pending) |
 
 The faults check caught fault 2 (dp and dn exchanged at es_int1, density) and fault 3 (one Cf1
-unit on the other side in the layout script, lvs). The sine record with the extracted core did not
-finish within its 45 minutes in that run, which shared the machine with `make crossings`; before
-the layout was merged, `signoff sim` of the same deck with the schematic core gave 74.7 dB at tt in
-23 minutes on one thread. The spectrum doc/plots/sine_tt_spectrum.png is from the first circuit's
-record.
+unit on the other side in the layout script, lvs). The sine record took 47 minutes of that run
+(on one thread; after its first 10 minutes it shared the machine only with crossing runs at the
+lowest priority); the spectrum doc/plots/sine_tt_spectrum.png is drawn from
+that record (`python3 -m measure.report`). Its SINAD, 71.2 dB, is from 64 decimated samples;
+the schematic core gave 74.7 dB and the first drawing, extracted finger by finger, 73.9 dB
+(`signoff sim ... sine --corner tt`, 2026-12-23, 54 minutes on one thread).
 
 ## Set-up and use
 
@@ -76,12 +79,13 @@ Two commands do all the set-up and work on a fresh machine:
 | `make test` | the tests of the measurement code, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Python packages in requirements.txt and runs `make test`, which took
-78 minutes on 8 cores in the run above (the two configurations side by side; the sine record,
-timed out at 45 minutes, set it), over the plan's 30-minute aim. `make crossings` runs each block's
+66 minutes on 8 cores in the run above (the two configurations side by side; the 47-minute sine
+record sets it), over the plan's 30-minute aim. `make crossings` runs each block's
 shortest bench at four crossings outside CI. While designing,
 `make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the
 mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_cold,
-`make layout` draws es_int1 with Magic (mag/es_int1.tcl) and `make layout_png` its picture.
+`make layout` draws es_int1 with Magic (mag/es_int1.tcl) and extracts es_ota1 and es_sc1 for
+the benches (mag/extract.tcl, build/pex/), and `make layout_png` draws its picture.
 
 ## Layout of the repository
 

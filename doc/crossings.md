@@ -32,15 +32,25 @@ The following table gives every figure that the run printed (build/crossings/BEN
 | tg_ron (ohm) | <= 500 | 392.8 | 175.5 | 392.8 | 138.4 |
 | phase_gap (ns) | 1 to 4 | 2.03 | 1.70 | 2.03 | 1.44 |
 | phase_width, phase_width_p1 (ns) | >= 34 | 37.15, 37.34 | 37.54, 37.73 | 37.15, 37.34 | 37.79, 38.11 |
-| decision_before_dac (ns) | >= 0 | not measured | not measured | 4.80 | 3.61 |
-| no_early_reset, no_double_dac, rs_outside_p1d (flags) | 0 | not measured | not measured | 0, 0, 0 | 0, 0, 0 |
-| density, ones error at -0.3, 0, +0.3 V | <= 3 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| loop_equations (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| x1_cycle10, worst of the three inputs (mV) | <= 5 at tt | 21.9 | 385.1 | 387.3 | 385.3 |
+| decision_before_dac (ns) | >= 0 | 4.80 | 4.22 | 4.80 | 3.61 |
+| no_early_reset, no_double_dac, rs_outside_p1d (flags) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| density, ones error at -0.3, 0, +0.3 V (rerun) | <= 3 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| loop_equations (cycles, rerun) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| x1_cycle10, worst of the three inputs (mV, rerun) | <= 5 at tt | 10.8 | 4.9 | 15.7 | 4.2 |
 
 Every block works at every crossing. dr7_decision did not finish within its 10 minutes at
-slow_cold and fast_hot_low, where it ran beside the sign-off run at the lowest priority; at the
-locked corners the same deck takes under 10 minutes, so these two cases are not a circuit
-failure but stay unmeasured until the deck is rerun alone. The x1_cycle10 figures repeat the
-miss that the sign-off run shows at tt with the extracted core (signoff/pending); the row itself
-holds at tt only.
+slow_cold and fast_hot_low in that run, where it ran beside the sign-off run at the lowest
+priority; rerun afterwards beside a single sine record (`signoff sim signoff/crossings/crossings.toml dr7_decision
+--corner slow_cold,fast_hot_low`, 2026-12-23) it gave the figures in the table. The x1_cycle10
+figures repeat the miss that the sign-off run showed at tt with the extracted core
+(signoff/pending); the row itself holds at tt only.
+
+The rows marked rerun come from `signoff sim signoff/crossings/crossings.toml density --corner
+slow_cold,fast_hot_low,ss_rc_low,ff_rc_high` (2026-12-23, beside a sign-off run, at the lowest
+priority), after es_sc1's channel was redrawn (doc/notes/layout-sc1-offset.md) and the modulator
+decks took their hold-window time marks (doc/notes/bench-hold-timestep.md); es_ota1 and es_sc1 from
+mag/extract.tcl. The other rows are from the first run. The OTA, start-up and dr7_decision decks
+hold no drawn es_sc1, so the redrawing does not touch them; clkgen and ron_tg load the phases and
+gates with the extracted es_sc1, so their figures here are of the earlier drawing. At the locked
+corners the redrawn channel moved the shortest phase gap from 1.44 to 1.74 ns (ff_hot) and left
+tg_ron at 393 ohm (sign-off run of a clean clone, 2026-12-23).

@@ -81,41 +81,42 @@ layout (mag/es_int1.tcl) and simulated from their extraction.
 
 ## 5. Characteristics
 
-The following table gives the characteristics from `signoff sim` runs of each bench at each
-corner (2026-12-23), most of them before the drawn core was merged, so they are schematic figures
-unless the row says extracted. The clean-clone sign-off run with es_ota1 and es_sc1 extracted is
-in the README, and doc/es_int1.md gives the drawn integrator. The corners are those of section 7.
-None of these figures includes noise, since ngspice's devices are silent in a transient.
+The following table gives the characteristics. Rows without a mark come from the sign-off run of
+a clean clone (`bash .ci/run`, 2026-12-23) with es_ota1 and es_sc1 simulated from their drawn
+layout (mag/extract.tcl); rows marked (s) come from per-bench `signoff sim` runs of each corner
+(2026-12-23) before the drawn core was merged, so they are schematic figures. doc/es_int1.md gives
+the drawn integrator. The corners are those of section 7. None of these figures includes noise,
+since ngspice's devices are silent in a transient.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 74.7 dB | 77.5 dB | 74.4 dB | >= 70 dB at tt |
+| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 71.2 dB (74.7 dB (s)) | 77.5 dB (s) | 74.4 dB (s) | >= 70 dB at tt |
 | ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
-| test-mode ones | tmode, 20 mismatch samples | 127 to 129 | | | 122 to 134 |
-| supply power | es_mod, 12.6 MHz | 1.18 mW | | | <= 4 mW with the counter |
-| OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 73.9 dB | 74.2 dB | 68.8 dB | >= 60 dB |
-| OTA1 tail Vsd | worst of the three points | 0.70 V | 0.49 V | 0.94 V | >= 0.2 V |
-| OTA1 phase margin, differential | worse of p1 and p2 | 72.3 deg | 68.3 deg | 73.7 deg | >= 60 deg |
-| OTA1 phase margin, common mode | worse of p1 and p2 | 80.3 deg | 79.5 deg | 81.1 deg | >= 60 deg |
-| OTA1 input noise, 1 Hz to 24 kHz | p2 load, .noise (an estimate) | 4.76 uV | 4.50 uV | 4.85 uV | <= 6 uV |
+| test-mode ones | tmode, 20 mismatch samples | 126 to 129 | | | 122 to 134 |
+| supply power | es_mod, 12.6 MHz | 1.25 mW | | | <= 4 mW with the counter |
+| OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 74.0 dB | 74.2 dB | 68.8 dB | >= 60 dB |
+| OTA1 tail Vsd (s) | worst of the three points | 0.70 V | 0.49 V | 0.94 V | >= 0.2 V |
+| OTA1 phase margin, differential | worse of p1 and p2 | 72.2 deg | 68.0 deg | 73.4 deg | >= 60 deg |
+| OTA1 phase margin, common mode | worse of p1 and p2 | 81.7 deg | 80.8 deg | 82.8 deg | >= 60 deg |
+| OTA1 input noise, 1 Hz to 24 kHz | p2 load, .noise (an estimate) | 4.75 uV | 4.50 uV | 4.84 uV | <= 6 uV |
 | OTA2 phase margin, differential | worse of p1 and p2 | 83.9 deg | 85.7 deg | 83.1 deg | >= 60 deg |
 | OTA2 phase margin, common mode | worse of p1 and p2 | 73.9 deg | 72.3 deg | 74.8 deg | >= 60 deg |
 | bias settling | 1 us and 20 us ramps | 18.9 us | 19.1 us | 18.8 us | <= 50 us |
 | bias reference current | after the ramps | 10.1 uA | 6.9 uA | 14.4 uA | >= 2 uA |
-| vcmi | | 0.559 V | 0.504 V | 0.554 V | |
-| es_sc1 gate resistance | 0.55 to 1.25 V | 200 ohm | 393 ohm | 148 ohm | <= 500 ohm |
-| phase gap | with the switch loads | 1.61 ns | 1.91 ns | 1.41 ns | 1 to 4 ns |
-| p1, p2 width | | 37.8, 37.8 ns | 37.4, 37.4 ns | 38.1, 37.9 ns | >= 34 ns |
-| p1d after p1 falls | | 1.53 ns | 1.79 ns | 1.39 ns | |
-| comparator strobe | clkc rise after clk falls | 0.25 ns | 0.35 ns | 0.18 ns | |
-| comparator decision, 1 mV at its input | from clkc | 0.37 ns | 0.61 ns | 0.28 ns | before p2d |
-| comparator decision, 10 uV of y | from clkc | 0.43 ns | 0.74 ns | 0.31 ns | |
+| vcmi (s) | | 0.559 V | 0.504 V | 0.554 V | |
+| es_sc1 gate resistance | 0.55 to 1.25 V | 190 ohm | 393 ohm | 138 ohm | <= 500 ohm |
+| phase gap | with the switch loads | 1.98 ns | 2.52 ns | 1.74 ns | 1 to 4 ns |
+| p1, p2 width | | 37.2, 36.9 ns | 36.6, 36.2 ns | 37.6, 37.3 ns | >= 34 ns |
+| p1d after p1 falls (s) | | 1.53 ns | 1.79 ns | 1.39 ns | |
+| comparator strobe (s) | clkc rise after clk falls | 0.25 ns | 0.35 ns | 0.18 ns | |
+| comparator decision, 1 mV at its input (s) | from clkc | 0.37 ns | 0.61 ns | 0.28 ns | before p2d |
+| comparator decision, 10 uV of y (s) | from clkc | 0.43 ns | 0.74 ns | 0.31 ns | |
 | decision before p2d rises | 1 mV at its input | 4.08 ns | 4.80 ns | 3.61 ns | >= 0 |
-| p1d falls after the 10 uV decision | | 1.66 ns | 1.70 ns | 1.59 ns | > 0 |
+| p1d falls after the 10 uV decision (s) | | 1.66 ns | 1.70 ns | 1.59 ns | > 0 |
 | summer reset during p1d | four cases | 0 | 0 | 0 | 0 flags |
-| comparator offset, referred to y | slow ramp | -0.52 mV | -2.02 mV | -0.37 mV | |
+| comparator offset, referred to y (s) | slow ramp | -0.52 mV | -2.02 mV | -0.37 mV | |
 | loop-check failures | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | 0 |
-| x1 at cycle 10 less the model's | -0.3, 0, +0.3 V | 0.3, 1.1, 0.3 mV | 8.4, 16.4, 8.4 mV | 0.8, 0.0, 0.8 mV | <= 5 mV at tt |
+| x1 at cycle 10 less the model's | -0.3, 0, +0.3 V | 4.0, 5.0, 2.9 mV (0.3, 1.1, 0.3 mV (s)) | 5.7, 13.4, 11.8 mV | 5.1, 4.1, 2.7 mV | <= 5 mV at tt |
 
 The model rows (SNDR and SFDR at 80 dB) are not built yet. OTA1's in-band input noise by .noise
 is 4.8 uV at most (the first OTA1's was 29 uV), led by its NMOS sinks and its pair.
