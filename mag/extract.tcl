@@ -53,25 +53,19 @@ foreach cell $CELLS {
     # an order that changes from run to run, and the transistor records moved
     # with it: each with its nodes in order, sorted and numbered in that
     # order, the netlist is the same on every run
-    set lines [split $text \n]
+    set kept {}
     set caps {}
     set first -1
-    set index 0
-    foreach line $lines {
+    foreach line [split $text \n] {
         if {[regexp {^C\d+ (\S+) (\S+) (.*)$} $line -> a b rest]} {
             # a capacitor's two nodes come in either order too
             lappend caps "[join [lsort [list $a $b]]] $rest"
             if {$first < 0} {
-                set first $index
+                set first [llength $kept]
             }
         } elseif {[regexp {^C\d+ } $line]} {
             error "extract.tcl: unread capacitor line: $line"
-        }
-        incr index
-    }
-    set kept {}
-    foreach line $lines {
-        if {![regexp {^C\d+ } $line]} {
+        } else {
             lappend kept $line
         }
     }
