@@ -12,7 +12,7 @@ CONFIG     := signoff/electrum_sigma.toml
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout layout_png plots main model sine test pytest signoff typical slow fast mc ron clean
+.PHONY: all netlists layout layout_png plots main model sine test pytest signoff typical slow fast mc mc_counter ron clean
 
 all: main
 
@@ -136,6 +136,11 @@ fast: netlists layout
 
 mc: netlists layout
 	signoff sim $(CONFIG) testmode --corner tt
+
+# the test mode's 20 samples with es_count's cells counting each one's bs:
+# about 14 minutes a sample on one thread, outside the sign-off
+mc_counter: netlists layout
+	signoff sim $(CONFIG) testmode_counter --corner tt --samples 20
 
 ron: netlists layout
 	signoff sim $(CONFIG) ron_tg --corner ss_cold

@@ -7,9 +7,10 @@
 # record is also held to the loop's difference equations.
 
 set root   [pwd]
+source $root/benches/decks.tcl
+decks::setup density
+namespace import decks::fail decks::ngspice decks::figure
 set dir    $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
-set cells  $env(SIGNOFF_NETLIST)
 set vdd    $env(SIGNOFF_VDD)
 set vin    $env(SIGNOFF_VIN)
 set vref   $env(SIGNOFF_VREF)
@@ -22,54 +23,6 @@ set probe_cycle  10
 # OTA1 tail node, through its flattened name (the tail device is drawn, and
 # an extracted device cannot be probed)
 set tail_node {xmod.xint1.xi.xota.tail}
-
-proc fail {message} {
-    puts stderr "density: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# A deck from a bench body: header, cells, then the body without its title
-proc deck {title body} {
-    global header cells root
-    set lines [lrange [split $body \n] 1 end]
-    set text "$title\n.include $header\n.include $cells\n"
-    append text [string map [list {$ROOT} $root] [join $lines \n]]
-    return $text
-}
-
-# signoff's start-up file (one thread a run) through SPICE_USERINIT_DIR, which
-# blocks::environment checks
-proc ngspice {name} {
-    global dir
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp" >& $dir/$name.log} message]} {
-        fail "ngspice failed on $name.sp: see $dir/$name.log"
-    }
-    set log [slurp $dir/$name.log]
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
-        fail "$name.sp: $line"
-    }
-    return $log
-}
-
-proc figure {log name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        fail "no figure $name"
-    }
-    return $value
-}
 
 # -----------------------------------------------------------------------------
 # Block simulations and the model's parameters, as the model bench takes them
@@ -123,7 +76,7 @@ quit
 .endc
 .end
 "
-spit $dir/density_mod.sp [deck "* es_mod density run" $body]
+decks::write density_mod "* es_mod density run" $body
 set log [ngspice density_mod]
 set x1_transistor [figure $log x1_probe]
 set tail_vsd_min [figure $log tail_vsd_min]

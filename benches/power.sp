@@ -15,24 +15,13 @@
 .include $ROOT/spice/es_mod.spice
 .include $ROOT/build/synth/es_count.spice
 .include $ROOT/benches/mod_stimulus.spice
+.include $ROOT/benches/scan_stimulus.spice
 
 xmod   inp inn vcm vrefp vrefn clk rst_n tmode bs vdd 0 es_mod
 xcount clk rst_n tmode bs scan_en scan_in scan_out done vdd_count 0 es_count
 
 * the counter's own share, through an ammeter on the same supply
 vcount vdd     vdd_count 0
-
-* scan after the default window: scan_en high for scan_bits clock edges from
-* edge window + 1, moved 3 ns after clk falls as bs is
-.param t_scan = '(rst_cycles + window + 0.5) * period + 3n'
-vscan  scan_s  0 pwl(0 0 {t_scan} 0 {t_scan + edge} {vdd}
-+                    {t_scan + scan_bits * period} {vdd} {t_scan + scan_bits * period + edge} 0)
-rscan  scan_s  scan_en 100
-
-* next window shifted in MSB first: 256, its one bit at the eighth edge
-.param t_one = '(rst_cycles + window + 7.5) * period + 3n'
-vsin   sin_s   0 pwl(0 0 {t_one} 0 {t_one + edge} {vdd} {t_one + period} {vdd} {t_one + period + edge} 0)
-rsin   sin_s   scan_in 100
 
 .save i(vsupply) i(vcount) v(clk) v(bs) v(rst_n) v(scan_en) v(scan_out) v(done)
 .tran 1n {t_stop} 0 2n

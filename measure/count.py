@@ -80,6 +80,21 @@ def counter_check(path, vdd, cycles, width=16):
     return scanned
 
 
+def relay_check(source, source_columns, copy, copy_columns, vdd, cycles):
+    """The first cycles bits of bs in copy, held to those in source.
+
+    Each record's bits are read at its own rising clock edges after its
+    rst_n rises: a bs relayed from one run into another must give the
+    counter the bits that the modulator made.
+    """
+    first = transistor_bits(source, vdd, cycles, source_columns)
+    second = transistor_bits(copy, vdd, cycles, copy_columns)
+    differ = np.nonzero(first != second)[0]
+    if len(differ):
+        raise MeasureError(f"{copy}: bs differs from {source} at {len(differ)} of {cycles} cycles, first at cycle {differ[0] + 1}")
+    return int(np.sum(first))
+
+
 def ones(bits, cycles):
     """Ones among the first cycles bits."""
     if len(bits) < cycles:

@@ -10,7 +10,7 @@ import numpy as np
 
 from .decimate import sinc3
 from .sinefit import fit_sine, sinad_db
-from .count import counter_check, ones, transistor_bits
+from .count import SCAN_COLUMNS, counter_check, ones, relay_check, transistor_bits
 from .loopcheck import states
 from .noise import contributors, read_ascii_raw
 from .waveform import MeasureError
@@ -54,6 +54,16 @@ def scan(folder, vdd, record, name, cycles):
     print(f"{name} = {counter_check(os.path.join(folder, record), vdd, cycles)}")
 
 
+def testmode(folder, vdd, record, counter_record, cycles):
+    """The count that es_count scanned out in the counter's run, once the bs
+    that it counted is the modulator's bit for bit and the count equals its
+    ones; the ones of the modulator's record beside it."""
+    ones_bs = relay_check(os.path.join(folder, record), ("clk", "bs", "rst_n"),
+                          os.path.join(folder, counter_record), SCAN_COLUMNS, vdd, cycles)
+    print(f"ones_bs = {ones_bs}")
+    print(f"count = {counter_check(os.path.join(folder, counter_record), vdd, cycles)}")
+
+
 def noise(folder, raw, inside, shown=5):
     """The largest contributors of a .noise summary, in uV, and how many of them
     lie outside the blocks named by the prefixes in inside."""
@@ -83,10 +93,12 @@ def main(argv):
         count(folder, vdd, argv[1], argv[2], int(argv[3]))
     elif argv[:1] == ["scan"] and len(argv) == 4:
         scan(folder, vdd, argv[1], argv[2], int(argv[3]))
+    elif argv[:1] == ["testmode"] and len(argv) == 4:
+        testmode(folder, vdd, argv[1], argv[2], int(argv[3]))
     elif argv[:1] == ["noise"] and len(argv) >= 3:
         noise(folder, argv[1], argv[2:])
     else:
-        raise MeasureError("usage: post sine | post count RECORD NAME CYCLES | post scan RECORD NAME CYCLES | post noise RAW BLOCK...")
+        raise MeasureError("usage: post sine | post count RECORD NAME CYCLES | post scan RECORD NAME CYCLES | post testmode RECORD COUNTER_RECORD CYCLES | post noise RAW BLOCK...")
     return 0
 
 

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_post.py   the sine and count figures of the decks, from known records
+# test_post.py   the sine, count, scan and test-mode figures of the decks, from known records
 # -----------------------------------------------------------------------------
 
 import numpy as np
@@ -59,6 +59,51 @@ def test_count_record(tmp_path, capsys):
     np.savetxt(tmp_path / "three.txt", table[:, :6])
     post.count(tmp_path, 1.8, "three.txt", "count", 256)
     assert figures(capsys)["count"] == int(np.sum(v[:256] > 0))
+
+
+def modulator_record(path, v):
+    """clk, bs and rst_n as the testmode deck writes them."""
+    five = path.with_suffix(".five")
+    write_record(five, np.zeros(len(v) + 1), np.zeros(len(v) + 1), v)
+    np.savetxt(path, np.loadtxt(five)[:, :6])
+
+
+def test_testmode_record(tmp_path, capsys):
+    x1, x2, v = trajectory(np.full(260, 0.3))
+    bits = (v > 0).astype(int)
+    modulator_record(tmp_path / "testmode_bits.txt", v)
+    counter_record(tmp_path / "count_bits.txt", bits, 256)
+    post.testmode(tmp_path, 1.8, "testmode_bits.txt", "count_bits.txt", 256)
+    printed = figures(capsys)
+    assert printed["count"] == printed["ones_bs"] == int(np.sum(bits[:256]))
+
+
+@pytest.mark.parametrize("cycle", [1, 200, 256])
+def test_testmode_relayed_bit_that_differs_fails(tmp_path, cycle):
+    x1, x2, v = trajectory(np.full(260, 0.3))
+    bits = (v > 0).astype(int)
+    modulator_record(tmp_path / "testmode_bits.txt", v)
+    changed = bits.copy()
+    changed[cycle - 1] ^= 1
+    counter_record(tmp_path / "count_bits.txt", changed, 256)
+    with pytest.raises(MeasureError, match=f"1 of 256 cycles, first at cycle {cycle}$"):
+        post.testmode(tmp_path, 1.8, "testmode_bits.txt", "count_bits.txt", 256)
+
+
+def test_testmode_relay_a_cycle_late_fails(tmp_path):
+    x1, x2, v = trajectory(np.full(260, 0.3))
+    bits = (v > 0).astype(int)
+    modulator_record(tmp_path / "testmode_bits.txt", v)
+    counter_record(tmp_path / "count_bits.txt", np.concatenate(([0], bits[:-1])), 256)
+    with pytest.raises(MeasureError, match="differs"):
+        post.testmode(tmp_path, 1.8, "testmode_bits.txt", "count_bits.txt", 256)
+
+
+def test_testmode_missing_counter_record_fails(tmp_path):
+    x1, x2, v = trajectory(np.full(260, 0.3))
+    modulator_record(tmp_path / "testmode_bits.txt", v)
+    with pytest.raises(MeasureError):
+        post.testmode(tmp_path, 1.8, "testmode_bits.txt", "count_bits.txt", 256)
 
 
 def test_scan_record(tmp_path, capsys):

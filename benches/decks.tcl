@@ -1,0 +1,90 @@
+# -----------------------------------------------------------------------------
+# decks.tcl   transistor decks of a command bench: write, run, read figures
+# -----------------------------------------------------------------------------
+# Sourced by the command benches that simulate es_mod and es_count
+# (density.tcl, testmode.tcl), which signoff runs in the project root with
+# the SIGNOFF_ variables of one corner or sample set. Each deck is the
+# header (models, seed, temperature, parameters), the cells, then a body.
+
+namespace eval decks {
+    namespace export fail ngspice figure
+    variable root [pwd]
+    variable bench ""
+    variable dir ""
+    variable header ""
+    variable cells ""
+}
+
+proc decks::fail {message} {
+    variable bench
+    puts stderr "$bench: $message"
+    exit 1
+}
+
+# The run folder, header and cells from signoff, and its ngspice start-up
+# file (one thread a run), found through SPICE_USERINIT_DIR
+proc decks::setup {name} {
+    variable bench $name
+    variable dir
+    variable header
+    variable cells
+    foreach variable {DIR HEADER NETLIST} {
+        if {![info exists ::env(SIGNOFF_$variable)] || $::env(SIGNOFF_$variable) eq ""} {
+            fail "SIGNOFF_$variable is not set"
+        }
+    }
+    set dir    $::env(SIGNOFF_DIR)
+    set header $::env(SIGNOFF_HEADER)
+    set cells  $::env(SIGNOFF_NETLIST)
+    if {![info exists ::env(SPICE_USERINIT_DIR)]
+            || ![file readable $::env(SPICE_USERINIT_DIR)/.spiceinit]} {
+        fail "signoff's ngspice start-up file (SPICE_USERINIT_DIR/.spiceinit) is missing"
+    }
+}
+
+proc decks::slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc decks::spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# $dir/NAME.sp from a title and a bench body: the header, the cells, then the
+# body without its title line, {$ROOT} standing for the project's root
+proc decks::write {name title body} {
+    variable root
+    variable dir
+    variable header
+    variable cells
+    set lines [lrange [split $body \n] 1 end]
+    set text "$title\n.include $header\n.include $cells\n"
+    append text [string map [list {$ROOT} $root] [join $lines \n]]
+    spit $dir/$name.sp $text
+}
+
+# ngspice on $dir/NAME.sp; its log, which must hold no error
+proc decks::ngspice {name} {
+    variable dir
+    if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp" >& $dir/$name.log}]} {
+        fail "ngspice failed on $name.sp: see $dir/$name.log"
+    }
+    set log [slurp $dir/$name.log]
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        fail "$name.sp: $line"
+    }
+    return $log
+}
+
+# The number printed as NAME = value in a log
+proc decks::figure {log name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        fail "no figure $name"
+    }
+    return $value
+}

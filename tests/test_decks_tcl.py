@@ -1,0 +1,65 @@
+# -----------------------------------------------------------------------------
+# test_decks_tcl.py   benches/decks.tcl: set-up, deck text and figures
+# -----------------------------------------------------------------------------
+
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from test_blocks_tcl import signoff_environment
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def tcl(script, env):
+    assert shutil.which("tclsh"), "tclsh is not installed"
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "script.tcl"
+        path.write_text(f"source benches/decks.tcl\n{script}\n")
+        return subprocess.run(["tclsh", str(path)], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60, env=env)
+
+
+def with_start_file(tmp_path):
+    env = signoff_environment(tmp_path)
+    start = tmp_path / "start"
+    start.mkdir()
+    (start / ".spiceinit").write_text("set num_threads=1\n")
+    env["SPICE_USERINIT_DIR"] = str(start)
+    return env
+
+
+def test_setup_without_start_up_file_fails(tmp_path):
+    result = tcl("decks::setup testmode\nputs ready", signoff_environment(tmp_path))
+    assert result.returncode != 0
+    assert result.stderr.startswith("testmode: ") and "start-up file" in result.stderr
+    assert "ready" not in result.stdout
+
+
+def test_setup_without_a_run_folder_fails(tmp_path):
+    env = with_start_file(tmp_path)
+    del env["SIGNOFF_DIR"]
+    result = tcl("decks::setup density\nputs ready", env)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_deck_is_title_header_cells_then_body(tmp_path):
+    env = with_start_file(tmp_path)
+    result = tcl('decks::setup testmode\n'
+                 'decks::write run "* title" "* own title\\n.include \\$ROOT/x.spice\\n.end"', env)
+    assert result.returncode == 0, result.stderr
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert lines == ["* title", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                     f".include {ROOT}/x.spice", ".end"]
+
+
+def test_figure_is_read_and_a_missing_one_fails(tmp_path):
+    env = with_start_file(tmp_path)
+    result = tcl('decks::setup testmode\n'
+                 'puts [decks::figure "a = 1\\nx1_mean_v = -0.0042\\n" x1_mean_v]\n'
+                 'decks::figure "count = many" count', env)
+    assert result.stdout.split() == ["-0.0042"]
+    assert result.returncode != 0
+    assert "no figure count" in result.stderr

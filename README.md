@@ -109,10 +109,10 @@ the benches (mag/extract.tcl, build/pex/), and `make layout_png` draws its pictu
 |---|---|
 | xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen), each drawn by hand |
 | spice/ | levels above the leaves: es_int1, es_int2, es_mod |
-| benches/ | ngspice decks, the model, density and rtl command benches, and the model's block decks (benches/blocks/, run by benches/blocks.tcl) |
+| benches/ | ngspice decks, the model, density, testmode_counter and rtl command benches (decks.tcl writes and runs their transistor decks), and the model's block decks (benches/blocks/, run by benches/blocks.tcl) |
 | model/ | real-number SystemVerilog model, its bench, and the derivation of its parameters from block figures (params.tcl) |
 | rtl/ | es_count, its self-checking bench around es_model and its reset test |
 | flow/ | es_count's stock OpenROAD flow script and its synthesis into the kit's cells for the transistor benches |
-| measure/ | counts, sinc3, sine fit, spectrum, the loop check, block figures, capacitances, flicker fit and plots (numpy) |
+| measure/ | counts, sinc3, sine fit, spectrum, the loop check, block figures, capacitances, flicker fit, the relay of bs into the counter's run and plots (numpy) |
 | tests/ | tests of the measurement code and the model; tests/faults holds the planted faults, tests/cases the project's own inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
