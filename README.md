@@ -30,8 +30,9 @@ fingers merged); every other leaf from its xschem netlist with junction areas an
 Model rows come from es_model with its parameters from block simulations at the same corner,
 made in the same run on the same netlists. Every row of electrum_sigma was met, all four faults
 were caught, and both configurations ended SIGNOFF PASS. signoff/pending lists what is still
-open: testmode's mismatch samples run without the counter (it runs as transistors in the power
-run), the decks' hold of the comparator's decision for one element order only, and the model
+open: testmode's mismatch samples run without the counter in the sign-off (it runs as transistors
+in the power run, and counts every sample in the bench testmode_counter, which is too slow for
+CI), the decks' hold of the comparator's decision for one element order only, and the model
 bench's run time (about 3 minutes a corner against a one-minute aim).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
@@ -99,7 +100,8 @@ record and the power run with the counter as transistors, about 50 and 37 minute
 each, set it), over the plan's 30-minute aim. `make crossings` runs each block's
 shortest bench at four crossings outside CI. While designing,
 `make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the
-mismatch samples of the test mode, `make ron` the transmission-gate sweep at ss_cold,
+mismatch samples of the test mode, `make mc_counter` the same samples with es_count's cells
+counting each one's bs (about 22 minutes a sample on one thread), `make ron` the transmission-gate sweep at ss_cold,
 `make layout` draws es_int1 with Magic (mag/es_int1.tcl) and extracts es_ota1 and es_sc1 for
 the benches (mag/extract.tcl, build/pex/), and `make layout_png` draws its picture.
 
