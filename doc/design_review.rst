@@ -14,7 +14,7 @@ The following table gives each finding with its failing case, severity, fix, the
 covers it, and its result. Unless a row says otherwise, every result comes from the sign-off run
 of a clean clone (`bash .ci/run`, which runs `make test`, on 2026-12-24, commit 6ecdc53), with es_ota1 and es_sc1
 simulated from their extracted layout (capacitance only, mag/extract.tcl, parallel fingers
-merged) and every other leaf from its xschem netlist with junction areas and wire estimates.
+merged) and every other leaf from its xschem netlist with junction areas and wire estimates. The sign-off run of a clean clone of 84876dc (2026-12-24, 100 minutes, SIGNOFF PASS on both configurations, faults 4 of 4) gave the same value for every figure of its report.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,9 @@ merged) and every other leaf from its xschem netlist with junction areas and wir
      - rtl (es_count's self-checking bench around es_model, with a window changed while
        counting) and the power run, where es_count's cells count as transistors
      - rtl 0 failures, reset test 0 unknown outputs; fault 4 fails rtl; in the power run the
-       scanned count, 128, equals the ones of bs over the same 256 edges
+       scanned count, 128, equals the ones of bs over the same 256 edges; outside the sign-off,
+       the bench testmode_counter's 20 samples at tt (signoff sim on the tree of ab20389,
+       2026-12-24) scanned 126 to 129 out of es_count's cells, each the ones of its bs
    * - DR10
      - the StrongARM's reset, after the summer reset had ended, left its kick on the floating
        summer node: over 60 mV of y of hysteresis

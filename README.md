@@ -33,7 +33,7 @@ were caught, and both configurations ended SIGNOFF PASS. signoff/pending lists w
 open: testmode's mismatch samples run without the counter in the sign-off (it runs as transistors
 in the power run, and counts every sample in the bench testmode_counter, which is too slow for
 CI), the decks' hold of the comparator's decision for one element order only, and the model
-bench's run time (about 3 minutes a corner against a one-minute aim).
+bench's run time (about 3 minutes a corner against a one-minute aim). The sign-off run of a clean clone of 84876dc (2026-12-24, 100 minutes, SIGNOFF PASS on both configurations, faults 4 of 4) gave the same value for every figure of its report.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -95,9 +95,9 @@ minutes), `make rtl` and `make flow` run the counter's bench and its OpenROAD fl
 draws the datasheet's plots from the records of the last `make test`.
 
 `.ci/run` installs the Python packages in requirements.txt and runs `make test`; the whole run took
-85 minutes on 8 cores in the run above (the two configurations side by side; the sine
-record and the power run with the counter as transistors, about 50 and 37 minutes on one thread
-each, set it), over the plan's 30-minute aim. `make crossings` runs each block's
+85 minutes on 8 cores in the run above and 100 minutes in that of 84876dc, whose sine record took
+54 minutes (the two configurations side by side; the sine record and the power run with the
+counter as transistors, 44 to 54 and about 38 minutes on one thread each, set it), over the plan's 30-minute aim. `make crossings` runs each block's
 shortest bench at four crossings outside CI. While designing,
 `make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the
 mismatch samples of the test mode, `make mc_counter` the same samples with es_count's cells

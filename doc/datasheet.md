@@ -154,7 +154,12 @@ With tmode high both input branches (es_sc1's sampling gates and es_sum's u bran
 instead of inp and inn. The loop then sees a zero input, and its ones density is 128 of 256 less
 the input-referred offset of the first integrator. The specification's limit is 128 +- 6 ones in
 256 cycles, untrimmed, and section 5 gives the count over 20 mismatch samples. While tmode is high
-es_count counts the ones of bs over a programmed window and holds the count for the scan.
+es_count counts the ones of bs over a programmed window and holds the count for the scan. In the
+sign-off the samples' ones are counted from the record of bs; outside it, the bench
+testmode_counter runs es_count's standard cells on each sample's bs (section 8). Its 20 samples
+at tt (`signoff sim signoff/electrum_sigma.toml testmode_counter --corner tt --samples 20` on the
+tree of ab20389, 2026-12-24, extracted es_ota1 and es_sc1) scanned out 126 to 129, each equal to
+the ones of its sample's bs.
 
 ### 4.2 es_count
 
@@ -242,7 +247,7 @@ clean clone (`bash .ci/run`, 2026-12-24, commit 6ecdc53) with es_ota1 and es_sc1
 from the model bench of that sign-off run, whose parameters are taken from block simulations at
 the same corner, with es_ota1 and es_sc1 extracted. doc/es_int1.md gives the drawn integrator. The
 corners are those of section 8. No transistor figure includes noise, since ngspice's devices are
-silent in a transient, and the model's noise terms are estimates from .noise and kT/C.
+silent in a transient, and the model's noise terms are estimates from .noise and kT/C. The sign-off run of a clean clone of 84876dc (2026-12-24, 100 minutes, SIGNOFF PASS on both configurations, faults 4 of 4) gave the same value for every figure of its report.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
