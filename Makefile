@@ -138,7 +138,7 @@ mc: netlists layout
 	signoff sim $(CONFIG) testmode --corner tt
 
 # the test mode's 20 samples with es_count's cells counting each one's bs:
-# about 14 minutes a sample on one thread, outside the sign-off
+# about 22 minutes a sample on one thread, outside the sign-off
 mc_counter: netlists layout
 	signoff sim $(CONFIG) testmode_counter --corner tt --samples 20
 

@@ -15,8 +15,8 @@
 # The runs are apart because one circuit with both took 37 minutes a sample
 # on one thread against 4 for es_mod alone: es_count's 2104 transistors were
 # evaluated at each of es_mod's 75,000 time points. Apart, es_count's run
-# takes about 10. benches/power.sp keeps them in one circuit, where es_count
-# loads bs and shares the supply.
+# takes about 18 (chgtol 1e-16, benches/testmode_count.sp). benches/power.sp
+# keeps them in one circuit, where es_count loads bs and shares the supply.
 
 set root   [pwd]
 source $root/benches/decks.tcl
@@ -29,7 +29,7 @@ set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 set window 256
 set counter_netlist $root/build/synth/es_count.spice
 if {![file readable $counter_netlist]} {
-    fail "no $counter_netlist: make synth writes it"
+    fail "no $counter_netlist: make netlists writes it"
 }
 
 # a deck file of benches/ with its own title line

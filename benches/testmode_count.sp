@@ -35,10 +35,10 @@ rbs     bs_s   bs    100
 xcount clk rst_n tmode bs scan_en scan_in scan_out done vdd 0 es_count
 
 .save v(clk) v(bs) v(rst_n) v(scan_en) v(scan_out) v(done)
-* chgtol 1e-16: most likely ngspice's default (1e-14 C) leaves the time-step error of the
-* flip-flops' inner nodes, a few fF, unchecked, and the counter then went
-* wrong under loose settings (wrong counts, done missing) and held only by
-* the 2 ns ceiling; with 1e-16 it counted right at 2, 5 and 10 ns
+* chgtol 1e-16: most likely ngspice's default (1e-14 C) leaves the time-step
+* error of the flip-flops' inner nodes, a few fF, unchecked, and the counter
+* then went wrong under loose settings (wrong counts, done missing) and held
+* only by the 2 ns ceiling; with 1e-16 it counted right at 2, 5 and 10 ns
 * (doc/notes/counter-time-step.md). KLU, and bypass for the idle cells.
 .tran 1n {t_stop} 0 5n
 .options klu bypass=1 chgtol=1e-16
