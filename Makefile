@@ -84,8 +84,8 @@ model:
 
 # the transistor record of the tone (about 50 minutes on one thread)
 sine: netlists layout
-	signoff sim $(CONFIG) sine --corner tt | tee build/sine_tt.txt
-	$(PYTHON) -m measure.report sine build/signoff/electrum_sigma.sim.sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
+	signoff sim signoff/electrum_sigma_sine.toml sine --corner tt | tee build/sine_tt.txt
+	$(PYTHON) -m measure.report sine build/signoff/electrum_sigma_sine.sim.sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
 
 # datasheet plots from the records of the last `make test` (committed)
 RECORDS := build/signoff/electrum_sigma/spec
@@ -103,7 +103,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration; signoff/es_library.toml is their shared library part
+CONFIGS    := signoff/electrum_sigma_sine.toml signoff/electrum_sigma.toml signoff/es_int1.toml
 
 # the configurations run side by side, each into its own log, printed whole after
 signoff: netlists layout

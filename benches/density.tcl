@@ -65,7 +65,7 @@ bx1 x1 0 v = v(xmod.x1p) - v(xmod.x1n)
 bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
 btail tail_vsd 0 v = v(vdd) - v($tail_node)
 .save v(clk) v(bs) v(rst_n) v(x1) v(x2) v(tail_vsd)
-.tran 1n {t_stop} 0 2n
+.tran 1n {t_stop} 0 10n
 .meas tran x1_probe find v(x1) at={t_probe}
 .meas tran tail_vsd_min min v(tail_vsd) from={t_release} to={t_release + $probe_cycle * period}
 .control

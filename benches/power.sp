@@ -24,7 +24,7 @@ xcount clk rst_n tmode bs scan_en scan_in scan_out done vdd_count 0 es_count
 vcount vdd     vdd_count 0
 
 .save i(vsupply) i(vcount) v(clk) v(bs) v(rst_n) v(scan_en) v(scan_out) v(done)
-.tran 1n {t_stop} 0 2n
+.tran 1n {t_stop} 0 10n
 * Device bypass skips the idle counter's current evaluation: about a fifth of
 * the run time
 .options bypass=1

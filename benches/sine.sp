@@ -21,7 +21,7 @@ bx1 x1 0 v = v(xmod.x1p) - v(xmod.x1n)
 bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
 
 .save v(clk) v(bs) v(rst_n) v(x1) v(x2)
-.tran 1n {t_stop} 0 2n
+.tran 1n {t_stop} 0 10n
 * Device bypass saves about a fifth of the run time; the density record at tt
 * keeps its worst x1 step within 0.1 mV of the run without it
 .options bypass=1

@@ -20,7 +20,7 @@ cbs bs 0 5f
 bx1 x1 0 v = v(xmod.x1p) - v(xmod.x1n)
 
 .save v(clk) v(bs) v(rst_n) v(x1)
-.tran 1n {t_stop} 0 2n
+.tran 1n {t_stop} 0 10n
 * x1's mean in V, the analog figure beside the count
 .meas tran x1_mean_v avg v(x1) from={t_release} to={t_stop}
 
