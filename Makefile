@@ -12,7 +12,7 @@ CONFIG     := signoff/electrum_sigma.toml
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout layout_png plots main model sine test pytest signoff typical slow fast mc mc_counter ron clean
+.PHONY: all netlists layout layout_png plots main model sine test pytest signoff typical slow fast mc ron clean
 
 all: main
 
@@ -36,6 +36,14 @@ build/synth/es_count.spice: rtl/es_count.sv flow/synth_count.tcl
 	@rm -rf $(@D); mkdir -p $(@D)
 	yosys -q -l $(@D)/yosys.log -p "tcl flow/synth_count.tcl $(@D)" >/dev/null
 	@test -s $@ || { echo "yosys wrote no $@ (see $(@D)/yosys.log)"; exit 1; }
+
+# es_count's RTL compiled for Icarus, which the testmode deck runs beside the
+# transistors through ngspice's d_cosim
+netlists: build/cosim/es_count.vvp
+
+build/cosim/es_count.vvp: rtl/es_count.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $< >$(@D)/iverilog.log 2>&1 || { echo "iverilog failed (see $(@D)/iverilog.log)"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Layout of the first integrator (Magic, kit device generators)
@@ -137,11 +145,6 @@ fast: netlists layout
 
 mc: netlists layout
 	signoff sim $(CONFIG) testmode --corner tt
-
-# the test mode's 20 samples with es_count's cells counting each one's bs:
-# about 22 minutes a sample on one thread, outside the sign-off
-mc_counter: netlists layout
-	signoff sim $(CONFIG) testmode_counter --corner tt --samples 20
 
 ron: netlists layout
 	signoff sim $(CONFIG) ron_tg --corner ss_cold

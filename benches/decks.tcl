@@ -1,8 +1,8 @@
 # -----------------------------------------------------------------------------
 # decks.tcl   transistor decks of a command bench: write, run, read figures
 # -----------------------------------------------------------------------------
-# Sourced by the command benches that simulate es_mod and es_count
-# (density.tcl, testmode.tcl), which signoff runs in the project root with
+# Sourced by the command bench that simulates es_mod's transistor decks
+# (density.tcl), which signoff runs in the project root with
 # the SIGNOFF_ variables of one corner or sample set. Each deck is the
 # header (models, seed, temperature, parameters), the cells, then a body.
 

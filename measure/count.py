@@ -39,7 +39,8 @@ def transistor_bits(path, vdd, cycles, columns=("clk", "bs", "rst_n")):
 
 
 def scanned_count(wave, vdd, after, width):
-    """The count that es_count shifts out on scan_out, MSB first.
+    """The count that es_count shifts out on scan_out, MSB first, and the time
+    of the first rising clock edge that shifts it.
 
     scan_out, scan_en and done are read a quarter period before each rising
     clock edge, where the flip-flops are settled: the edges with scan_en high
@@ -51,48 +52,63 @@ def scanned_count(wave, vdd, after, width):
     if len(edges) < 3:
         raise MeasureError(f"{len(edges)} rising clock edges")
     instants = edges - np.median(np.diff(edges)) / 4.0
-    instants = instants[instants > wave["time"][0]]
-    shifting = np.nonzero(sample_at(wave["time"], wave["scan_en"], instants, threshold))[0]
-    if len(shifting) != width or shifting[-1] - shifting[0] != width - 1:
-        raise MeasureError(f"scan_en high at {len(shifting)} clock edges in {len(shifting) and shifting[-1] - shifting[0] + 1} cycles, {width} in a row expected")
-    if instants[shifting[0]] <= after:
+    keep = instants > wave["time"][0]
+    edges, instants = edges[keep], instants[keep]
+    high = sample_at(wave["time"], wave["scan_en"], instants, threshold)
+    if np.any(high[edges <= after][-1:]):
         raise MeasureError("scan_en rises before the counting window ends")
+    # scan_en high before the window (a window loaded by scan) is not the scan-out
+    shifting = np.nonzero(high & (edges > after))[0]
+    if len(shifting) != width or shifting[-1] - shifting[0] != width - 1:
+        raise MeasureError(f"scan_en high at {len(shifting)} clock edges in {len(shifting) and shifting[-1] - shifting[0] + 1} cycles after the window, {width} in a row expected")
     if not sample_at(wave["time"], wave["done"], instants[shifting[:1]], threshold)[0]:
         raise MeasureError("done is low when the scan starts")
     bits = sample_at(wave["time"], wave["scan_out"], instants[shifting], threshold)
-    return int(sum(int(bit) << (width - 1 - index) for index, bit in enumerate(bits)))
+    return int(sum(int(bit) << (width - 1 - index) for index, bit in enumerate(bits))), edges[shifting[0]]
 
 
-def counter_check(path, vdd, cycles, width=16):
-    """The scanned count of es_count, held to the ones of bs over the same edges."""
+def counter_check(path, vdd, cycles, width=16, load_bits=0):
+    """The scanned count of es_count, held to the ones of bs over the same edges.
+
+    Edge n is the n-th rising clock edge after rst_n rises. With load_bits = 0
+    scan_en is low at edge 1 and es_count counts bs at edges 1 to cycles (its
+    default window). With load_bits > 0 scan_en is high at edges 1 to
+    load_bits, which shift the window in, and low at edge load_bits + 1, which
+    loads it; es_count counts at the next cycles edges. Either way done must
+    be low before the last counted edge and high after it, so the loaded
+    window is cycles long, and the scan-out must start at the next edge.
+    """
     wave = read_wrdata(path, list(SCAN_COLUMNS))
     threshold = vdd / 2.0
     release = rising_edges(wave["time"], wave["rst_n"], threshold)
     if len(release) != 1:
         raise MeasureError(f"{path}: rst_n rises {len(release)} times, once expected")
-    bits = bits_after(wave["time"], wave["clk"], wave["bs"], release[0], threshold, cycles)
+    if load_bits < 0 or cycles < 1:
+        raise MeasureError(f"a window of {cycles} cycles after {load_bits} scan edges")
     edges = rising_edges(wave["time"], wave["clk"], threshold)
-    last = edges[edges > release[0]][cycles - 1]
-    scanned = scanned_count(wave, vdd, last, width)
-    counted = ones(bits, cycles)
-    if scanned != counted:
-        raise MeasureError(f"{path}: es_count scanned out {scanned}, bs has {counted} ones in the same {cycles} cycles")
+    if len(edges) < 3:
+        raise MeasureError(f"{path}: {len(edges)} rising clock edges")
+    quarter = np.median(np.diff(edges)) / 4.0
+    edges = edges[edges > release[0]]
+    first = load_bits + 1 if load_bits else 0
+    if len(edges) < first + cycles + 1:
+        raise MeasureError(f"{path}: {len(edges)} rising clock edges after reset, {first + cycles + 1} needed")
+    loading = sample_at(wave["time"], wave["scan_en"], edges[:load_bits + 1] - quarter, threshold)
+    expected = np.array([1] * load_bits + [0])
+    if not np.array_equal(loading, expected):
+        raise MeasureError(f"{path}: scan_en at the first {load_bits + 1} edges after reset is {''.join(map(str, loading))}, {''.join(map(str, expected))} expected")
+    counted = edges[first:first + cycles]
+    bits = sample_at(wave["time"], wave["bs"], counted, threshold)
+    last = counted[-1]
+    scanned, start = scanned_count(wave, vdd, last, width)
+    if sample_at(wave["time"], wave["done"], np.array([last - quarter]), threshold)[0]:
+        raise MeasureError(f"{path}: done is high before the window's last edge, at cycle {cycles}")
+    if abs(start - edges[first + cycles]) > quarter:
+        raise MeasureError(f"{path}: the scan-out starts {int(round((start - last) / (4 * quarter)))} edges after the window's last, 1 expected")
+    counted_ones = ones(bits, cycles)
+    if scanned != counted_ones:
+        raise MeasureError(f"{path}: es_count scanned out {scanned}, bs has {counted_ones} ones in the same {cycles} cycles")
     return scanned
-
-
-def relay_check(source, source_columns, copy, copy_columns, vdd, cycles):
-    """The first cycles bits of bs in copy, held to those in source.
-
-    Each record's bits are read at its own rising clock edges after its
-    rst_n rises: a bs relayed from one run into another must give the
-    counter the bits that the modulator made.
-    """
-    first = transistor_bits(source, vdd, cycles, source_columns)
-    second = transistor_bits(copy, vdd, cycles, copy_columns)
-    differ = np.nonzero(first != second)[0]
-    if len(differ):
-        raise MeasureError(f"{copy}: bs differs from {source} at {len(differ)} of {cycles} cycles, first at cycle {differ[0] + 1}")
-    return int(np.sum(first))
 
 
 def ones(bits, cycles):

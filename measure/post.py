@@ -10,7 +10,7 @@ import numpy as np
 
 from .decimate import sinc3
 from .sinefit import fit_sine, sinad_db
-from .count import SCAN_COLUMNS, counter_check, ones, relay_check, transistor_bits
+from .count import counter_check, ones, transistor_bits
 from .loopcheck import states
 from .noise import contributors, read_ascii_raw
 from .waveform import MeasureError
@@ -48,20 +48,12 @@ def count(folder, vdd, record, name, cycles):
     print(f"{name} = {ones(transistor_bits(os.path.join(folder, record), vdd, cycles), cycles)}")
 
 
-def scan(folder, vdd, record, name, cycles):
-    """es_count's scanned count of the first cycles bits, printed under name
-    once it equals the ones of bs at the same clock edges."""
-    print(f"{name} = {counter_check(os.path.join(folder, record), vdd, cycles)}")
-
-
-def testmode(folder, vdd, record, counter_record, cycles):
-    """The count that es_count scanned out in the counter's run, once the bs
-    that it counted is the modulator's bit for bit and the count equals its
-    ones; the ones of the modulator's record beside it."""
-    ones_bs = relay_check(os.path.join(folder, record), ("clk", "bs", "rst_n"),
-                          os.path.join(folder, counter_record), SCAN_COLUMNS, vdd, cycles)
-    print(f"ones_bs = {ones_bs}")
-    print(f"count = {counter_check(os.path.join(folder, counter_record), vdd, cycles)}")
+def scan(folder, vdd, record, name, cycles, load_bits=0):
+    """es_count's scanned count of a window of cycles, printed under name once
+    it equals the ones of bs at the same clock edges: its default window from
+    the first edge after reset (load_bits 0), or one loaded by load_bits scan
+    edges right after reset (measure.count.counter_check)."""
+    print(f"{name} = {counter_check(os.path.join(folder, record), vdd, cycles, load_bits=load_bits)}")
 
 
 def noise(folder, raw, inside, shown=5):
@@ -83,6 +75,14 @@ def noise(folder, raw, inside, shown=5):
     print(f"contributors_cover = {covered:.4f}")
 
 
+def integer(text):
+    """A count from the command line; anything else is an error."""
+    try:
+        return int(text)
+    except ValueError:
+        raise MeasureError(f"{text!r} is not a whole number") from None
+
+
 def main(argv):
     if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_VDD" not in os.environ:
         raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
@@ -91,14 +91,12 @@ def main(argv):
         sine(folder, vdd)
     elif argv[:1] == ["count"] and len(argv) == 4:
         count(folder, vdd, argv[1], argv[2], int(argv[3]))
-    elif argv[:1] == ["scan"] and len(argv) == 4:
-        scan(folder, vdd, argv[1], argv[2], int(argv[3]))
-    elif argv[:1] == ["testmode"] and len(argv) == 4:
-        testmode(folder, vdd, argv[1], argv[2], int(argv[3]))
+    elif argv[:1] == ["scan"] and len(argv) in (4, 5):
+        scan(folder, vdd, argv[1], argv[2], *map(integer, argv[3:]))
     elif argv[:1] == ["noise"] and len(argv) >= 3:
         noise(folder, argv[1], argv[2:])
     else:
-        raise MeasureError("usage: post sine | post count RECORD NAME CYCLES | post scan RECORD NAME CYCLES | post testmode RECORD COUNTER_RECORD CYCLES | post noise RAW BLOCK...")
+        raise MeasureError("usage: post sine | post count RECORD NAME CYCLES | post scan RECORD NAME CYCLES [LOAD_BITS] | post noise RAW BLOCK...")
     return 0
 
 

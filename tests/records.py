@@ -40,20 +40,26 @@ def write_record(path, x1, x2, v, period=10.0, release=22.5, step=0.5):
 
 
 def counter_record(path, pattern, cycles, value=None, scan_bits=16, width=16, done=True,
-                   period=10.0, release=22.5, step=0.25, delay=0.5):
-    """clk, bs, rst_n, scan_en, scan_out, done as the testmode deck writes them.
+                   load_bits=0, late=0, period=10.0, release=22.5, step=0.25, delay=0.5):
+    """clk, bs, rst_n, scan_en, scan_out, done as the testmode and power decks
+    write them.
 
-    Rising clock edges fall on multiples of period. bs changes just after the
-    falling edges and is counted at the first cycles rising edges after
-    release; done rises after the last of them. scan_en then rises after the
-    next falling edge for scan_bits rising edges, and scan_out shows bit
-    width - 1 of value before the first of them and the next lower bit just
-    after each. value defaults to the ones counted.
+    Rising clock edges fall on multiples of period; edge n is the n-th after
+    release, and bs changes just after the falling edges, pattern[n - 1]
+    being its value at edge n. With load_bits > 0 scan_en is high from the
+    start through edge load_bits (a window shifted in) and the window starts
+    at edge load_bits + 2, else at edge 1; late moves it, done and the scan
+    later by that many edges. The counted window is cycles edges; done rises
+    after the last of them. scan_en then rises after the next falling edge
+    for scan_bits rising edges, and scan_out shows bit width - 1 of value
+    before the first of them and the next lower bit just after each. value
+    defaults to the ones of the counted window.
     """
+    offset = (load_bits + 1 if load_bits else 0) + late
     if value is None:
-        value = int(np.sum(pattern[:cycles]))
+        value = int(np.sum(pattern[offset:offset + cycles]))
     first = int(np.floor(release / period)) + 1
-    last = first + cycles - 1
+    last = first + offset + cycles - 1
     time = np.arange(0.0, period * (last + scan_bits + 4), step)
     clock = np.where(np.mod(time, period) < period / 2, VDD, 0.0)
     bit_index = np.floor((time - delay + period / 2) / period).astype(int) - first
@@ -61,8 +67,10 @@ def counter_record(path, pattern, cycles, value=None, scan_bits=16, width=16, do
     bits = np.where(inside, np.take(np.asarray(pattern) * VDD, np.clip(bit_index, 0, len(pattern) - 1)), 0.0)
     reset = np.where(time > release, VDD, 0.0)
     ended = np.where(time > last * period + delay, VDD, 0.0) if done else np.zeros_like(time)
+    loading = time < (first + load_bits - 1) * period + period / 2 + delay if load_bits else time < 0
     scan_start = last * period + period / 2 + delay
-    scan_en = np.where((time > scan_start) & (time < scan_start + scan_bits * period), VDD, 0.0)
+    shifting = (time > scan_start) & (time < scan_start + scan_bits * period)
+    scan_en = np.where(loading | shifting, VDD, 0.0)
     shifted = np.clip(np.floor((time - delay) / period).astype(int) - last, 0, scan_bits)
     shown = width - 1 - shifted
     scan_out = np.where(shown >= 0, (value >> np.clip(shown, 0, width - 1)) & 1, 0) * VDD

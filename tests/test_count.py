@@ -15,7 +15,7 @@ PATTERN = np.random.default_rng(11).integers(0, 2, CYCLES + 20)
 
 def scan_of(path):
     """The scanned value of a record, with no window or done check."""
-    return scanned_count(read_wrdata(path, list(SCAN_COLUMNS)), VDD, 0.0, 16)
+    return scanned_count(read_wrdata(path, list(SCAN_COLUMNS)), VDD, 0.0, 16)[0]
 
 
 def test_scan_equals_count(tmp_path):
@@ -77,6 +77,79 @@ def test_scan_without_done_fails(tmp_path):
     counter_record(path, PATTERN, CYCLES, done=False)
     with pytest.raises(MeasureError, match="done"):
         counter_check(path, VDD, CYCLES)
+
+
+# a window loaded by scan, as the power deck runs it: 5 scan edges load 16
+LOAD_BITS = 5
+WINDOW = 16
+LOADED = np.zeros(60, dtype=int)
+LOADED[[6, 8, 9, 13, 20]] = 1          # ones at edges 7, 9, 10, 14 and 21: 5 in edges 7 to 22
+LOADED[[5, 23]] = 1                    # and at edges 6 and 24: 4 in edges 8 to 23, 6 in 6 to 21
+
+
+def test_loaded_window_count(tmp_path):
+    path = tmp_path / "power_bits.txt"
+    counter_record(path, LOADED, WINDOW, load_bits=LOAD_BITS)
+    assert counter_check(path, VDD, WINDOW, load_bits=LOAD_BITS) == 5
+
+
+def test_loaded_window_of_random_bits(tmp_path):
+    path = tmp_path / "power_bits.txt"
+    counter_record(path, PATTERN, WINDOW, load_bits=LOAD_BITS)
+    assert counter_check(path, VDD, WINDOW, load_bits=LOAD_BITS) == int(np.sum(PATTERN[6:22]))
+
+
+@pytest.mark.parametrize("offset", [1, -1])
+def test_loaded_window_count_one_off_fails(tmp_path, offset):
+    path = tmp_path / "power_bits.txt"
+    counter_record(path, LOADED, WINDOW, load_bits=LOAD_BITS, value=5 + offset)
+    with pytest.raises(MeasureError, match="scanned out"):
+        counter_check(path, VDD, WINDOW, load_bits=LOAD_BITS)
+
+
+@pytest.mark.parametrize("late", [1, -1])
+def test_loaded_window_a_cycle_off_fails(tmp_path, late):
+    # the counter's window, done and scan one edge late or early
+    path = tmp_path / "power_bits.txt"
+    counter_record(path, LOADED, WINDOW, load_bits=LOAD_BITS, late=late)
+    with pytest.raises(MeasureError):
+        counter_check(path, VDD, WINDOW, load_bits=LOAD_BITS)
+
+
+@pytest.mark.parametrize("late", [1, -1])
+def test_count_of_a_window_a_cycle_off_fails(tmp_path, late):
+    # edges in place, the count that of the window one edge late (4) or early (6)
+    path = tmp_path / "power_bits.txt"
+    shifted = int(np.sum(LOADED[6 + late:22 + late]))
+    assert shifted == 5 - late
+    counter_record(path, LOADED, WINDOW, load_bits=LOAD_BITS, value=shifted)
+    with pytest.raises(MeasureError, match="es_count scanned out 4|es_count scanned out 6"):
+        counter_check(path, VDD, WINDOW, load_bits=LOAD_BITS)
+
+
+@pytest.mark.parametrize("recorded, checked", [(4, 5), (6, 5), (0, 5), (5, 0)])
+def test_other_scan_load_fails(tmp_path, recorded, checked):
+    path = tmp_path / "power_bits.txt"
+    counter_record(path, LOADED, WINDOW, load_bits=recorded)
+    with pytest.raises(MeasureError, match="scan_en at the first"):
+        counter_check(path, VDD, WINDOW, load_bits=checked)
+
+
+def test_done_before_the_last_edge_fails(tmp_path):
+    # done one period early: the loaded window was one cycle short
+    path = tmp_path / "power_bits.txt"
+    counter_record(path, LOADED, WINDOW, load_bits=LOAD_BITS)
+    table = np.loadtxt(path)
+    rows = int(round(10.0 / 0.25))
+    table[:-rows, 11] = table[rows:, 11]
+    np.savetxt(path, table)
+    with pytest.raises(MeasureError, match="done is high before"):
+        counter_check(path, VDD, WINDOW, load_bits=LOAD_BITS)
+
+
+def test_missing_loaded_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        counter_check(tmp_path / "power_bits.txt", VDD, WINDOW, load_bits=LOAD_BITS)
 
 
 def test_record_without_scan_columns_fails(tmp_path):

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_post.py   the sine, count, scan and test-mode figures of the decks, from known records
+# test_post.py   the sine, count, scan and noise figures of the decks, from known records
 # -----------------------------------------------------------------------------
 
 import numpy as np
@@ -61,51 +61,6 @@ def test_count_record(tmp_path, capsys):
     assert figures(capsys)["count"] == int(np.sum(v[:256] > 0))
 
 
-def modulator_record(path, v):
-    """clk, bs and rst_n as the testmode deck writes them."""
-    five = path.with_suffix(".five")
-    write_record(five, np.zeros(len(v) + 1), np.zeros(len(v) + 1), v)
-    np.savetxt(path, np.loadtxt(five)[:, :6])
-
-
-def test_testmode_record(tmp_path, capsys):
-    x1, x2, v = trajectory(np.full(260, 0.3))
-    bits = (v > 0).astype(int)
-    modulator_record(tmp_path / "testmode_bits.txt", v)
-    counter_record(tmp_path / "count_bits.txt", bits, 256)
-    post.testmode(tmp_path, 1.8, "testmode_bits.txt", "count_bits.txt", 256)
-    printed = figures(capsys)
-    assert printed["count"] == printed["ones_bs"] == int(np.sum(bits[:256]))
-
-
-@pytest.mark.parametrize("cycle", [1, 200, 256])
-def test_testmode_relayed_bit_that_differs_fails(tmp_path, cycle):
-    x1, x2, v = trajectory(np.full(260, 0.3))
-    bits = (v > 0).astype(int)
-    modulator_record(tmp_path / "testmode_bits.txt", v)
-    changed = bits.copy()
-    changed[cycle - 1] ^= 1
-    counter_record(tmp_path / "count_bits.txt", changed, 256)
-    with pytest.raises(MeasureError, match=f"1 of 256 cycles, first at cycle {cycle}$"):
-        post.testmode(tmp_path, 1.8, "testmode_bits.txt", "count_bits.txt", 256)
-
-
-def test_testmode_relay_a_cycle_late_fails(tmp_path):
-    x1, x2, v = trajectory(np.full(260, 0.3))
-    bits = (v > 0).astype(int)
-    modulator_record(tmp_path / "testmode_bits.txt", v)
-    counter_record(tmp_path / "count_bits.txt", np.concatenate(([0], bits[:-1])), 256)
-    with pytest.raises(MeasureError, match="differs"):
-        post.testmode(tmp_path, 1.8, "testmode_bits.txt", "count_bits.txt", 256)
-
-
-def test_testmode_missing_counter_record_fails(tmp_path):
-    x1, x2, v = trajectory(np.full(260, 0.3))
-    modulator_record(tmp_path / "testmode_bits.txt", v)
-    with pytest.raises(MeasureError):
-        post.testmode(tmp_path, 1.8, "testmode_bits.txt", "count_bits.txt", 256)
-
-
 def test_scan_record(tmp_path, capsys):
     x1, x2, v = trajectory(np.full(260, 0.3))
     counter_record(tmp_path / "bits.txt", (v > 0).astype(int), 256)
@@ -118,6 +73,28 @@ def test_scan_that_differs_fails(tmp_path):
     counter_record(tmp_path / "bits.txt", (v > 0).astype(int), 256, value=int(np.sum(v[:256] > 0)) - 1)
     with pytest.raises(MeasureError):
         post.scan(tmp_path, 1.8, "bits.txt", "count", 256)
+
+
+def test_scan_of_loaded_window(tmp_path, capsys):
+    pattern = np.zeros(60, dtype=int)
+    pattern[[5, 6, 7, 21, 22]] = 1          # edges 6 to 8 and 22, 23: 3 in edges 7 to 22
+    counter_record(tmp_path / "power_bits.txt", pattern, 16, load_bits=5)
+    post.scan(tmp_path, 1.8, "power_bits.txt", "scan_count", 16, 5)
+    assert figures(capsys)["scan_count"] == 3
+
+
+def test_scan_command_line(tmp_path, monkeypatch, capsys):
+    pattern = np.zeros(60, dtype=int)
+    pattern[[5, 6, 7, 21, 22]] = 1
+    counter_record(tmp_path / "power_bits.txt", pattern, 16, load_bits=5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["scan", "power_bits.txt", "scan_count", "16", "5"]) == 0
+    assert figures(capsys)["scan_count"] == 3
+    with pytest.raises(MeasureError, match="whole number"):
+        post.main(["scan", "power_bits.txt", "scan_count", "16", "five"])
+    with pytest.raises(MeasureError, match="scan_en at the first"):
+        post.main(["scan", "power_bits.txt", "scan_count", "16"])
 
 
 def test_post_needs_its_environment(monkeypatch):
