@@ -30,9 +30,7 @@ fingers merged); every other leaf from its xschem netlist with junction areas an
 Model rows come from es_model with its parameters from block simulations at the same corner,
 made in the same run on the same netlists. Every row of electrum_sigma was met, all four faults
 were caught, and both configurations ended SIGNOFF PASS. signoff/pending lists what is still
-open: testmode's mismatch samples run without the counter in the sign-off (it runs as transistors
-in the power run, and counts every sample in the bench testmode_counter, which is too slow for
-CI), the decks' hold of the comparator's decision for one element order only, and the model
+open: the decks' hold of the comparator's decision for one element order only, and the model
 bench's run time (about 3 minutes a corner against a one-minute aim). The sign-off run of a clean clone of 84876dc (2026-12-24, 100 minutes, SIGNOFF PASS on both configurations, faults 4 of 4) gave the same value for every figure of its report.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
@@ -99,9 +97,8 @@ draws the datasheet's plots from the records of the last `make test`.
 54 minutes (the two configurations side by side; the sine record and the power run with the
 counter as transistors, 44 to 54 and about 38 minutes on one thread each, set it), over the plan's 30-minute aim. `make crossings` runs each block's
 shortest bench at four crossings outside CI. While designing,
-`make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the
-mismatch samples of the test mode, `make mc_counter` the same samples with es_count's cells
-counting each one's bs (about 22 minutes a sample on one thread), `make ron` the transmission-gate sweep at ss_cold,
+`make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the mismatch samples of the test mode (es_mod as transistors, es_count's RTL counting
+in Icarus through ngspice's d_cosim), `make ron` the transmission-gate sweep at ss_cold,
 `make layout` draws es_int1 with Magic (mag/es_int1.tcl) and extracts es_ota1 and es_sc1 for
 the benches (mag/extract.tcl, build/pex/), and `make layout_png` draws its picture.
 
@@ -111,10 +108,10 @@ the benches (mag/extract.tcl, build/pex/), and `make layout_png` draws its pictu
 |---|---|
 | xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen), each drawn by hand |
 | spice/ | levels above the leaves: es_int1, es_int2, es_mod |
-| benches/ | ngspice decks, the model, density, testmode_counter and rtl command benches (decks.tcl writes and runs their transistor decks), and the model's block decks (benches/blocks/, run by benches/blocks.tcl) |
+| benches/ | ngspice decks, the model, density and rtl command benches (decks.tcl writes and runs their transistor decks), and the model's block decks (benches/blocks/, run by benches/blocks.tcl) |
 | model/ | real-number SystemVerilog model, its bench, and the derivation of its parameters from block figures (params.tcl) |
 | rtl/ | es_count, its self-checking bench around es_model and its reset test |
 | flow/ | es_count's stock OpenROAD flow script and its synthesis into the kit's cells for the transistor benches |
-| measure/ | counts, sinc3, sine fit, spectrum, the loop check, block figures, capacitances, flicker fit, the relay of bs into the counter's run and plots (numpy) |
+| measure/ | counts, sinc3, sine fit, spectrum, the loop check, block figures, capacitances, flicker fit and plots (numpy) |
 | tests/ | tests of the measurement code and the model; tests/faults holds the planted faults, tests/cases the project's own inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -155,11 +155,9 @@ instead of inp and inn. The loop then sees a zero input, and its ones density is
 the input-referred offset of the first integrator. The specification's limit is 128 +- 6 ones in
 256 cycles, untrimmed, and section 5 gives the count over 20 mismatch samples. While tmode is high
 es_count counts the ones of bs over a programmed window and holds the count for the scan. In the
-sign-off the samples' ones are counted from the record of bs; outside it, the bench
-testmode_counter runs es_count's standard cells on each sample's bs (section 8). Its 20 samples
-at tt (`signoff sim signoff/electrum_sigma.toml testmode_counter --corner tt --samples 20` on the
-tree of ab20389, 2026-12-24, extracted es_ota1 and es_sc1) scanned out 126 to 129, each equal to
-the ones of its sample's bs.
+testmode bench each sample's count is es_count's own: its RTL runs in Icarus beside the
+transistor es_mod (ngspice's d_cosim), counts the default window and shifts the count out, and
+the count stands only where it equals the ones of bs at the same clock edges (section 8).
 
 ### 4.2 es_count
 
@@ -351,9 +349,8 @@ The following table gives each bench and what it runs.
 | clkgen | phase gaps, widths and delays with the switches as load |
 | dr7_decision | es_sum and es_cmp from es_clkgen: decision time, reset order, summer reset against p1d, offset with floating summer nodes |
 | density | the model bench's block simulations (without the comparator's mismatch spread), then 256 cycles of es_mod at -0.3, 0 and +0.3 V against es_model with those parameters: ones, x1 at cycle 10, and the loop check |
-| testmode | es_mod alone, 256 cycles with tmode high, 20 mismatch samples; the ones of bs are counted in the post step (es_count is not in this run, see signoff/pending) |
-| testmode_counter | no row's bench (see signoff/pending; `make mc_counter`): each of 20 mismatch samples runs es_mod as testmode does, then es_count as the kit's standard cells with the same header and seed, counting that run's bs (relayed at the times it crossed mid-supply, measure/relay.py) and shifting its count out; it prints the scanned count once the relayed bits equal es_mod's and the count equals their ones (benches/testmode.tcl) |
-| power | es_mod with es_count as the kit's standard cells (build/synth/es_count.spice) in test mode: supply power over the 256-cycle window, the counter's own share through its own ammeter, then the scan-out, whose count must equal the ones of bs over the same clock edges |
+| testmode | es_mod as transistors in test mode, 20 mismatch samples, with es_count's RTL (build/cosim/es_count.vvp) in Icarus through ngspice's d_cosim, its inputs read at vdd/2: es_count counts the default 256-cycle window after reset and shifts its count out, which stands as count only where it equals the ones of bs at the same clock edges; x1's mean over the window beside it |
+| power | es_mod with es_count as the kit's standard cells (build/synth/es_count.spice) in test mode: right after reset a window of 8 cycles is loaded by scan (8 scan edges, so that counting starts 10 cycles after reset), counted and shifted out, all 16 bits; supply power over the 8 counting cycles, the counter's own share through its own ammeter; the scanned count must equal the ones of bs over the same clock edges |
 | sine | 4096 cycles of the 0.4 V, 3.797 kHz tone, sinc3 by 64 and a three-parameter sine fit |
 | model | block simulations at the corner (AC, .noise, slew, comparator offset), then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone and the spectrum code: SNDR, SFDR and the parameters used |
 | rtl | es_count's self-checking bench in Icarus against es_model at -0.3, 0 and +0.2 V DC and the 0.4 V, 3.797 kHz tone, and a reset test that fails on any unknown output; no corners |
