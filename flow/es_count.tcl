@@ -35,20 +35,23 @@ proc spit {path text} {
     close $handle
 }
 
-foreach name {FLOW_HOME PDK_ROOT} {
-    if {![info exists env($name)]} { fail "$name is not set" }
+# the stock flow needs FLOW_HOME; the report reads the work folder alone
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
+    return $::env($name)
 }
-set lib_dir $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # -----------------------------------------------------------------------------
 # Stock flow, its work folder emptied first
 # -----------------------------------------------------------------------------
 
 if {$argv ne "report"} {
+    set flow_home [need FLOW_HOME]
+    need PDK_ROOT
     file delete -force $work
     file mkdir $work
     set start [clock seconds]
-    if {[catch {exec make -C $env(FLOW_HOME) DESIGN_CONFIG=$root/flow/config.mk \
+    if {[catch {exec make -C $flow_home DESIGN_CONFIG=$root/flow/config.mk \
                     WORK_HOME=$work NUM_CORES=$cores finish >& $work/make.log}]} {
         puts [join [lrange [split [slurp $work/make.log] \n] end-30 end] \n]
         fail "the stock flow failed (see $work/make.log)"
@@ -81,6 +84,7 @@ puts "detailed route: $route_violations violations"
 # Timing, one corner a session, on the flow's extraction
 # -----------------------------------------------------------------------------
 
+set lib_dir [need PDK_ROOT]/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set setup_slack {}
 set hold_slack  {}
 set antenna_violations {}

@@ -17,10 +17,16 @@ def project_copy(tmp_path, *folders):
     return tmp_path
 
 
-def run(root, *command):
-    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+def run(root, *command, without=()):
+    environment = {k: v for k, v in os.environ.items()
+                   if not k.startswith("SIGNOFF_") and k not in without}
     return subprocess.run(command, cwd=root, env=environment, capture_output=True,
                           text=True, timeout=300)
+
+
+# the report reads the work folder it is given, with or without the stock flow
+def report(root):
+    return run(root, "tclsh", "flow/es_count.tcl", "report", without=("FLOW_HOME",))
 
 
 def failures(result):
@@ -124,7 +130,7 @@ def flow_copy(tmp_path, first, last, markers, complete=True):
 
 
 def test_flow_route_count_last_iteration(tmp_path):
-    result = run(flow_copy(tmp_path, 12, 4, 2), "tclsh", "flow/es_count.tcl", "report")
+    result = report(flow_copy(tmp_path, 12, 4, 2))
     assert "detailed route: 4 violations" in result.stdout
     # the database here is not one, so the timing step must fail
     assert result.returncode != 0
@@ -132,20 +138,30 @@ def test_flow_route_count_last_iteration(tmp_path):
 
 
 def test_flow_route_count_markers(tmp_path):
-    result = run(flow_copy(tmp_path, 2, 3, 5), "tclsh", "flow/es_count.tcl", "report")
+    result = report(flow_copy(tmp_path, 2, 3, 5))
     assert "detailed route: 5 violations" in result.stdout
     assert result.returncode != 0
 
 
 def test_flow_route_incomplete(tmp_path):
-    result = run(flow_copy(tmp_path, 0, 0, 0, complete=False), "tclsh", "flow/es_count.tcl", "report")
+    result = report(flow_copy(tmp_path, 0, 0, 0, complete=False))
     assert result.returncode != 0
     assert "routing not complete" in result.stderr
 
 
 def test_flow_missing_results(tmp_path):
     root = project_copy(tmp_path, "flow")
-    result = run(root, "tclsh", "flow/es_count.tcl", "report")
+    result = report(root)
     assert result.returncode != 0
     assert "left no 6_final.odb" in result.stderr
     assert "route_violations" not in result.stdout
+
+
+def test_flow_needs_flow_home(tmp_path):
+    # the stock flow without FLOW_HOME stops before it empties the work folder
+    root = flow_copy(tmp_path, 12, 4, 2)
+    result = run(root, "tclsh", "flow/es_count.tcl", without=("FLOW_HOME",))
+    assert result.returncode != 0
+    assert "flow: FLOW_HOME is not set" in result.stderr
+    assert "route_violations" not in result.stdout
+    assert (root / "build" / "flow" / "logs" / "sky130hd" / "es_count" / "base" / "5_2_route.log").exists()
