@@ -12,7 +12,7 @@ CONFIG     := signoff/electrum_sigma.toml
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout layout_png plots main model sine test pytest signoff typical slow fast mc mc_counter ron clean
+.PHONY: all netlists layout layout_png plots main model sine test pytest signoff typical slow fast mc mc_counter ron reversed clean
 
 all: main
 
@@ -56,6 +56,14 @@ build/pex/done: build/layout/es_int1.gds mag/extract.tcl
 	@rm -rf build/pex; mkdir -p build/pex
 	magic -dnull -noconsole -rcfile $(MAGICRC) mag/extract.tcl >build/pex/magic.log 2>&1 </dev/null
 	@test -s build/pex/es_ota1.spice -a -s build/pex/es_sc1.spice || { echo "magic wrote no build/pex netlists (see build/pex/magic.log)"; exit 1; }
+	@touch $@
+
+# the same extraction with the parasitic capacitors in reverse order: a second
+# element order for the density bench (make reversed)
+build/pex_reversed/done: build/layout/es_int1.gds mag/extract.tcl
+	@rm -rf build/pex_reversed; mkdir -p build/pex_reversed
+	EXTRACT_ORDER=reversed magic -dnull -noconsole -rcfile $(MAGICRC) mag/extract.tcl >build/pex_reversed/magic.log 2>&1 </dev/null
+	@test -s build/pex_reversed/es_ota1.spice -a -s build/pex_reversed/es_sc1.spice || { echo "magic wrote no build/pex_reversed netlists (see build/pex_reversed/magic.log)"; exit 1; }
 	@touch $@
 
 # picture of the layout for the datasheet (committed)
@@ -145,6 +153,12 @@ mc_counter: netlists layout
 
 ron: netlists layout
 	signoff sim $(CONFIG) ron_tg --corner ss_cold
+
+# density at tt, its three inputs, on the extraction with the capacitors in
+# reverse order (build/pex_reversed, through es_library.toml's [vars] pex);
+# outside CI
+reversed: netlists layout build/pex_reversed/done
+	signoff sim $(CONFIG) density --corner tt -D pex=pex_reversed --out build/signoff/density_reversed
 
 # ------------------------------------------------------------------------------
 # Crossings outside the locked corners, run once and recorded in doc/crossings.md
