@@ -39,6 +39,8 @@ module es_model (
   real flicker1_a [0:SECTIONS-1], flicker1_g [0:SECTIONS-1];
   real flicker2_a [0:SECTIONS-1], flicker2_g [0:SECTIONS-1];
   real flicker1_state [0:SECTIONS-1], flicker2_state [0:SECTIONS-1];
+  // finite-gain terms of both integrators, from the parameters above
+  real pole1, pole2, gain_error1, gain_error2;
 
   // named seeds
   integer seed_ktc1          = 101;
@@ -102,6 +104,10 @@ module es_model (
     seed_ota2_white   = given_seed("seed_ota2_white", seed_ota2_white);
     seed_ota1_flicker = given_seed("seed_ota1_flicker", seed_ota1_flicker);
     seed_ota2_flicker = given_seed("seed_ota2_flicker", seed_ota2_flicker);
+    pole1       = pole(gain1_db, b1);
+    pole2       = pole(gain2_db, b2);
+    gain_error1 = gain_error(gain1_db, b1);
+    gain_error2 = gain_error(gain2_db, b2);
   end
 
   // ---------------------------------------------------------------------------
@@ -140,22 +146,24 @@ module es_model (
     return step - ((step < 0.0) ? -1.0 : 1.0) * sr * tau_ns * $exp(-(t_ns - t_slew) / tau_ns);
   endfunction
 
+  // section k of an OTA, one step: f[n+1] = a f[n] + g w[n]. The eight
+  // sections are written out: with a loop over an index, 2^18 + 1024 cycles
+  // at tt took 19 s of CPU in Icarus, written out 13.5 s, the same bits
+  `define SECTION(ota, k) flicker``ota``_state[k] = flicker``ota``_a[k] * flicker``ota``_state[k] \
+      + flicker``ota``_g[k] * `NORMAL(seed_ota``ota``_flicker)
+
   function automatic real flicker1();
-    real sum = 0.0;
-    for (int k = 0; k < SECTIONS; k++) begin
-      flicker1_state[k] = flicker1_a[k] * flicker1_state[k] + flicker1_g[k] * `NORMAL(seed_ota1_flicker);
-      sum += flicker1_state[k];
-    end
-    return sum;
+    `SECTION(1, 0); `SECTION(1, 1); `SECTION(1, 2); `SECTION(1, 3);
+    `SECTION(1, 4); `SECTION(1, 5); `SECTION(1, 6); `SECTION(1, 7);
+    return flicker1_state[0] + flicker1_state[1] + flicker1_state[2] + flicker1_state[3]
+         + flicker1_state[4] + flicker1_state[5] + flicker1_state[6] + flicker1_state[7];
   endfunction
 
   function automatic real flicker2();
-    real sum = 0.0;
-    for (int k = 0; k < SECTIONS; k++) begin
-      flicker2_state[k] = flicker2_a[k] * flicker2_state[k] + flicker2_g[k] * `NORMAL(seed_ota2_flicker);
-      sum += flicker2_state[k];
-    end
-    return sum;
+    `SECTION(2, 0); `SECTION(2, 1); `SECTION(2, 2); `SECTION(2, 3);
+    `SECTION(2, 4); `SECTION(2, 5); `SECTION(2, 6); `SECTION(2, 7);
+    return flicker2_state[0] + flicker2_state[1] + flicker2_state[2] + flicker2_state[3]
+         + flicker2_state[4] + flicker2_state[5] + flicker2_state[6] + flicker2_state[7];
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -181,10 +189,10 @@ module es_model (
       x1 = x1_reset_ratio * b1 * (u - v * vref);
       x2 = 0.0;
     end else begin
-      step1 = gain_error(gain1_db, b1) * b1 * (u + e1 - v * vref);
-      step2 = gain_error(gain2_db, b2) * b2 * (x1 + e2);
-      x2 = pole(gain2_db, b2) * x2 + settled(step2, tau2_ns, slew2_v_per_us, t_int_ns);
-      x1 = pole(gain1_db, b1) * x1 + settled(step1, tau1_ns, slew1_v_per_us, t_int_ns);
+      step1 = gain_error1 * b1 * (u + e1 - v * vref);
+      step2 = gain_error2 * b2 * (x1 + e2);
+      x2 = pole2 * x2 + settled(step2, tau2_ns, slew2_v_per_us, t_int_ns);
+      x1 = pole1 * x1 + settled(step1, tau1_ns, slew1_v_per_us, t_int_ns);
     end
   end
 
