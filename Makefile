@@ -12,7 +12,7 @@ CONFIG     := signoff/electrum_sigma.toml
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout layout_png plots main model sine test pytest signoff typical slow fast mc mc_counter ron reversed clean
+.PHONY: all netlists layout layout_png plots main model sine test pytest signoff typical slow fast mc mc_counter ron cmp_spread reversed clean
 
 all: main
 
@@ -153,6 +153,13 @@ mc_counter: netlists layout
 
 ron: netlists layout
 	signoff sim $(CONFIG) ron_tg --corner ss_cold
+
+# the comparator's mismatch spread, 16 seeded draws at one corner (CORNER=tt),
+# mean and sigma referred to y; the model bench takes one draw
+CORNER ?= tt
+
+cmp_spread: netlists layout
+	signoff sim $(CONFIG) cmp_spread --corner $(CORNER)
 
 # density at tt, its three inputs, on the extraction with the capacitors in
 # reverse order (build/pex_reversed, through es_library.toml's [vars] pex);

@@ -23,7 +23,7 @@ namespace eval blocks {
     variable spread_ramp {0 0.36 16}
     variable wide_ramp   {0 1.2 16}
 
-    # first seed of the comparator's mismatch draws
+    # first seed of the comparator's mismatch spread (make cmp_spread)
     variable spread_seed 1000
 
     # white-noise search band (Hz)
@@ -31,6 +31,9 @@ namespace eval blocks {
 
     # design-point checks that failed in a deck run unchecked, printed by run
     variable notes       {}
+
+    # each deck's wall time (s), printed by run
+    variable times       {}
 }
 
 # -----------------------------------------------------------------------------
@@ -44,7 +47,7 @@ proc blocks::fail {message} {
 proc blocks::environment {} {
     variable settings
     # signoff sets SIGNOFF_SEED on mismatch samples only: at a corner the
-    # comparator's spread starts from the fixed seed below
+    # comparator's spread starts from the fixed seed above
     if {![info exists ::env(SIGNOFF_SEED)] || $::env(SIGNOFF_SEED) eq ""} {
         dict set settings seed $::blocks::spread_seed
     }
@@ -114,10 +117,13 @@ proc blocks::deck {body name {parameters {}} {header ""}} {
 proc blocks::ngspice {name {checked 1}} {
     variable settings
     variable notes
+    variable times
     set dir [dict get $settings dir]
+    set started [clock milliseconds]
     if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp" >& $dir/$name.log}]} {
         fail "ngspice failed on $name.sp: see $dir/$name.log"
     }
+    lappend times $name [expr {([clock milliseconds] - $started) / 1e3}]
     set log [slurp $dir/$name.log]
     if {[regexp -line {^.*(Error|error:).*$} $log line]} {
         fail "$name.sp: $line"
@@ -153,6 +159,17 @@ proc blocks::measure {arguments} {
         fail "[lindex $arguments 0] [lindex $arguments 1]: $output"
     }
     return $output
+}
+
+# The seed that signoff gives the corner (or the sample) in its header
+proc blocks::header_seed {} {
+    variable settings
+    set text [slurp [dict get $settings header]]
+    if {[regexp -all -line {^\.options?\s.*\mseed\s*=\s*\d+} $text] != 1
+            || ![regexp -line {^\.options?\s.*\mseed\s*=\s*(\d+)} $text -> seed]} {
+        fail "the header holds no one seed option"
+    }
+    return $seed
 }
 
 # The header with the kit's mismatch switch on and its own seed
@@ -257,12 +274,12 @@ proc blocks::integrators {} {
 
 # One triangle through summer and comparator; a threshold outside the ramp
 # is an error
-proc blocks::comparator_ramp {name ramp} {
+proc blocks::comparator_ramp {name ramp header} {
     variable settings
     variable period
     lassign $ramp center span cycles
     deck cmp_offset $name [dict create ramp_center $center ramp_span $span ramp_cycles $cycles \
-        ramp_halves 2 max_step 0.5n]
+        ramp_halves 2 max_step 0.5n] $header
     ngspice $name
     return [figures [measure [list measure.blocks comparator [dict get $settings dir]/$name.txt \
         --vdd [dict get $settings vdd] --period $period --first 3 --cycles $cycles]] \
@@ -275,22 +292,32 @@ proc blocks::outside_ramp {message} {
     return [string match "*do not start at*" $message]
 }
 
-proc blocks::comparator {} {
+# Offset and hysteresis of the comparator: without mismatch (draw 0), or
+# of the kit's mismatch draw at the seed of the corner's header (draw 1)
+proc blocks::comparator {{draw 0}} {
+    variable settings
     variable fine_ramp
     variable coarse_ramp
+    set header ""
+    set prefix cmp
+    if {$draw} {
+        set seed [header_seed]
+        set header [mismatch_header $seed]
+        set prefix cmp_draw
+    }
     # fine ramp about zero first; when the threshold lies outside it, a
     # coarse ramp finds it and a ramp five times finer is centred on it
-    if {[catch {comparator_ramp cmp_fine $fine_ramp} found]} {
+    if {[catch {comparator_ramp ${prefix}_fine $fine_ramp $header} found]} {
         if {![outside_ramp $found]} {
             return -code error $found
         }
-        set coarse [comparator_ramp cmp_coarse $coarse_ramp]
+        set coarse [comparator_ramp ${prefix}_coarse $coarse_ramp $header]
         lassign $coarse_ramp center span cycles
         set step [expr {$span / $cycles}]
         set ramp [list [expr {[dict get $coarse cmp_offset_mv] * 1e-3}] [expr {4 * $step}] $cycles]
         # where the decisions dither over more than the fine ramp (+-20 mV of
         # y at ff_hot), the coarse ramp's threshold stands, at its resolution
-        if {[catch {comparator_ramp cmp_fine $ramp} found]} {
+        if {[catch {comparator_ramp ${prefix}_centred $ramp $header} found]} {
             if {![outside_ramp $found]} {
                 return -code error $found
             }
@@ -302,6 +329,9 @@ proc blocks::comparator {} {
     }
     lassign $ramp center span cycles
     dict set found cmp_resolution_mv [format %.4g [expr {$span / $cycles * 1e3}]]
+    if {$draw} {
+        dict set found cmp_draw_seed $seed
+    }
     return $found
 }
 
@@ -381,29 +411,26 @@ proc blocks::capacitors {} {
 # Every block simulation at this corner
 # -----------------------------------------------------------------------------
 
-# samples: mismatch draws of the comparator (0 leaves cmp_sigma_mv out)
-proc blocks::run {{samples 16}} {
+# comparator: nominal (no mismatch, as es_mod runs in the density bench) or
+# draw (the kit's mismatch draw at the corner's seed, the model bench's)
+proc blocks::run {{comparator nominal}} {
     variable settings
     variable notes
+    variable times
     set notes {}
+    set times {}
+    switch -- $comparator {
+        nominal { set draw 0 }
+        draw    { set draw 1 }
+        default { fail "blocks::run takes nominal or draw, not $comparator" }
+    }
     environment
     set started [clock milliseconds]
     set result [capacitors]
-    set result [dict merge $result [gains] [noise] [closed_loop] [integrators] [comparator]]
-    if {$samples == 1} {
-        fail "one mismatch sample gives no spread"
-    }
-    if {$samples > 1} {
-        set result [dict merge $result [comparator_spread $samples [dict get $result cmp_hysteresis_mv]]]
-    }
+    set result [dict merge $result [gains] [noise] [closed_loop] [integrators] [comparator $draw]]
     dict set result blocks_seconds [format %.1f [expr {([clock milliseconds] - $started) / 1e3}]]
     dict for {name value} $result {
-        if {$name eq "cmp_draws_mv"} {
-            set index 0
-            foreach draw $value {
-                puts [format "cmp_draw_%02d_mv = %s" [incr index] $draw]
-            }
-        } elseif {[string match *_file $name]} {
+        if {[string match *_file $name] || $name eq "cmp_draw_seed"} {
             puts "# $name: $value"
         } else {
             puts "$name = $value"
@@ -411,6 +438,9 @@ proc blocks::run {{samples 16}} {
     }
     foreach note $notes {
         puts "# note: $note"
+    }
+    foreach {name seconds} $times {
+        puts [format "# time: %s.sp %.1f s" $name $seconds]
     }
     return $result
 }

@@ -30,8 +30,8 @@ set tail_node {xmod.xint1.xi.xota.tail}
 
 source $root/model/params.tcl
 source $root/benches/blocks.tcl
-# no comparator mismatch spread: these transistors run without mismatch
-if {[catch {blocks::run 0} figures]} {
+# the comparator without mismatch, as these transistors run
+if {[catch {blocks::run nominal} figures]} {
     fail "block simulations: $figures"
 }
 if {[catch {model::params $figures $env(SIGNOFF_TEMP) $vref $python} params]} {

@@ -56,7 +56,8 @@ if {$params_file ne ""} {
     set dir  $env(SIGNOFF_DIR)
     set vref $env(SIGNOFF_VREF)
     source $root/benches/blocks.tcl
-    if {[catch {blocks::run} figures]} {
+    # the comparator as the kit's mismatch draw at the corner's seed
+    if {[catch {blocks::run draw} figures]} {
         fail "block simulations: $figures"
     }
     if {[catch {model::params $figures $env(SIGNOFF_TEMP) $vref $python} params]} {

@@ -10,8 +10,6 @@ namespace eval model {
     variable boltzmann 1.380649e-23
     # the p2 time the integrators are given to settle: the phase_width row's floor
     variable t_int_ns  34.0
-    # named seed of the comparator's mismatch draw
-    variable seed_cmp_draw 17
 }
 
 proc model::need {figures name} {
@@ -19,14 +17,6 @@ proc model::need {figures name} {
         error "block figure $name is missing"
     }
     return [dict get $figures $name]
-}
-
-# A fixed-seed unit normal draw (Box-Muller on Tcl's own generator)
-proc model::draw {seed} {
-    expr {srand($seed)}
-    set u1 [expr {rand()}]
-    set u2 [expr {rand()}]
-    return [expr {sqrt(-2.0 * log($u1)) * cos(2.0 * acos(-1.0) * $u2)}]
 }
 
 # The flicker sections of one OTA, fitted by measure.flicker
@@ -47,7 +37,6 @@ proc model::flicker {python table white_nv name} {
 proc model::params {figures temp_c vref python} {
     variable boltzmann
     variable t_int_ns
-    variable seed_cmp_draw
     set kt [expr {$boltzmann * ($temp_c + 273.15)}]
     set p {}
 
@@ -91,14 +80,11 @@ proc model::params {figures temp_c vref python} {
     dict set p slew2_v_per_us [need $figures slew2_v_per_us]
     dict set p t_int_ns       $t_int_ns
 
-    # comparator, referred to y (the summer's input scale)
-    # a mismatch draw only where the block figures carry the spread: the
-    # density bench's transistors run without mismatch
-    set draw 0.0
-    if {[dict exists $figures cmp_sigma_mv]} {
-        set draw [expr {[draw $seed_cmp_draw] * [need $figures cmp_sigma_mv]}]
-    }
-    dict set p cmp_offset [expr {([need $figures cmp_offset_mv] + $draw) * 1e-3}]
+    # comparator, referred to y (the summer's input scale), as its block
+    # simulation found it: the kit's mismatch draw at the corner's seed in
+    # the model bench, without mismatch in the density bench, whose
+    # transistors run without it
+    dict set p cmp_offset [expr {[need $figures cmp_offset_mv] * 1e-3}]
     dict set p cmp_hyst   [expr {[need $figures cmp_hysteresis_mv] * 1e-3}]
 
     # kT/C: both sides, sampling and integrating phase (4 kT / Cs differential);

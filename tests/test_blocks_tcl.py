@@ -59,3 +59,57 @@ def test_a_missing_start_up_file_fails(tmp_path):
     result = tcl("blocks::environment\nputs ready", env)
     assert result.returncode == 0, result.stderr
     assert result.stdout.split() == ["ready"]
+
+
+# -----------------------------------------------------------------------------
+# The comparator's mismatch draw at the corner's seed
+# -----------------------------------------------------------------------------
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.option seed=7 reltol=1e-3 chgtol=1e-16
+.temp 27
+"""
+
+
+def draw_environment(tmp_path, header):
+    env = signoff_environment(tmp_path)
+    (tmp_path / "header.spice").write_text(header)
+    start = tmp_path / "start"
+    start.mkdir()
+    (start / ".spiceinit").write_text("set num_threads=1\n")
+    env["SPICE_USERINIT_DIR"] = str(start)
+    return env
+
+
+def test_draw_header_keeps_the_corner_seed_and_switches_mismatch_on(tmp_path):
+    env = draw_environment(tmp_path, HEADER)
+    result = tcl("blocks::environment\nset seed [blocks::header_seed]\n"
+                 "puts $seed\nputs [blocks::mismatch_header $seed]", env)
+    assert result.returncode == 0, result.stderr
+    seed, path = result.stdout.split()
+    assert seed == "7"
+    text = Path(path).read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".option seed=7 reltol=1e-3 chgtol=1e-16\n" in text
+    # the corner's own header is left as it was
+    assert (tmp_path / "header.spice").read_text() == HEADER
+
+
+def test_draw_header_without_one_seed_fails(tmp_path):
+    for header in (HEADER.replace("seed=7 ", ""),
+                   HEADER + ".options seed=8\n",
+                   HEADER.replace("seed=7", "seed=seven")):
+        env = draw_environment(tmp_path, header)
+        result = tcl("blocks::environment\nputs [blocks::header_seed]", env)
+        assert result.returncode != 0
+        assert "no one seed option" in result.stderr
+        shutil.rmtree(tmp_path / "start")
+
+
+def test_run_takes_nominal_or_draw_only(tmp_path):
+    env = draw_environment(tmp_path, HEADER)
+    result = tcl("blocks::run 16", env)
+    assert result.returncode != 0
+    assert "takes nominal or draw, not 16" in result.stderr
