@@ -163,9 +163,11 @@ cmp_spread: netlists layout
 
 # density at tt, its three inputs, on the extraction with the capacitors in
 # reverse order (build/pex_reversed, through es_library.toml's [vars] pex);
-# outside CI
+# outside CI, JOBS runs side by side (about 7 minutes each on one thread)
+JOBS ?= 1
+
 reversed: netlists layout build/pex_reversed/done
-	signoff sim $(CONFIG) density --corner tt -D pex=pex_reversed --out build/signoff/density_reversed
+	signoff sim $(CONFIG) density --corner tt -D pex=pex_reversed -j $(JOBS) --out build/signoff/density_reversed
 
 # ------------------------------------------------------------------------------
 # Crossings outside the locked corners, run once and recorded in doc/crossings.md
