@@ -11,9 +11,14 @@ namespace eval blocks {
     variable period      [expr {1 / 12.6e6}]
 
     # integrator records: reset cycles (even, so dp falls on even cycles
-    # after release) and cycles after release, the last one the large step
+    # after release) and cycles after release, the last one the large step.
+    # The steps and drift are read from skip_cycles after release up to the
+    # cycle before the input's edge: the next one moves by 0.45 mV more
+    # (int1 at tt), which a window through it took for drift. Read so, 24
+    # cycles and 14 give the same drift within 0.5% at tt (-0.347 and
+    # -0.348 mV a cycle; -0.367 with the edge's cycle in)
     variable rst_cycles  10
-    variable run_cycles  24
+    variable run_cycles  14
     variable skip_cycles 2
     variable b1          [expr {1.0 / 3}]
 
@@ -22,6 +27,16 @@ namespace eval blocks {
     variable coarse_ramp {0 0.2 20}
     variable spread_ramp {0 0.36 16}
     variable wide_ramp   {0 1.2 16}
+    # cycles of each half of the triangle centred on a mismatch draw's
+    # threshold (four steps of the ramp that found it: 7.5 mV of y a cycle)
+    variable draw_ramp_cycles 12
+
+    # the comparator decks' step ceiling: the configuration's chgtol (1e-16 C)
+    # sets the steps through the regeneration, as in the modulator decks.
+    # Against 0.5 ns at tt the fine ramp read -1.0 against -0.9 mV offset
+    # and 0 against 0.1 mV hysteresis (its resolution is 0.2 mV), in 12.7 s
+    # of CPU against 16.8
+    variable max_step    10n
 
     # first seed of the comparator's mismatch spread (make cmp_spread)
     variable spread_seed 1000
@@ -225,6 +240,21 @@ proc blocks::closed_loop {} {
     return $result
 }
 
+# First cycle and count of the alternating steps in an integrator record:
+# from skip_cycles after release to the last cycle sampled before the input's
+# edge (three quarters into cycle rst_cycles + run_cycles - 2)
+proc blocks::step_window {} {
+    variable rst_cycles
+    variable run_cycles
+    variable skip_cycles
+    set first [expr {$rst_cycles + $skip_cycles}]
+    set count [expr {$run_cycles - $skip_cycles - 1}]
+    if {$count < 5} {
+        fail "the step window holds $count cycles: four steps need 5"
+    }
+    return [list $first $count]
+}
+
 proc blocks::integrators {} {
     variable settings
     variable period
@@ -238,8 +268,7 @@ proc blocks::integrators {} {
     set dir [dict get $settings dir]
     set vdd [dict get $settings vdd]
     set parameters [dict create rst_cycles $rst_cycles run_cycles $run_cycles]
-    set first [expr {$rst_cycles + $skip_cycles}]
-    set count [expr {$run_cycles - $skip_cycles}]
+    lassign [step_window] first count
     set nominal [expr {$b1 * [dict get $settings vref]}]
     set result {}
 
@@ -277,13 +306,42 @@ proc blocks::integrators {} {
 proc blocks::comparator_ramp {name ramp header} {
     variable settings
     variable period
+    variable max_step
     lassign $ramp center span cycles
     deck cmp_offset $name [dict create ramp_center $center ramp_span $span ramp_cycles $cycles \
-        ramp_halves 2 max_step 0.5n] $header
+        ramp_halves 2 max_step $max_step] $header
     ngspice $name
     return [figures [measure [list measure.blocks comparator [dict get $settings dir]/$name.txt \
         --vdd [dict get $settings vdd] --period $period --first 3 --cycles $cycles]] \
         {cmp_offset_mv cmp_hysteresis_mv} comparator]
+}
+
+# The threshold after a 0 on the rising half of a ramp alone (mV); a
+# threshold outside it is looked for again on the wide ramp. Returns the
+# threshold and the ramp that found it.
+proc blocks::rising_threshold {name header} {
+    variable settings
+    variable period
+    variable max_step
+    variable spread_ramp
+    variable wide_ramp
+    set dir [dict get $settings dir]
+    foreach ramp [list $spread_ramp $wide_ramp] {
+        lassign $ramp center span cycles
+        deck cmp_offset $name [dict create ramp_center $center ramp_span $span \
+            ramp_cycles $cycles ramp_halves 1 max_step $max_step] $header
+        ngspice $name
+        if {![catch {measure [list measure.blocks threshold $dir/$name.txt \
+                --vdd [dict get $settings vdd] --period $period --first 3 --cycles $cycles]} \
+                output]} {
+            set found [figures $output {cmp_threshold_mv} threshold]
+            return [list [dict get $found cmp_threshold_mv] $ramp]
+        }
+        if {![outside_ramp $output]} {
+            return -code error $output
+        }
+    }
+    fail "$name: the threshold lies outside the wide ramp too"
 }
 
 # A ramp whose bits do not open and close on its two values: the threshold
@@ -292,32 +350,24 @@ proc blocks::outside_ramp {message} {
     return [string match "*do not start at*" $message]
 }
 
-# Offset and hysteresis of the comparator: without mismatch (draw 0), or
-# of the kit's mismatch draw at the seed of the corner's header (draw 1)
-proc blocks::comparator {{draw 0}} {
-    variable settings
+# Offset and hysteresis of the comparator without mismatch (the density
+# bench's transistors run without it)
+proc blocks::comparator {} {
     variable fine_ramp
     variable coarse_ramp
-    set header ""
-    set prefix cmp
-    if {$draw} {
-        set seed [header_seed]
-        set header [mismatch_header $seed]
-        set prefix cmp_draw
-    }
     # fine ramp about zero first; when the threshold lies outside it, a
     # coarse ramp finds it and a ramp five times finer is centred on it
-    if {[catch {comparator_ramp ${prefix}_fine $fine_ramp $header} found]} {
+    if {[catch {comparator_ramp cmp_fine $fine_ramp ""} found]} {
         if {![outside_ramp $found]} {
             return -code error $found
         }
-        set coarse [comparator_ramp ${prefix}_coarse $coarse_ramp $header]
+        set coarse [comparator_ramp cmp_coarse $coarse_ramp ""]
         lassign $coarse_ramp center span cycles
         set step [expr {$span / $cycles}]
         set ramp [list [expr {[dict get $coarse cmp_offset_mv] * 1e-3}] [expr {4 * $step}] $cycles]
         # where the decisions dither over more than the fine ramp (+-20 mV of
         # y at ff_hot), the coarse ramp's threshold stands, at its resolution
-        if {[catch {comparator_ramp ${prefix}_centred $ramp $header} found]} {
+        if {[catch {comparator_ramp cmp_centred $ramp ""} found]} {
             if {![outside_ramp $found]} {
                 return -code error $found
             }
@@ -329,9 +379,25 @@ proc blocks::comparator {{draw 0}} {
     }
     lassign $ramp center span cycles
     dict set found cmp_resolution_mv [format %.4g [expr {$span / $cycles * 1e3}]]
-    if {$draw} {
-        dict set found cmp_draw_seed $seed
-    }
+    return $found
+}
+
+# Offset and hysteresis of the kit's mismatch draw at the seed of the
+# corner's header (the model bench's comparator). A draw's threshold lies
+# tens of mV out (67.5 mV of y at tt for seed 1): the rising half of the
+# spread's ramp finds it, then a triangle four of its steps wide, centred on
+# it, gives offset and hysteresis
+proc blocks::comparator_draw {} {
+    variable draw_ramp_cycles
+    set seed [header_seed]
+    set header [mismatch_header $seed]
+    lassign [rising_threshold cmp_draw_search $header] threshold search
+    lassign $search center span cycles
+    set span [expr {4 * $span / $cycles}]
+    set cycles $draw_ramp_cycles
+    set found [comparator_ramp cmp_draw [list [expr {$threshold * 1e-3}] $span $cycles] $header]
+    dict set found cmp_resolution_mv [format %.4g [expr {$span / $cycles * 1e3}]]
+    dict set found cmp_draw_seed $seed
     return $found
 }
 
@@ -356,7 +422,7 @@ proc blocks::comparator_spread {samples hysteresis_mv} {
         foreach ramp [list $spread_ramp $wide_ramp] {
             lassign $ramp center span
             deck cmp_offset $name [dict create ramp_center $center ramp_span $span \
-                ramp_cycles $cycles ramp_halves 1 max_step 0.5n] $header
+                ramp_cycles $cycles ramp_halves 1 max_step $::blocks::max_step] $header
             ngspice $name
             if {![catch {measure [list measure.blocks threshold $dir/$name.txt \
                     --vdd [dict get $settings vdd] --period $period --first 3 --cycles $cycles]} \
@@ -420,14 +486,14 @@ proc blocks::run {{comparator nominal}} {
     set notes {}
     set times {}
     switch -- $comparator {
-        nominal { set draw 0 }
-        draw    { set draw 1 }
+        nominal { set procedure comparator }
+        draw    { set procedure comparator_draw }
         default { fail "blocks::run takes nominal or draw, not $comparator" }
     }
     environment
     set started [clock milliseconds]
     set result [capacitors]
-    set result [dict merge $result [gains] [noise] [closed_loop] [integrators] [comparator $draw]]
+    set result [dict merge $result [gains] [noise] [closed_loop] [integrators] [$procedure]]
     dict set result blocks_seconds [format %.1f [expr {([clock milliseconds] - $started) / 1e3}]]
     dict for {name value} $result {
         if {[string match *_file $name] || $name eq "cmp_draw_seed"} {

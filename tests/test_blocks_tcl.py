@@ -113,3 +113,28 @@ def test_run_takes_nominal_or_draw_only(tmp_path):
     result = tcl("blocks::run 16", env)
     assert result.returncode != 0
     assert "takes nominal or draw, not 16" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# The integrators' step window ends before the input's edge
+# -----------------------------------------------------------------------------
+
+def test_step_window_ends_on_the_last_cycle_before_the_input_edge():
+    result = tcl("puts [blocks::step_window]\n"
+                 "puts \"$blocks::rst_cycles $blocks::run_cycles $blocks::skip_cycles\"")
+    assert result.returncode == 0, result.stderr
+    window, settings = result.stdout.splitlines()
+    first, count = map(int, window.split())
+    rst, run, skip = map(int, settings.split())
+    assert first == rst + skip
+    # int1_step.sp and int2_step.sp: the input steps 0.75 into cycle
+    # rst + run - 2; each cycle is sampled 0.4 into it
+    edge = rst + run - 2 + 0.75
+    last = first + count - 1 + 0.4
+    assert last < edge < last + 1
+
+
+def test_step_window_too_short_fails():
+    result = tcl("set blocks::run_cycles 7\nputs [blocks::step_window]")
+    assert result.returncode != 0
+    assert "the step window holds 4 cycles" in result.stderr

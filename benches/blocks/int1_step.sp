@@ -82,10 +82,15 @@ cwx1n    x1n      0        20f
 cwx2p    x2p      0        20f
 cwx2n    x2n      0        20f
 
+* KLU; the configuration's chgtol (1e-16 C) sets the steps through every
+* edge, and the 10 ns ceiling, as in the modulator decks, only bounds the
+* quiet stretches. Against a 0.5 ns ceiling at tt: DAC steps and drift within
+* 0.2%, slew within 1.5%, x1 after release 1.52 against 1.59 mV, in three
+* quarters of the CPU time
 .options klu
 bx1      x1       0        v = v(x1p) - v(x1n)
 .save v(x1) v(p2)
-.tran 1n {t_stop} 0 0.5n
+.tran 1n {t_stop} 0 10n
 
 .control
 run

@@ -62,10 +62,14 @@ cgp2db   p2db     0        100f
 cwx2p    x2p      0        20f
 cwx2n    x2n      0        20f
 
+* KLU; the configuration's chgtol (1e-16 C) sets the steps through every
+* edge, and the 10 ns ceiling, as in the modulator decks, only bounds the
+* quiet stretches. Against a 0.5 ns ceiling at tt: slew 54.8 against
+* 55.6 V/us, drift under 1 uV a cycle either way, in 9.9 s of CPU against 13.4
 .options klu
 bx2      x2       0        v = v(x2p) - v(x2n)
 .save v(x2) v(p2)
-.tran 1n {t_stop} 0 0.5n
+.tran 1n {t_stop} 0 10n
 
 .control
 run
