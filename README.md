@@ -85,14 +85,18 @@ Two commands do all the set-up and work on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and the drawn core's extraction, then runs the main job: the model bench at the typical corner (block simulations, then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone), which prints SNDR, SFDR and every parameter used, and draws its spectrum and NTF into build/ (about three minutes, most of it the comparator's mismatch runs) |
+| `make` | builds the netlists and the drawn core's extraction, then runs the main job: the model bench at the typical corner (block simulations, then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone), which prints SNDR, SFDR and every parameter used, and draws its spectrum and NTF into build/ (74 s at tt on a shared machine, 2026-12-25: 19 s of signoff's own checks of the drawn cells, 42 s of block simulations, 11 s of es_model) |
 | `make test` | the tests of the measurement code and the model, then `signoff run` on every configuration in signoff/ |
 
 Other targets: `make model PARAMS=FILE` runs es_model alone from a parameter file of `name = value`
 lines (tests/cases/ideal.params gives the ideal loop; a model bench's run folder holds the
 model.params of its corner), `make sine` keeps the transistor record of the tone at tt (about 50
 minutes), `make rtl` and `make flow` run the counter's bench and its OpenROAD flow, and `make plots`
-draws the datasheet's plots from the records of the last `make test`.
+draws the datasheet's plots from the records of the last `make test`. The model bench takes the
+comparator as the kit's mismatch draw at the corner's seed; `make cmp_spread` (CORNER=tt) runs 16
+seeded draws and prints their mean and sigma. `make reversed` extracts es_ota1 and es_sc1 again
+with the parasitic capacitors in reverse order (EXTRACT_ORDER=reversed, build/pex_reversed/) and
+runs density at tt on that extraction (`-D pex=pex_reversed`; JOBS runs side by side).
 
 `.ci/run` installs the Python packages in requirements.txt and runs `make test`; the whole run took
 85 minutes on 8 cores in the run above and 100 minutes in that of 84876dc, whose sine record took

@@ -350,12 +350,13 @@ The following table gives each bench and what it runs.
 | ron_tg | on-resistance of every transmission gate from 0.55 to 1.25 V |
 | clkgen | phase gaps, widths and delays with the switches as load |
 | dr7_decision | es_sum and es_cmp from es_clkgen: decision time, reset order, summer reset against p1d, offset with floating summer nodes |
-| density | the model bench's block simulations (without the comparator's mismatch spread), then 256 cycles of es_mod at -0.3, 0 and +0.3 V against es_model with those parameters: ones, x1 at cycle 10, and the loop check |
+| density | the model bench's block simulations (the comparator without mismatch), then 256 cycles of es_mod at -0.3, 0 and +0.3 V against es_model with those parameters: ones, x1 at cycle 10, and the loop check |
 | testmode | es_mod alone, 256 cycles with tmode high, 20 mismatch samples; the ones of bs are counted in the post step (es_count is not in this run, see signoff/pending) |
 | testmode_counter | no row's bench (see signoff/pending; `make mc_counter`): each of 20 mismatch samples runs es_mod as testmode does, then es_count as the kit's standard cells with the same header and seed, counting that run's bs (relayed at the times it crossed mid-supply, measure/relay.py) and shifting its count out; it prints the scanned count once the relayed bits equal es_mod's and the count equals their ones (benches/testmode.tcl) |
+| cmp_spread | no row's bench (`make cmp_spread`): es_sum and es_cmp through their own phases without mismatch for the hysteresis, then the rising ramp of 16 mismatch draws (seeds 1001 to 1016); mean and sigma of their thresholds, referred to y |
 | power | es_mod with es_count as the kit's standard cells (build/synth/es_count.spice) in test mode: supply power over the 256-cycle window, the counter's own share through its own ammeter, then the scan-out, whose count must equal the ones of bs over the same clock edges |
 | sine | 4096 cycles of the 0.4 V, 3.797 kHz tone, sinc3 by 64 and a three-parameter sine fit |
-| model | block simulations at the corner (AC, .noise, slew, comparator offset), then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone and the spectrum code: SNDR, SFDR and the parameters used |
+| model | block simulations at the corner (AC, .noise, slew and drift, the comparator's offset and hysteresis as the kit's mismatch draw at the corner's seed), then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone and the spectrum code: SNDR, SFDR and the parameters used |
 | rtl | es_count's self-checking bench in Icarus against es_model at -0.3, 0 and +0.2 V DC and the 0.4 V, 3.797 kHz tone, and a reset test that fails on any unknown output; no corners |
 | flow | es_count through the stock OpenROAD flow on sky130hd (flow/es_count.tcl): setup and hold slack at the slow and fast corners with a 5% derate, detailed-route and antenna violations; no corners |
 
