@@ -1,6 +1,8 @@
 * electrum-sigma sine: 4096 cycles of the 0.4 V, 3.797 kHz tone on es_mod
 * -----------------------------------------------------------------------------
-* sine.sp   transistor record for the sinc3 and sine-fit SINAD
+* sine.sp   transistor record for the sinc3 and sine-fit SINAD, written and
+*           run by benches/sine.tcl, which reads vin, amp, fin, rst_cycles
+*           and cycles from the .param lines below for the model's run
 * -----------------------------------------------------------------------------
 
 .param vin = 0
@@ -8,7 +10,8 @@
 .param fin = '79 * 12.6e6 / 262144'
 .param tmode_v = 0
 .param rst_cycles = 30
-.param t_stop = '(rst_cycles + 4096 + 1.5) * period'
+.param cycles = 4096
+.param t_stop = '(rst_cycles + cycles + 1.5) * period'
 
 .include $ROOT/spice/es_mod.spice
 .include $ROOT/benches/mod_stimulus.spice

@@ -8,7 +8,8 @@
 # so a dead second integrator or a summer branch lost at one corner shows.
 # The decision margin allows each summer branch 10% (parasitics on the
 # bottom plates; es_sum's x1 branch reads 0.95 of nominal at tt) and the
-# comparator's offset and kickback 30 mV of y.
+# comparator's offset and kickback 30 mV of y. A tone's u is its value at each
+# cycle's decision (tone_at_decisions).
 
 import argparse
 import sys
@@ -26,6 +27,17 @@ STEP_SHARE = 0.05
 STEP_FLOOR = 0.003
 BRANCH_SHARE = 0.10
 DECISION_MARGIN = 0.03
+
+# the decks' tone starts as rst_n is released, a quarter period into cycle 0,
+# and the input is sampled as p1 ends, half a period into each cycle
+CLOCK_HZ = 12.6e6
+DECISION_LAG_PERIODS = 0.25
+
+
+def tone_at_decisions(amplitude, frequency, cycles, clock_hz=CLOCK_HZ):
+    """u[n] of a sine that starts at the release, at decision n's instant."""
+    lag = np.arange(cycles) + DECISION_LAG_PERIODS
+    return amplitude * np.sin(2.0 * np.pi * frequency * lag / clock_hz)
 
 
 def step_errors(u, x1, x2, v, vref):
@@ -84,10 +96,17 @@ def main(argv):
     parser.add_argument("--vin", type=float, required=True)
     parser.add_argument("--vref", type=float, required=True)
     parser.add_argument("--cycles", type=int, default=256)
+    parser.add_argument("--amplitude", type=float, default=0.0, help="peak of a tone on vin, V")
+    parser.add_argument("--tone", type=float, help="the tone's frequency, Hz (needed with --amplitude)")
     arguments = parser.parse_args(argv)
+    u = arguments.vin
+    if arguments.amplitude != 0.0:
+        if arguments.tone is None or not arguments.tone > 0.0:
+            raise MeasureError("a tone needs --tone, its frequency")
+        u = u + tone_at_decisions(arguments.amplitude, arguments.tone, arguments.cycles)
     x1, x2, v = states(arguments.path, arguments.vdd, arguments.cycles)
-    step1, step2, decision = check(arguments.vin, x1, x2, v, arguments.vref)
-    worst1, worst2 = step_errors(arguments.vin, x1, x2, v, arguments.vref)
+    step1, step2, decision = check(u, x1, x2, v, arguments.vref)
+    worst1, worst2 = step_errors(u, x1, x2, v, arguments.vref)
     print(f"step1_worst_mv = {worst1 * 1e3:.3f}")
     print(f"step2_worst_mv = {worst2 * 1e3:.3f}")
     print(f"step1_errors = {step1}")

@@ -8,39 +8,17 @@ import sys
 
 import numpy as np
 
-from .decimate import sinc3
-from .sinefit import fit_sine, sinad_db
 from .count import SCAN_COLUMNS, counter_check, ones, relay_check, transistor_bits
-from .loopcheck import states
 from .noise import contributors, read_ascii_raw
+from .sine import CLOCK_HZ, CYCLES, RATIO, SETTLE_OUTPUTS, SINE_COLUMNS, TONE_HZ, print_figures, record_figures
 from .waveform import MeasureError
-
-CLOCK_HZ = 12.6e6
-TONE_HZ = 79 * CLOCK_HZ / 262144
-CYCLES = 4096
-RATIO = 64
-SETTLE_OUTPUTS = 2
-
-
-SINE_COLUMNS = ("clk", "bs", "rst_n", "x1", "x2")
 
 
 def sine(folder, vdd):
-    """SINAD of 4096 cycles after sinc3 by 64 and a three-parameter fit.
-
-    Also the peaks of the integrator states, sampled in p1 of each cycle, to
-    set beside the difference equations' 0.29 V and 0.47 V.
-    """
-    # one read of the record: the states' bits are bs at the same clock edges
-    x1, x2, stream = states(os.path.join(folder, "sine_bits.txt"), vdd, CYCLES)
-    decimated = sinc3(stream, RATIO)[SETTLE_OUTPUTS:]
-    amplitude, _, offset, _ = fit_sine(decimated, TONE_HZ, CLOCK_HZ / RATIO)
-    print(f"sinad_db = {sinad_db(decimated, TONE_HZ, CLOCK_HZ / RATIO):.2f}")
-    print(f"fit_amplitude = {amplitude:.5f}")
-    print(f"fit_offset = {offset:.6f}")
-    print(f"ones = {int(np.sum(stream > 0))}")
-    print(f"x1_peak_v = {np.max(np.abs(x1)):.4f}")
-    print(f"x2_peak_v = {np.max(np.abs(x2)):.4f}")
+    """SINAD of 4096 cycles after sinc3 by 64 and a three-parameter fit, and
+    the peaks of the integrator states (measure.sine, which the sine bench runs
+    on the transistor and model records together)."""
+    print_figures(record_figures(os.path.join(folder, "sine_bits.txt"), vdd))
 
 
 def count(folder, vdd, record, name, cycles):

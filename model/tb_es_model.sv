@@ -10,7 +10,7 @@ module tb_es_model;
 
   // Run settings
   integer cycles, reset_cycles, probe_cycle, fd, n;
-  real    period_ns, vin, amplitude, tone_hz, vref;
+  real    period_ns, vin, amplitude, tone_hz, tone_lead_ns, vref;
   real    x1_peak, x2_peak, y_peak;
   string  bits_file;
 
@@ -32,6 +32,9 @@ module tb_es_model;
     if (!$value$plusargs("vin=%f", vin))             vin = 0.0;
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
     if (!$value$plusargs("tone_hz=%f", tone_hz))     tone_hz = 0.0;
+    // the tone's time at cycle 0's decision: a deck's tone starts as rst_n
+    // rises, a quarter period before that decision
+    if (!$value$plusargs("tone_lead_ns=%f", tone_lead_ns)) tone_lead_ns = 0.0;
     if (!$value$plusargs("vref=%f", vref))           vref = 0.6;
     if (!$value$plusargs("bits=%s", bits_file))      bits_file = "bits.txt";
     period_ns = 1.0e9 / 12.6e6;
@@ -51,7 +54,7 @@ module tb_es_model;
 
     // One bit a cycle: v[n] decided as clk falls, written at the next rise
     for (n = 0; n < cycles; n = n + 1) begin
-      u = vin + amplitude * $sin(2.0 * PI * tone_hz * n * period_ns * 1.0e-9);
+      u = vin + amplitude * $sin(2.0 * PI * tone_hz * (n * period_ns + tone_lead_ns) * 1.0e-9);
       clk = 1'b1;
       if (n == probe_cycle) $display("x1_probe_v = %.6f", x1);
       #(period_ns / 4.0) rst_n = 1'b1;

@@ -1,0 +1,101 @@
+# -----------------------------------------------------------------------------
+# sine.tcl   the tone's record: transistors and the model through one post
+# -----------------------------------------------------------------------------
+# Run by signoff as a command bench at one corner. The block simulations of
+# the model bench set es_model's parameters at this corner; then es_mod
+# (benches/sine.sp) and es_model run the same cycles of the same tone after
+# the same reset, and both bit records go through the same sinc3 by 64 and
+# three-parameter fit (measure.sine). The transistor record is also held to
+# the loop's difference equations.
+
+set root   [pwd]
+source $root/benches/decks.tcl
+decks::setup sine
+namespace import decks::fail decks::ngspice decks::figure
+set dir    $env(SIGNOFF_DIR)
+set vdd    $env(SIGNOFF_VDD)
+set vref   $env(SIGNOFF_VREF)
+set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+
+# The deck is the record's one source: its input, tone, reset and length
+set deck [decks::slurp $root/benches/sine.sp]
+# a number or an arithmetic expression of numbers, as fin's
+proc deck_param {deck name} {
+    if {![regexp -line "^\\.param $name = '?(\[-+*/.0-9e \]+)'?\\s*$" $deck -> value]
+            || [catch {expr "double($value)"} number]} {
+        fail "benches/sine.sp: no .param $name that is a number"
+    }
+    return $number
+}
+set vin        [deck_param $deck vin]
+set amplitude  [deck_param $deck amp]
+set tone_hz    [deck_param $deck fin]
+set rst_cycles [expr {int([deck_param $deck rst_cycles])}]
+set cycles     [expr {int([deck_param $deck cycles])}]
+
+# mod_stimulus.spice starts the tone as rst_n rises, a quarter period into
+# cycle 0; the model decides each cycle as clk falls, half a period in
+set period_ns     [expr {1e9 / 12.6e6}]
+set tone_lead_ns  [expr {0.25 * $period_ns}]
+
+# -----------------------------------------------------------------------------
+# Block simulations and the model's parameters, as the model bench takes them
+# -----------------------------------------------------------------------------
+
+source $root/model/params.tcl
+source $root/benches/blocks.tcl
+# no comparator mismatch spread: these transistors run without mismatch
+if {[catch {blocks::run 0} figures]} {
+    fail "block simulations: $figures"
+}
+if {[catch {model::params $figures $env(SIGNOFF_TEMP) $vref $python} params]} {
+    fail $params
+}
+model::write_params $dir/model.params $params "es_model parameters from block simulations at $env(SIGNOFF_CORNER)"
+set plusargs {}
+dict for {key value} $params {
+    if {[model::known $key]} {
+        lappend plusargs +$key=$value
+    }
+}
+
+# -----------------------------------------------------------------------------
+# es_mod: the transistor record
+# -----------------------------------------------------------------------------
+
+set start [clock milliseconds]
+decks::write sine [lindex [split $deck \n] 0] $deck
+ngspice sine
+puts "record_minutes = [format %.2f [expr {([clock milliseconds] - $start) / 60e3}]]"
+
+# -----------------------------------------------------------------------------
+# es_model: the same tone and reset with this corner's block parameters
+# -----------------------------------------------------------------------------
+
+if {[catch {exec iverilog -g2012 -o $dir/model.vvp $root/model/es_model.sv $root/model/tb_es_model.sv} message]} {
+    fail "iverilog: $message"
+}
+if {[catch {exec vvp -n $dir/model.vvp +cycles=$cycles +reset_cycles=$rst_cycles \
+        +vin=$vin +amplitude=$amplitude +tone_hz=[format %.12g $tone_hz] \
+        +tone_lead_ns=[format %.9g $tone_lead_ns] +vref=$vref \
+        +bits=$dir/model_bits.txt {*}$plusargs} model_log]} {
+    fail "model: $model_log"
+}
+puts "model_x1_peak_v = [figure $model_log x1_peak_v]"
+puts "model_x2_peak_v = [figure $model_log x2_peak_v]"
+
+# -----------------------------------------------------------------------------
+# One post for both records, and the loop equations on the transistors'
+# -----------------------------------------------------------------------------
+
+if {[catch {exec $python -m measure.sine $dir/sine_bits.txt $dir/model_bits.txt \
+        --vdd $vdd --cycles $cycles --tone $tone_hz} report]} {
+    fail "sine post: $report"
+}
+puts $report
+
+if {[catch {exec $python -m measure.loopcheck $dir/sine_bits.txt --vdd $vdd --vin $vin \
+        --vref $vref --cycles $cycles --amplitude $amplitude --tone $tone_hz} loop_report]} {
+    fail "loop check: $loop_report"
+}
+puts $loop_report
