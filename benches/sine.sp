@@ -25,8 +25,10 @@ bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
 
 .save v(clk) v(bs) v(rst_n) v(x1) v(x2)
 .tran 1n {t_stop} 0 10n
-* Device bypass saves about a fifth of the run time; the density record at tt
-* keeps its worst x1 step within 0.1 mV of the run without it
+* Device bypass: a 500-cycle record of this deck at tt (chgtol 1e-16, one
+* thread) took 427 s of CPU with it and 524 s without, both with no cycle
+* off the loop equations (worst x1 step error 1.26 and 0.95 mV); kept while
+* the whole record's loop check shows no lost step
 .options bypass=1
 
 .control

@@ -354,7 +354,7 @@ The following table gives each bench and what it runs.
 | testmode | es_mod alone, 256 cycles with tmode high, 20 mismatch samples; the ones of bs are counted in the post step (es_count is not in this run, see signoff/pending) |
 | testmode_counter | no row's bench (see signoff/pending; `make mc_counter`): each of 20 mismatch samples runs es_mod as testmode does, then es_count as the kit's standard cells with the same header and seed, counting that run's bs (relayed at the times it crossed mid-supply, measure/relay.py) and shifting its count out; it prints the scanned count once the relayed bits equal es_mod's and the count equals their ones (benches/testmode.tcl) |
 | power | es_mod with es_count as the kit's standard cells (build/synth/es_count.spice) in test mode: supply power over the 256-cycle window, the counter's own share through its own ammeter, then the scan-out, whose count must equal the ones of bs over the same clock edges |
-| sine | 4096 cycles of the 0.4 V, 3.797 kHz tone, sinc3 by 64 and a three-parameter sine fit |
+| sine | signoff/electrum_sigma_sine.toml, tt only: the model bench's block simulations (without the comparator's mismatch spread), then 4096 cycles of the 0.4 V, 3.797 kHz tone on es_mod (benches/sine.sp) and on es_model with those parameters, the same reset and the tone's phase at each decision; both bit records through the same sinc3 by 64 and three-parameter sine fit (measure.sine: sinad_db, model_sinad_db, sinad_gap_db), and the loop check of the transistor record with the tone (benches/sine.tcl) |
 | model | block simulations at the corner (AC, .noise, slew, comparator offset), then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone and the spectrum code: SNDR, SFDR and the parameters used |
 | rtl | es_count's self-checking bench in Icarus against es_model at -0.3, 0 and +0.2 V DC and the 0.4 V, 3.797 kHz tone, and a reset test that fails on any unknown output; no corners |
 | flow | es_count through the stock OpenROAD flow on sky130hd (flow/es_count.tcl): setup and hold slack at the slow and fast corners with a 5% derate, detailed-route and antenna violations; no corners |
