@@ -1,6 +1,8 @@
 * electrum-sigma sine: 4096 cycles of the 0.4 V, 3.797 kHz tone on es_mod
 * -----------------------------------------------------------------------------
-* sine.sp   transistor record for the sinc3 and sine-fit SINAD
+* sine.sp   transistor record for the sinc3 and sine-fit SINAD, written and
+*           run by benches/sine.tcl, which reads vin, amp, fin, rst_cycles
+*           and cycles from the .param lines below for the model's run
 * -----------------------------------------------------------------------------
 
 .param vin = 0
@@ -8,7 +10,8 @@
 .param fin = '79 * 12.6e6 / 262144'
 .param tmode_v = 0
 .param rst_cycles = 30
-.param t_stop = '(rst_cycles + 4096 + 1.5) * period'
+.param cycles = 4096
+.param t_stop = '(rst_cycles + cycles + 1.5) * period'
 
 .include $ROOT/spice/es_mod.spice
 .include $ROOT/benches/mod_stimulus.spice
@@ -22,8 +25,10 @@ bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
 
 .save v(clk) v(bs) v(rst_n) v(x1) v(x2)
 .tran 1n {t_stop} 0 10n
-* Device bypass saves about a fifth of the run time; the density record at tt
-* keeps its worst x1 step within 0.1 mV of the run without it
+* Device bypass: a 500-cycle record of this deck at tt (chgtol 1e-16, one
+* thread) took 427 s of CPU with it and 524 s without, both with no cycle
+* off the loop equations (worst x1 step error 1.26 and 0.95 mV); kept while
+* the whole record's loop check shows no lost step
 .options bypass=1
 
 .control

@@ -352,7 +352,7 @@ The following table gives each bench and what it runs.
 | testmode | es_mod as transistors in test mode, 20 mismatch samples, with es_count's RTL (build/cosim/es_count.vvp) in Icarus through ngspice's d_cosim, its inputs read at vdd/2: es_count counts the default 256-cycle window after reset and shifts its count out, which stands as count only where it equals the ones of bs at the same clock edges; x1's mean over the window beside it |
 | cmp_spread | no row's bench (`make cmp_spread`): es_sum and es_cmp through their own phases without mismatch for the hysteresis, then the rising ramp of 16 mismatch draws (seeds 1001 to 1016); mean and sigma of their thresholds, referred to y |
 | power | es_mod with es_count as the kit's standard cells (build/synth/es_count.spice) in test mode: right after reset a window of 8 cycles is loaded by scan (8 scan edges, so that counting starts 10 cycles after reset), counted and shifted out, all 16 bits; supply power over the 8 counting cycles, the counter's own share through its own ammeter; the scanned count must equal the ones of bs over the same clock edges |
-| sine | 4096 cycles of the 0.4 V, 3.797 kHz tone, sinc3 by 64 and a three-parameter sine fit |
+| sine | signoff/electrum_sigma_sine.toml, tt only: the model bench's block simulations (without the comparator's mismatch spread), then 4096 cycles of the 0.4 V, 3.797 kHz tone on es_mod (benches/sine.sp) and on es_model with those parameters, the same reset and the tone's phase at each decision; both bit records through the same sinc3 by 64 and three-parameter sine fit (measure.sine: sinad_db, model_sinad_db, sinad_gap_db), and the loop check of the transistor record with the tone (benches/sine.tcl) |
 | model | block simulations at the corner (AC, .noise, slew and drift, the comparator's offset and hysteresis as the kit's mismatch draw at the corner's seed), then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone and the spectrum code: SNDR, SFDR and the parameters used |
 | rtl | es_count's self-checking bench in Icarus against es_model at -0.3, 0 and +0.2 V DC and the 0.4 V, 3.797 kHz tone, and a reset test that fails on any unknown output; no corners |
 | flow | es_count through the stock OpenROAD flow on sky130hd (flow/es_count.tcl): setup and hold slack at the slow and fast corners with a 5% derate, detailed-route and antenna violations; no corners |
