@@ -44,8 +44,8 @@ set tone_lead_ns  [expr {0.25 * $period_ns}]
 
 source $root/model/params.tcl
 source $root/benches/blocks.tcl
-# no comparator mismatch spread: these transistors run without mismatch
-if {[catch {blocks::run 0} figures]} {
+# the comparator without mismatch: these transistors run without it
+if {[catch {blocks::run nominal} figures]} {
     fail "block simulations: $figures"
 }
 if {[catch {model::params $figures $env(SIGNOFF_TEMP) $vref $python} params]} {
