@@ -122,13 +122,25 @@ pytest:
 # every configuration; signoff/es_library.toml is their shared library part
 CONFIGS    := signoff/electrum_sigma_sine.toml signoff/electrum_sigma.toml signoff/es_int1.toml
 
-# the configurations run side by side, each into its own log, printed whole after
+# the configurations run side by side, each into its own log, printed whole after;
+# their workers share the 8 cores: the sine record is one ngspice thread for
+# about an hour, so the main configuration's runs and faults take six and
+# es_int1's checks one
+JOBS_electrum_sigma_sine := 1
+JOBS_electrum_sigma      := 6
+JOBS_es_int1             := 1
+
 signoff: netlists layout
 	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  case $$name in \
+	    electrum_sigma_sine) jobs=$(JOBS_electrum_sigma_sine) ;; \
+	    electrum_sigma) jobs=$(JOBS_electrum_sigma) ;; \
+	    *) jobs=$(JOBS_es_int1) ;; \
+	  esac; \
+	  ( signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
