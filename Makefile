@@ -109,6 +109,7 @@ RECORDS := build/signoff/electrum_sigma/spec
 plots: layout_png
 	$(PYTHON) -m measure.report model $(RECORDS)/model doc/plots/model_spectrum.png doc/plots/ntf.png
 	$(PYTHON) -m measure.report bode $(RECORDS)/ota1_ac/tt doc/plots/ota1_bode.png
+	$(PYTHON) -m measure.report sine build/signoff/electrum_sigma_sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

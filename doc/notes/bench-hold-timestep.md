@@ -14,3 +14,9 @@ benches/mod_stimulus.spice now uses the solver's own trtol and carries six more 
 window, p1d's fall and p2's rise); the modulator decks' .tran has a 2 ns ceiling. No latch flipped
 in 100 cycles at 0 V nor in 80 at +0.3 V, and density at tt reads 0 loop errors at all three inputs.
 The run time grows by about a third against the old settings.
+
+Since: the marks and the 2 ns ceiling are gone (design review DR22). The cause was the solver's
+charge tolerance: at ngspice's default chgtol of 1e-14 C no femtofarad latch node limits a step.
+The configurations' spice options now set chgtol = 1e-16, the decks carry a 10 ns ceiling and no
+marks, and density reads 0 loop errors at every locked corner and input, also on a second
+extraction with the capacitors written in reverse order (`make reversed`).

@@ -23,3 +23,8 @@ mag/extract.tcl now writes each capacitor with its nodes in order, sorts them an
 that order, so two extractions of one layout give the same file, and a result seen in one run is
 the result of every run. The hold of the decision itself still depends on the order, which stays
 in signoff/pending.
+
+Since: at chgtol 1e-16 (design review DR22) the hold no longer rests on the element order: the
+reversed extraction (`make reversed`, density at tt at -0.3, 0 and +0.3 V) reads 0 loop errors
+and the model's counts, and the sine bench holds every cycle of its record to the loop's
+equations (row sine_loop_equations), so a lost step there fails the sign-off.

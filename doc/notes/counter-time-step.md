@@ -32,8 +32,8 @@ the default settings held only through the 2 ns ceiling, with no margin (3 ns al
 A hold race in the unplaced netlist (no clock tree, no hold buffers) was the other candidate;
 the clock buffer's null result speaks against it, but the flip-flops' inner nodes were not read.
 
-Fix: benches/testmode_count.sp sets chgtol = 1e-16 with a 5 ns ceiling. Its scanned count cannot
-pass wrong: measure.post testmode holds it to the ones of the relayed bs, and those bits to
-es_mod's record. benches/power.sp still runs at the modulator decks' settings (2 ns ceiling,
-default chgtol), where the scanned count matched the ones of bs in the sign-off runs of 7796932
-and 6ecdc53; it is the same margin as the first row above.
+Fix: every deck now runs at chgtol 1e-16, from the configurations' spice options (design review
+DR22). The separate counter deck is gone: benches/power.sp runs es_count's kit cells beside the
+transistor es_mod at those settings with a 10 ns ceiling, over an 8-cycle window loaded by scan,
+and its post holds the scanned count to the ones of bs at the same clock edges; benches/testmode.sp
+counts with es_count's RTL through d_cosim (doc/notes/bench-xspice-trtol.md).
