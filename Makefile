@@ -98,7 +98,7 @@ PARAMS ?= tests/cases/ideal.params
 model:
 	tclsh benches/model.tcl --params $(PARAMS) --dir build/model
 
-# the transistor record of the tone (about 50 minutes on one thread)
+# the transistor record of the tone (about an hour on one thread: 57.5 minutes at tt)
 sine: netlists layout
 	signoff sim signoff/electrum_sigma_sine.toml sine --corner tt | tee build/sine_tt.txt
 	$(PYTHON) -m measure.report sine build/signoff/electrum_sigma_sine.sim.sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
