@@ -31,12 +31,16 @@ cbs bs 0 5f
 * differential probe, bench only
 bx1 x1 0 v = v(xmod.x1p) - v(xmod.x1n)
 
-* es_count's RTL between bridges: inputs read at vdd/2; 10 ps on every input
-* and 0.1 ns on the outputs, set here since XSPICE's default is 1 ns; the
-* outputs are read a quarter period before each clock edge
+* es_count's RTL between bridges: inputs read at vdd/2, 10 ps on every input.
+* d_cosim's output delay (12 ns) is longer than the 10 ns step ceiling, so an
+* output of the RTL never cuts back an accepted step: at 0.1 ns a cut step
+* that the solver shortened again left ngspice behind Icarus ("time reversal",
+* one mismatch sample of 20, doc/notes/bench-cosim-time-reversal.md). The
+* outputs change 12.5 ns after the rising edge and are read a quarter period
+* before the next one, 47 ns later
 .model es_in  adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 10p fall_delay = 10p)
 .model es_out dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd/2} t_rise = 0.5n t_fall = 0.5n)
-.model es_rtl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/cosim/es_count.vvp"] delay = 0.1n
+.model es_rtl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/cosim/es_count.vvp"] delay = 12n
 * ports in the module's order: its inputs, then its outputs
 ain    [clk rst_n tmode bs scan_en scan_in] [d_clk d_rst_n d_tmode d_bs d_scan_en d_scan_in] es_in
 acount [d_clk d_rst_n d_tmode d_bs d_scan_en d_scan_in] [d_scan_out d_done] es_rtl

@@ -17,7 +17,7 @@ quantization noise only. The clock is 12.6 MHz, the oversampling ratio 256 and t
 ```
 
 The datasheet (doc/datasheet.md) gives the blocks, ports, phases and figures, doc/es_int1.md the
-drawn first integrator, and doc/design_review.rst the design review (DR1 to DR20) with the run that
+drawn first integrator, and doc/design_review.rst the design review (DR1 to DR31) with the run that
 covers each finding. Each design failure met so far has a short note under doc/notes/, and the
 crossings outside the locked corners are recorded in doc/crossings.md.
 
