@@ -8,13 +8,15 @@ The plan was reviewed once, by reading, against the specification and its locked
 parts: ordinary operation at the typical corner, limits and mode changes, and budgets. A second
 reading of the plan added DR8 and DR9, and the first integration of the whole modulator found
 DR10. The first circuit was then reviewed against its netlists, benches and records (DR11 to
-DR16), and the revised plan once more (DR17 to DR20). No limit was eased.
+DR16), the revised plan once more (DR17 to DR20), and the plan for an exact and faster
+sign-off (DR21 to DR31). No limit was eased.
 
 The following table gives each finding with its failing case, severity, fix, the run or test that
 covers it, and its result. Unless a row says otherwise, every result comes from the sign-off run
-of a clean clone (`bash .ci/run`, which runs `make test`, on 2026-12-24, commit 6ecdc53), with es_ota1 and es_sc1
-simulated from their extracted layout (capacitance only, mag/extract.tcl, parallel fingers
-merged) and every other leaf from its xschem netlist with junction areas and wire estimates. The sign-off run of a clean clone of 84876dc (2026-12-24, 100 minutes, SIGNOFF PASS on both configurations, faults 4 of 4) gave the same value for every figure of its report.
+of a clean clone (`bash .ci/run`, which runs `make test`, on 2026-12-25, commit 8542764), with
+es_ota1 and es_sc1 simulated from their extracted layout (capacitance only, mag/extract.tcl,
+parallel fingers merged) and every other leaf from its xschem netlist with junction areas and
+wire estimates.
 
 .. list-table::
    :header-rows: 1
@@ -96,10 +98,11 @@ merged) and every other leaf from its xschem netlist with junction areas and wir
        count for shifting
      - rtl (es_count's self-checking bench around es_model, with a window changed while
        counting) and the power run, where es_count's cells count as transistors
-     - rtl 0 failures, reset test 0 unknown outputs; fault 4 fails rtl; in the power run the
-       scanned count, 128, equals the ones of bs over the same 256 edges; outside the sign-off,
-       the bench testmode_counter's 20 samples at tt (signoff sim on the tree of ab20389,
-       2026-12-24) scanned 126 to 129 out of es_count's cells, each the ones of its bs
+     - rtl 0 failures, reset test 0 unknown outputs; fault 4 fails rtl; in the power run
+       es_count's kit cells, loaded by scan with an 8-cycle window, scanned 4, the ones of bs over the same edges;
+       in the testmode run es_count's RTL (d_cosim beside the transistor es_mod) scanned
+       126 to 129 over the default 256-cycle window for the 20 samples, each equal to
+       the ones of its bs
    * - DR10
      - the StrongARM's reset, after the summer reset had ended, left its kick on the floating
        summer node: over 60 mV of y of hysteresis
@@ -191,6 +194,120 @@ merged) and every other leaf from its xschem netlist with junction areas and wir
      - rs = p2 AND (dp OR dn OR rst); p2 waits for p1d to fall
      - project row rs_outside_p1d (dr7_decision.rs_in_p1d), every corner
      - rs_outside_p1d 0 flags at tt, ss_cold and ff_hot
+   * - DR21
+     - the sine record started twenty minutes into CI, as about the 45th run, and set its time
+       (85-100 of 120 minutes)
+     - serious
+     - the sine row in a lock and configuration of its own (electrum_sigma_sine), run beside
+       the main configuration; the main lock lists its longest runs first (power, density,
+       testmode); power shortened (DR25); the model bench's comparator one seeded draw
+     - CI's wall time and each bench's CPU time, from one clean-clone run (README)
+     - in this run 87 minutes on 8 cores (05:10 to 06:38): the sine bench 58 minutes on one
+       worker beside the main configuration's benches (35 minutes) and faults (53 minutes, fault
+       2's nine density runs two at a time); under 110 minutes, over the aim of build + sine
+       record + 15 minutes (about 75) by the faults' tail; each bench's thread time in the README
+   * - DR22
+     - ngspice's default chgtol (1e-14 C) switches off the error control on femtofarad latch
+       nodes: without the decks' time marks a DAC step was lost, and the marks held the
+       decision for one element order only
+     - serious
+     - chgtol = 1e-16 in es_library.toml's spice options (both modulator configurations) and
+       es_int1.toml's, and in the block decks that run outside signoff; every time mark and
+       2 ns ceiling gone, a 10 ns ceiling (an eighth of the period) bounds quiet stretches only
+     - project row loop_equations at every corner; `make reversed` (density at tt on a second
+       extraction with the capacitors written in reverse order); power's count check at the
+       same settings
+     - loop_equations 0 at -0.3, 0 and +0.3 V at tt, ss_cold and ff_hot in this run; on the
+       reversed extraction (`make reversed`, 2026-12-25, tree of 89e1066, whose decks equal
+       this run's) 0, 0, 0 loop errors, ones 64, 128, 192 as the model's, x1 at cycle 10
+       within 1.62, 3.46, 0.95 mV of the model's; es_count's kit cells in the power run, at
+       the same settings, scanned 4, the ones of bs over the same edges (doc/notes/bench-hold-timestep.md,
+       doc/notes/counter-time-step.md)
+   * - DR23
+     - the model's settling and slew (settled()) are not held against the transistors: its
+       SFDR hangs on a function that no run has checked
+     - serious
+     - a step function from the one-step decks' figures, judged over the drawn integrators'
+       step map by int1_steps and int2_steps, which never feed it (as DR27 revises)
+     - int1_steps, int2_steps (not built)
+     - open: the step-map benches and their rows are the next work
+   * - DR24
+     - doc/crossings.md was stale and held x1_cycle10 misses (10.8 and 15.7 mV) from a tree
+       before the model carried drift and reset residue
+     - serious
+     - every crossing rerun on one commit, each miss mended or listed (with DR31)
+     - `make crossings` on one commit (not rerun since)
+     - open: doc/crossings.md still gives the runs of 2026-12-23 and says which rows are stale
+   * - DR25
+     - the power run simulated es_count's kit cells for 275 cycles (about 38 minutes)
+     - minor
+     - an 8-cycle window loaded by scan after a 2-cycle reset, counted and shifted out (35
+       cycles); power averaged over the counting cycles; the scanned count held to the ones of
+       bs at the same edges
+     - power's figures (scan_count, ones, power) and its run time
+     - in this run 7.2 minutes on one thread (from its files' times): 1.267 mW, of which the
+       counter 0.011 mW, scanned count 4 equal to the ones of bs; at tt on 28de5f6 alone, 9.1
+       minutes of wall time and 8.4 of CPU
+   * - DR26
+     - es_int1 is a 953 x 234 um strip: the summing nodes run about 500 um to the array (526
+       and 511 fF a side)
+     - minor
+     - none now: gain, phase margin and the x1 row hold extracted; es_int1 is redrawn around
+       a shorter OTA when es_mod is assembled
+     - int1_ac, ota1_loop, x1_cycle10 on the extracted core
+     - accepted for now; the summing-node capacitance goes into doc/es_int1.md after the redraw
+   * - DR27
+     - a step-map row that feeds the model cannot fail, and run inside the model bench the map
+       would break its 60 s budget
+     - serious
+     - the model's step from a few block figures of the one-step decks; int1_steps and
+       int2_steps their own benches, once a corner; fault 1 not claimed for the map
+     - as DR23 (not built)
+     - open, with DR23; the model's parameters already name the decks they come from (the
+       model bench prints each)
+   * - DR28
+     - fault 1 goes blind when es_bias is drawn
+     - serious
+     - before es_bias gets a layout key, fault 1 moves into a level simulated as written that
+       no LVS reads
+     - faults check at that step
+     - open until es_bias is drawn; es_bias stays schematic today and fault 1 is caught by
+       sndr and sfdr (DR17)
+   * - DR29
+     - the exact sine record might not fit its time limit (about 70 minutes estimated)
+     - serious, budget
+     - the record in its own configuration, beside the rest; its minutes from a timed
+       500-cycle record at the final settings; bypass kept only where the record's loop check
+       shows no lost step; testmode at one input with es_count's RTL through d_cosim
+     - a 500-cycle record at tt, one idle thread, with and without device bypass; the sine
+       bench's time in CI
+     - 500 cycles after 30 of reset at chgtol 1e-16, no marks, 10 ns ceiling (2026-12-25,
+       tree of f6b2c3e): 427 s of CPU with bypass, 524 s without, 0 cycles off the loop
+       equations in both, so bypass stays; the 4096-cycle record therefore about 58 minutes
+       (bench limit 95 minutes). The whole record took 57.5 minutes beside one other record
+       (2026-12-25, tree of e142147) and the sine bench 58 minutes in this run, with
+       loop_errors 0, so bypass stays
+   * - DR30
+     - the sine row had 0.6 dB of margin (70.59 dB) and an unexplained loss of about 4 dB
+       against the schematic and the ideal loop
+     - serious
+     - the sine bench runs es_model over the same 4096 cycles with the corner's block
+       parameters through the same post (row sinad_gap <= 2 dB) and checks the record's loop
+       equations (row sine_loop_equations 0); the loss is traced before another leaf is drawn
+     - rows sinad_gap and sine_loop_equations (electrum_sigma_sine, tt)
+     - open: in this run sinad_db 70.18 dB, model_sinad_db 75.19 dB, sinad_gap 5.02 dB,
+       loop_errors 0 (sine_loop_equations met, sinad_gap on signoff/pending); on the schematic
+       75.07, 77.55, 2.48 dB and 0 (`--schematic`, tree of e142147). With the exact solver no
+       step is lost; the extracted record carries a second harmonic at -72 dBc that appears
+       only with es_ota1 and es_sc1 both extracted (doc/notes/sine-second-harmonic.md). The
+       sine row has 0.18 dB of margin until it is mended
+   * - DR31
+     - crossings must be rerun after each drawing step and after the modes (lp at slow_cold,
+       a power-down wake at fast_hot_low)
+     - serious
+     - crossings from one commit at the end of each drawing step and after the modes
+     - `make crossings` (not rerun since)
+     - open, with DR24; the modes are not built
 
 2. Notes on the runs
 --------------------
@@ -198,10 +315,11 @@ merged) and every other leaf from its xschem netlist with junction areas and wir
 The loop check of DR8 allows each summer branch 10% and the comparator 30 mV of y. A dead
 integrator or summer branch moves y by far more than that.
 
-x1 at cycle 10 differs from the model's by up to 13.4 mV at ss_cold, where the model does not yet
-carry the integrators' settling and own offset (charge injection at -40 C with the slow devices),
-so the x1_cycle10 row holds at tt only; the counts agree at every corner. The model of the next
-stage of work takes both terms from block simulations.
+x1 at cycle 10 is held within 5 mV of the model's at every corner: the model carries the
+integrators' reset residue and drift from the block simulations (doc/notes/model-reset-residue.md,
+doc/notes/model-drift-window.md). The first integrator's common-mode input vcmi settles 20 to 24
+cycles after the reset is released, later than the 10th cycle at which the row reads x1; the row
+compares model and transistors at the same cycle from the same reset, so it is not moved by it.
 
 The noise of a clocked circuit is an estimate from .noise, since ngspice's devices are silent in a
 transient. No transient figure here includes noise. Extracted, es_ota1's fingers of one size are

@@ -24,30 +24,33 @@ crossings outside the locked corners are recorded in doc/crossings.md.
 ## Results
 
 The figures below come from the sign-off run of a clean clone (`bash .ci/run`, which runs
-`make test`, 2026-12-24, commit 6ecdc53, on 8 cores, 85 minutes in all). es_ota1 and es_sc1 are
-simulated from their drawn layout, extracted by mag/extract.tcl (capacitance only, parallel
-fingers merged); every other leaf from its xschem netlist with junction areas and wire estimates.
-Model rows come from es_model with its parameters from block simulations at the same corner,
-made in the same run on the same netlists. Every row of electrum_sigma was met, all four faults
-were caught, and both configurations ended SIGNOFF PASS. signoff/pending lists what is still
-open: the decks' hold of the comparator's decision for one element order only, and the model
-bench's run time (about 3 minutes a corner against a one-minute aim). The sign-off run of a clean clone of 84876dc (2026-12-24, 100 minutes, SIGNOFF PASS on both configurations, faults 4 of 4) gave the same value for every figure of its report.
+`make test`, 2026-12-25, commit 8542764, on 8 cores, 87 minutes in all). es_ota1 and
+es_sc1 are simulated from their drawn layout, extracted by mag/extract.tcl (capacitance only,
+parallel fingers merged); every other leaf from its xschem netlist with junction areas and wire
+estimates. Every deck runs at chgtol 1e-16 with no time marks (design review DR22). Model rows
+come from es_model with its parameters from block simulations at the same corner, made in the
+same run on the same netlists. electrum_sigma and es_int1 ended SIGNOFF PASS with all four faults
+caught; electrum_sigma_sine ended SIGNOFF OPEN: its locked sine row and its loop row are met and
+its project row sinad_gap is missed and listed in signoff/pending, with es_int2, which is not
+built yet.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sndr: model, 0.4 V, 3.797 kHz, Hann, 2^18 points | >= 80 dB | 90.1 dB | 90.8 dB | 89.1 dB | model |
-| sfdr: model, the same tone | >= 80 dB | 102.9 dB | 100.7 dB | 101.9 dB | model |
-| sfdr_stretch: model (printed, gates nothing) | >= 90 dB | 102.9 dB | 100.7 dB | 101.9 dB | model |
-| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles, transistors | >= 70 dB, tt | 70.6 dB | | | sine |
+| sndr: model, 0.4 V, 3.797 kHz, Hann, 2^18 points | >= 80 dB | 90.09 dB | 90.74 dB | 88.97 dB | model |
+| sfdr: model, the same tone | >= 80 dB | 103.02 dB | 100.89 dB | 101.77 dB | model |
+| sfdr_stretch: model (printed, gates nothing) | >= 90 dB | 103.02 dB | 100.89 dB | 101.77 dB | model |
+| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles, transistors | >= 70 dB, tt | 70.18 dB | | | sine |
+| sinad_gap (project row): es_model on the same 4096 cycles, 75.19 dB | <= 2 dB, tt | 5.02 dB, missed (pending) | | | sine |
+| sine_loop_equations (project row): cycles of the record off the loop's equations | 0, tt | 0 | | | sine |
 | density: ones error against the model, -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
-| testmode: ones in 256 cycles, 20 mismatch samples (es_mod alone) | 122 to 134 | 126 to 129 | | | testmode |
-| power: es_mod and es_count counting, transistors | <= 4 mW, tt | 1.257 mW (counter 0.010 mW) | | | power |
+| testmode: ones in 256 cycles, 20 mismatch samples, counted by es_count's RTL | 122 to 134 | 126 to 129 | | | testmode |
+| power: es_mod and es_count's kit cells counting an 8-cycle window, transistors | <= 4 mW, tt | 1.267 mW (counter 0.011 mW) | | | power |
 | ota1_gain, extracted | >= 60 dB | 74.0 dB | 74.2 dB | 68.8 dB | ota1_ac |
 | ota1_pm_dm, extracted | >= 60 deg | 72.2 deg | 68.0 deg | 73.4 deg | ota1_loop |
 | ota1_pm_cm, extracted | >= 60 deg | 81.7 deg | 80.8 deg | 82.8 deg | ota1_loop |
 | ota2_pm_dm | >= 60 deg | 83.9 deg | 85.7 deg | 83.1 deg | ota2_loop |
 | ota2_pm_cm | >= 60 deg | 73.9 deg | 72.3 deg | 74.8 deg | ota2_loop |
-| startup: settling after 1 us and 20 us ramps | <= 50 us | 18.9 us | 19.1 us | 18.8 us | startup |
+| startup: settling after 1 us and 20 us ramps | <= 50 us | 18.9 us | 19.2 us | 18.8 us | startup |
 | bias_on: reference current after the ramps | >= 2 uA | 10.1 uA | 6.9 uA | 14.4 uA | startup |
 | logic_bench: es_count's bench and reset test | 0 checks | 0 | | | rtl |
 | logic_setup, logic_hold: routed es_count, slow and fast, 5% derate | >= 0 ns | 27.655, 0.239 ns | | | flow |
@@ -56,20 +59,25 @@ bench's run time (about 3 minutes a corner against a one-minute aim). The sign-o
 | es_int1 DRC, LVS, fault 3 | 0, match, caught | pass | | | es_int1 |
 | ota1_noise (project row), estimate from .noise, extracted | <= 6 uV | 4.75 uV | 4.50 uV | 4.84 uV | ota1_noise |
 | loop_equations (project row), -0.3, 0, +0.3 V | 0 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
-| x1_cycle10 (project row), -0.3, 0, +0.3 V | <= 5 mV | 1.37, 3.45, 1.06 mV | 1.46, 0.43, 1.51 mV | 1.52, 0.03, 1.31 mV | density |
+| x1_cycle10 (project row), -0.3, 0, +0.3 V | <= 5 mV | 1.58, 3.45, 0.95 mV | 0.88, 0.38, 1.17 mV | 1.74, 0.21, 1.08 mV | density |
 | tg_ron (project row) | <= 500 ohm | 190 ohm | 393 ohm | 138 ohm | ron_tg |
-| phase_gap (project row) | 1 to 4 ns | 1.98 ns | 2.52 ns | 1.74 ns | clkgen |
-| phase_width, phase_width_p1 (project rows) | >= 34 ns | 36.9, 37.2 ns | 36.2, 36.6 ns | 37.3, 37.6 ns | clkgen |
-| decision_before_dac (project row) | >= 0 ns | 4.08 ns | 4.80 ns | 3.61 ns | dr7_decision |
+| phase_gap (project row) | 1 to 4 ns | 1.98 ns | 2.46 ns | 1.71 ns | clkgen |
+| phase_width, phase_width_p1 (project rows) | >= 34 ns | 36.9, 37.3 ns | 36.2, 36.7 ns | 37.3, 37.6 ns | clkgen |
+| decision_before_dac (project row) | >= 0 ns | 4.06 ns | 4.80 ns | 3.60 ns | dr7_decision |
 | no_early_reset, no_double_dac, rs_outside_p1d (project rows) | 0 flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | dr7_decision |
 
+The sine record loses about 5 dB against the model and the schematic (75.07 dB, model 77.55 dB,
+`signoff sim signoff/electrum_sigma_sine.toml sine --corner tt --schematic`, tree of e142147)
+with no cycle off the loop's equations: the extracted record carries a second harmonic at -72
+dBc, which appears only with es_ota1 and es_sc1 both extracted (doc/notes/sine-second-harmonic.md).
+
 The faults check caught fault 1 (es_bias's sink for OTA1 at about a tenth of its width: the model
-reads 41.0, 16.7 and 55.2 dB SNDR at tt, ss_cold and ff_hot, and the same SFDR within 0.1 dB),
+reads 14.5 to 55.4 dB SNDR over the three corners, the worst at ss_cold, and SFDR 14.6 to 55.4 dB),
 fault 2 (dp and dn exchanged at es_int1: density 64 to 128 counts), fault 3 (one Cf1 unit on the
 other side in the layout script, lvs) and fault 4 (the counter's window compare one cycle late,
-rtl: 42 failed checks). The model's spectrum at its worst corner, its NTF and OTA1's Bode plot are
-in doc/plots/, drawn by `make plots` from this run's records, and doc/plots/sine_tt_spectrum.png
-is this run's transistor record of the tone (measure.report sine on it).
+rtl: 42 failed checks). The model's spectrum at its worst corner, its NTF, OTA1's Bode plot and
+the transistor record's spectrum (doc/plots/sine_tt_spectrum.png) are in doc/plots/, drawn by
+`make plots` from this run's records.
 
 ## Set-up and use
 
@@ -88,19 +96,40 @@ Two commands do all the set-up and work on a fresh machine:
 
 Other targets: `make model PARAMS=FILE` runs es_model alone from a parameter file of `name = value`
 lines (tests/cases/ideal.params gives the ideal loop; a model bench's run folder holds the
-model.params of its corner), `make sine` keeps the transistor record of the tone at tt (about 50
-minutes), `make rtl` and `make flow` run the counter's bench and its OpenROAD flow, and `make plots`
+model.params of its corner), `make sine` keeps the transistor record of the tone at tt (about an
+hour), `make rtl` and `make flow` run the counter's bench and its OpenROAD flow, and `make plots`
 draws the datasheet's plots from the records of the last `make test`. The model bench takes the
 comparator as the kit's mismatch draw at the corner's seed; `make cmp_spread` (CORNER=tt) runs 16
 seeded draws and prints their mean and sigma. `make reversed` extracts es_ota1 and es_sc1 again
 with the parasitic capacitors in reverse order (EXTRACT_ORDER=reversed, build/pex_reversed/) and
 runs density at tt on that extraction (`-D pex=pex_reversed`; JOBS runs side by side).
 
-`.ci/run` installs the Python packages in requirements.txt and runs `make test`; the whole run took
-85 minutes on 8 cores in the run above and 100 minutes in that of 84876dc, whose sine record took
-54 minutes (the two configurations side by side; the sine record and the power run with the
-counter as transistors, 44 to 54 and about 38 minutes on one thread each, set it), over the plan's 30-minute aim. `make crossings` runs each block's
-shortest bench at four crossings outside CI. While designing,
+`.ci/run` installs the Python packages in requirements.txt and runs `make test`, which runs the
+three configurations side by side: electrum_sigma_sine on one worker (the sine record), electrum_sigma
+on six and es_int1 on one (JOBS_* in the Makefile). The run above took 87 minutes on 8
+cores: about a minute of build and tests, then the sine record beside the main configuration's
+benches (35 minutes) and faults (53 minutes). The faults, not the sine record,
+set the end: fault 2's nine density runs take about 1.7 times a clean run's time each and ran two at
+a time. The run is under 110 minutes but longer than build + sine record + 15 minutes (about
+75), the budget's aim, by the faults' tail. The following table gives each bench's thread time in that run: each run's wall
+time on its own thread, from the times of its run folder's files, summed over its runs (no core
+was shared, so it stands for CPU time), and the span from its first run's start to its last's end.
+
+| configuration | bench | runs | thread time | span |
+|---|---|---|---|---|
+| electrum_sigma | testmode (20 mismatch samples) | 20 | 112.0 min | 22.5 min |
+| electrum_sigma | fault 2, dp_dn_exchanged (density) | 9 | 99.5 min | 52.4 min |
+| electrum_sigma | density | 9 | 60.2 min | 13.6 min |
+| electrum_sigma_sine | sine | 1 | 58.1 min | 58.1 min |
+| electrum_sigma | dr7_decision | 3 | 11.5 min | 4.0 min |
+| electrum_sigma | power | 1 | 8.1 min | 8.1 min |
+| electrum_sigma | fault 1, bias_mirror_tenth and its SFDR entry (model) | 6 | 10.4 min | 3.1 min |
+| electrum_sigma | model | 3 | 3.0 min | 1.5 min |
+| electrum_sigma | flow | 1 | 1.7 min | 1.7 min |
+| es_int1 | int1_ac | 3 | 0.7 min | 0.4 min |
+| electrum_sigma | clkgen, ota1_loop, ron_tg, ota2_loop, ota1_ac, startup, ota1_noise, rtl, fault 4 | 25 | under 1 min together | |
+
+`make crossings` runs each block's shortest bench at four crossings outside CI. While designing,
 `make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the mismatch samples of the test mode (es_mod as transistors, es_count's RTL counting
 in Icarus through ngspice's d_cosim), `make ron` the transmission-gate sweep at ss_cold,
 `make layout` draws es_int1 with Magic (mag/es_int1.tcl) and extracts es_ota1 and es_sc1 for

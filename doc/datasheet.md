@@ -130,19 +130,19 @@ of that time. rst_n must stay low for at least 30 clock cycles with clk running.
 after rst_n rises is the decision at the end of that p1.
 
 The following table gives the phase timing. Figures without a mark come from the sign-off run of a
-clean clone (`bash .ci/run`, 2026-12-23) with es_ota1 and es_sc1 simulated from their extracted
-layout. Figures marked (s) come from per-bench `signoff sim` runs of each corner (2026-12-23)
+clean clone (`bash .ci/run`, 2026-12-25, commit 8542764) with es_ota1 and es_sc1 simulated from
+their extracted layout. Figures marked (s) come from per-bench `signoff sim` runs of each corner (2026-12-23)
 before the drawn core was merged, so they are schematic figures.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| phase gap | with the switch loads | 1.98 ns | 2.52 ns | 1.74 ns | 1 to 4 ns |
-| p1, p2 width | | 37.2, 36.9 ns | 36.6, 36.2 ns | 37.6, 37.3 ns | >= 34 ns |
+| phase gap | with the switch loads | 1.98 ns | 2.46 ns | 1.71 ns | 1 to 4 ns |
+| p1, p2 width | | 37.3, 36.9 ns | 36.7, 36.2 ns | 37.6, 37.3 ns | >= 34 ns |
 | p1d after p1 falls (s) | | 1.53 ns | 1.79 ns | 1.39 ns | |
 | comparator strobe (s) | clkc rise after clk falls | 0.25 ns | 0.35 ns | 0.18 ns | |
 | comparator decision, 1 mV at its input (s) | from clkc | 0.37 ns | 0.61 ns | 0.28 ns | before p2d |
 | comparator decision, 10 uV of y (s) | from clkc | 0.43 ns | 0.74 ns | 0.31 ns | |
-| decision before p2d rises | 1 mV at its input | 4.08 ns | 4.80 ns | 3.61 ns | >= 0 |
+| decision before p2d rises | 1 mV at its input | 4.06 ns | 4.80 ns | 3.60 ns | >= 0 |
 | p1d falls after the 10 uV decision (s) | | 1.66 ns | 1.70 ns | 1.59 ns | > 0 |
 | summer reset during p1d | four cases | 0 | 0 | 0 | 0 flags |
 
@@ -239,20 +239,25 @@ The following table gives the counter's results. The flow figures come from
 ## 5. Electrical characteristics
 
 The following table gives the characteristics. Rows without a mark come from the sign-off run of a
-clean clone (`bash .ci/run`, 2026-12-24, commit 6ecdc53) with es_ota1 and es_sc1 simulated from their drawn layout
-(mag/extract.tcl). Rows marked (s) come from per-bench `signoff sim` runs of each corner
-(2026-12-23) before the drawn core was merged, so they are schematic figures. Rows named model come
+clean clone (`bash .ci/run`, 2026-12-25, commit 8542764) with es_ota1 and es_sc1 simulated from
+their drawn layout (mag/extract.tcl), every deck at chgtol 1e-16 with no time marks. Rows marked
+(s) come from per-bench `signoff sim` runs of each corner (2026-12-23) before the drawn core was
+merged, so they are schematic figures; the SINAD row's tt (s) figure is the schematic record of
+2026-12-25 (`--schematic`, tree of e142147), at the same settings as the sign-off run. Rows named model come
 from the model bench of that sign-off run, whose parameters are taken from block simulations at
 the same corner, with es_ota1 and es_sc1 extracted. doc/es_int1.md gives the drawn integrator. The
 corners are those of section 8. No transistor figure includes noise, since ngspice's devices are
-silent in a transient, and the model's noise terms are estimates from .noise and kT/C. The sign-off run of a clean clone of 84876dc (2026-12-24, 100 minutes, SIGNOFF PASS on both configurations, faults 4 of 4) gave the same value for every figure of its report.
+silent in a transient, and the model's noise terms are estimates from .noise and kT/C.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 70.6 dB (74.7 dB (s)) | 77.5 dB (s) | 74.4 dB (s) | >= 70 dB at tt |
+| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 70.18 dB (75.07 dB (s)) | 77.5 dB (s) | 74.4 dB (s) | >= 70 dB at tt |
+| SINAD, model | es_model with the corner's block parameters, the same cycles, reset and post | 75.19 dB (77.55 dB (s)) | | | |
+| SINAD, model less transistors | | 5.02 dB (2.48 dB (s)), missed | | | <= 2 dB at tt (project row) |
+| cycles off the loop's equations | the same 4096-cycle record | 0 (0 (s)) | | | 0 (project row) |
 | ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
-| test-mode ones | tmode, 20 mismatch samples | 126 to 129 | | | 122 to 134 |
-| supply power | es_mod and es_count counting in test mode, 12.6 MHz | 1.257 mW | | | <= 4 mW |
+| test-mode ones | tmode, 20 mismatch samples, counted by es_count's RTL | 126 to 129 | | | 122 to 134 |
+| supply power | es_mod and es_count counting an 8-cycle window in test mode, 12.6 MHz | 1.267 mW | | | <= 4 mW |
 | OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 74.0 dB | 74.2 dB | 68.8 dB | >= 60 dB |
 | OTA1 tail Vsd (s) | worst of the three points | 0.70 V | 0.49 V | 0.94 V | >= 0.2 V |
 | OTA1 phase margin, differential | worse of p1 and p2 | 72.2 deg | 68.0 deg | 73.4 deg | >= 60 deg |
@@ -264,29 +269,29 @@ silent in a transient, and the model's noise terms are estimates from .noise and
 | bias reference current | after the ramps | 10.1 uA | 6.9 uA | 14.4 uA | >= 2 uA |
 | vcmi (s) | | 0.559 V | 0.504 V | 0.554 V | |
 | es_sc1 gate resistance | 0.55 to 1.25 V | 190 ohm | 393 ohm | 138 ohm | <= 500 ohm |
-| phase gap | with the switch loads | 1.98 ns | 2.52 ns | 1.74 ns | 1 to 4 ns |
-| p1, p2 width | | 37.2, 36.9 ns | 36.6, 36.2 ns | 37.6, 37.3 ns | >= 34 ns |
+| phase gap | with the switch loads | 1.98 ns | 2.46 ns | 1.71 ns | 1 to 4 ns |
+| p1, p2 width | | 37.3, 36.9 ns | 36.7, 36.2 ns | 37.6, 37.3 ns | >= 34 ns |
 | p1d after p1 falls (s) | | 1.53 ns | 1.79 ns | 1.39 ns | |
 | comparator strobe (s) | clkc rise after clk falls | 0.25 ns | 0.35 ns | 0.18 ns | |
 | comparator decision, 1 mV at its input (s) | from clkc | 0.37 ns | 0.61 ns | 0.28 ns | before p2d |
 | comparator decision, 10 uV of y (s) | from clkc | 0.43 ns | 0.74 ns | 0.31 ns | |
-| decision before p2d rises | 1 mV at its input | 4.08 ns | 4.80 ns | 3.61 ns | >= 0 |
+| decision before p2d rises | 1 mV at its input | 4.06 ns | 4.80 ns | 3.60 ns | >= 0 |
 | p1d falls after the 10 uV decision (s) | | 1.66 ns | 1.70 ns | 1.59 ns | > 0 |
 | summer reset during p1d | four cases | 0 | 0 | 0 | 0 flags |
 | comparator offset, referred to y (s) | slow ramp | -0.52 mV | -2.02 mV | -0.37 mV | |
 | loop-check failures | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | 0 |
-| x1 at cycle 10 less the model's | -0.3, 0, +0.3 V | 1.37, 3.45, 1.06 mV | 1.46, 0.43, 1.51 mV | 1.52, 0.03, 1.31 mV | <= 5 mV |
-| SNDR, model | 0.4 V, 3.797 kHz, Hann window, 2^18 points, 24 kHz band | 90.1 dB | 90.8 dB | 89.1 dB | >= 80 dB |
-| SFDR, model | the same tone | 102.9 dB | 100.7 dB | 101.9 dB | >= 80 dB (90 dB stretch) |
+| x1 at cycle 10 less the model's | -0.3, 0, +0.3 V | 1.58, 3.45, 0.95 mV | 0.88, 0.38, 1.17 mV | 1.74, 0.21, 1.08 mV | <= 5 mV |
+| SNDR, model | 0.4 V, 3.797 kHz, Hann window, 2^18 points, 24 kHz band | 90.1 dB | 90.7 dB | 89.0 dB | >= 80 dB |
+| SFDR, model | the same tone | 103.0 dB | 100.9 dB | 101.8 dB | >= 80 dB (90 dB stretch) |
 | OTA1 slew rate, model | recovery after the kick at p2's rise, es_int1 block simulation | 59.0 V/us | 37.6 V/us | 87.5 V/us | |
 | OTA1 settling time constant, model | p2 closed loop, AC | 2.95 ns | 3.35 ns | 2.50 ns | |
 | kT/C noise of Cs1, model | 4kT/Cs1 a sample at the input, the corner's temperature | 92 uV | 76 uV | 107 uV | |
 | OTA1 sampled white noise, model (estimate) | 11.1, 10.3, 11.2 nV/sqrt(Hz) through 63, 54, 76 MHz, a sample | 88 uV | 76 uV | 97 uV | |
 | OTA2 sampled white noise, model (estimate) | at es_int2's input, a sample | 173 uV | 149 uV | 191 uV | |
 | flicker noise in band, model (estimate) | OTA1 at the input; OTA2 at es_int2's input, shaped by the first integrator | 4.4, 55.6 uV | 4.2, 52.9 uV | 4.5, 56.6 uV | |
-| counter power share | es_count's synthesized cells, counting, 12.6 MHz | 0.010 mW | | | |
+| counter power share | es_count's synthesized cells, counting, 12.6 MHz | 0.011 mW | | | |
 
-The model reads its worst SNDR, 89.1 dB, at ff_hot, 9.1 dB over the specification's 80 dB. Its
+The model reads its worst SNDR, 89.0 dB, at ff_hot, 9.0 dB over the specification's 80 dB. Its
 noise terms at tt add to about 9.5 uV in band (kT/C of Cs1 5.7 uV, OTA1's sampled white noise 5.5
 uV, OTA1's flicker 4.4 uV and quantization 2.8 uV), which sets the 90.1 dB. OTA1's in-band input
 noise by .noise is 4.8 uV at most (the first OTA1's was 29 uV), led by its NMOS sinks and its
@@ -306,10 +311,10 @@ and their sum is what is left of the total.
 |---|---|---|
 | OTA1 (es_ota1) | 0.81 mW | 0.78 mW (435 uA) |
 | OTA2 (es_ota2) | 0.27 mW | 0.26 mW (146 uA) |
-| bias, clocks and switches, summer, comparator | 0.38 mW | 0.20 mW together |
-| es_mod | about 1.5 mW | 1.247 mW |
-| es_count | 0.1 mW | 0.010 mW |
-| es_mod and es_count | | 1.257 mW |
+| bias, clocks and switches, summer, comparator | 0.38 mW | 0.22 mW together |
+| es_mod | about 1.5 mW | 1.257 mW |
+| es_count | 0.1 mW | 0.011 mW |
+| es_mod and es_count | | 1.267 mW |
 
 The specification's limit is 4 mW for the modulator and the test logic together, at the typical
 corner.
@@ -324,7 +329,7 @@ The following table lists the datasheet's plots in doc/plots/ and what made each
 | ntf.png | `make plots` draws the noise transfer function of the design's coefficients and of the worst corner's block parameters from the same records. |
 | ota1_bode.png | `make plots` draws the Bode plot of es_ota1, extracted, in its integrating load at tt from the ota1_ac record of `make test`. |
 | es_int1_layout.png | `make layout_png`, which `make plots` runs, draws es_int1's layout from build/layout/es_int1.gds. |
-| sine_tt_spectrum.png | `make sine` runs the transistor record of the 0.4 V, 3.797 kHz tone at tt and draws the spectrum of its bitstream. |
+| sine_tt_spectrum.png | `make plots` draws the spectrum of the bitstream of the transistor record of the 0.4 V, 3.797 kHz tone at tt from the sine bench's record of `make test` (`make sine` draws it from a run of its own). |
 
 The plots of the model, of OTA1 and of the sine record come from the sign-off run of section 5
 (the sine plot by measure.report sine on that run's record).

@@ -6,20 +6,21 @@ vtime" (XSPICE 22.698727986 us, Icarus 22.698735843 us) and then, twice, "Error:
 ... in Icarus Shim VPI!"; signoff takes a run with an error as no value. Icarus can't step back,
 so once ngspice's time is behind it, es_count's RTL is out of step with es_mod.
 
-Cause: d_cosim hands an output of the RTL straight to its dac_bridge when the accepted analog step
-ends no later than its `delay` after the output's time; otherwise it cuts the step back to the
-output's time plus a third of `delay` and lets ngspice redo it. With delay = 0.1 ns and a 10 ns
-step ceiling almost every output cut a step back. At chgtol 1e-16 about a quarter of the time
-points are rejected, and once the redone step was shortened again, 7.9 ps short of the output's
-time, so the next accepted point lay behind the time Icarus had reached.
+Cause, from reading the source of ngspice's d_cosim code model: d_cosim hands an
+output of the RTL straight to its dac_bridge when the accepted analog step ends no later than its
+`delay` after the output's time; otherwise it cuts the step back to the output's time plus a
+third of `delay` (33 ps here) and lets ngspice redo it. With delay = 0.1 ns and a 10 ns step
+ceiling almost every output cut a step back. At chgtol 1e-16 about a quarter of the time points
+are rejected; a redone step that the solver shortened once more ends before the output's time,
+and the log fits that: the accepted point lay 7.9 ps behind the time Icarus had reached.
 
 Fix: delay = 12 ns in benches/testmode.sp, longer than the step ceiling, so an output never cuts
 a step back and ngspice's accepted time cannot fall behind Icarus. The counter's outputs change
 12.5 ns after a rising clock edge (with the bridge's 0.5 ns edge) and are read a quarter period
 before the next edge, 47 ns later; the count is still held to the ones of bs at the same edges.
-Sample 4's deck from that run, rerun alone with delay = 12 ns (ngspice -b in a folder outside
-the repository, 2026-12-25), ran to its end with no such message and scanned 126, the ones of its
-bs. The failed run had scanned 129, also equal to its own bs: with the cut steps gone es_mod's
-record itself moved by 3 counts (x1's mean over the window 2.53 against 1.23 mV), as a decision
-taken at a y near zero goes the other way when the time points differ. Both counts lie inside
-the row's 122 to 134; the README gives the whole set from the next sign-off run.
+In the sign-off run of a clean clone of 8542764 (2026-12-25) every one of the 20 samples ran to
+its end with no such message; sample 4 scanned 129, the ones of its bs, with x1's mean over the
+window 1.229122 mV, the same to seven digits as in the failed run, so the cut steps had moved only
+the RTL's time, not es_mod's record. (A rerun of sample 4's deck by hand with plain `ngspice -b`
+read 126 and 2.53 mV: it ran without the hs and a compatibility modes that signoff's runs select,
+so it is not the same simulation and is not used.)
