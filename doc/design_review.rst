@@ -245,7 +245,7 @@ wire estimates.
        cycles); power averaged over the counting cycles; the scanned count held to the ones of
        bs at the same edges
      - power's figures (scan_count, ones, power) and its run time
-     - in this run 7.2 minutes on one thread (from its files' times): 1.267 mW, of which the
+     - in this run 8.1 minutes on one thread (from its files' times): 1.267 mW, of which the
        counter 0.011 mW, scanned count 4 equal to the ones of bs; at tt on 28de5f6 alone, 9.1
        minutes of wall time and 8.4 of CPU
    * - DR26
@@ -283,10 +283,10 @@ wire estimates.
        bench's time in CI
      - 500 cycles after 30 of reset at chgtol 1e-16, no marks, 10 ns ceiling (2026-12-25,
        tree of f6b2c3e): 427 s of CPU with bypass, 524 s without, 0 cycles off the loop
-       equations in both, so bypass stays; the 4096-cycle record therefore about 58 minutes
-       (bench limit 95 minutes). The whole record took 57.5 minutes beside one other record
-       (2026-12-25, tree of e142147) and the sine bench 58 minutes in this run, with
-       loop_errors 0, so bypass stays
+       equations in both; the 4096-cycle record therefore about 58 minutes (bench limit 95
+       minutes). The whole record took 57.5 minutes beside one other record (2026-12-25, tree
+       of e142147) and the sine bench 58 minutes in this run, with loop_errors 0, so bypass
+       stays
    * - DR30
      - the sine row had 0.6 dB of margin (70.59 dB) and an unexplained loss of about 4 dB
        against the schematic and the ideal loop
