@@ -242,7 +242,7 @@ The following table gives the characteristics. Rows without a mark come from the
 clean clone (`bash .ci/run`, 2026-12-25, commit 8542764) with es_ota1 and es_sc1 simulated from
 their drawn layout (mag/extract.tcl), every deck at chgtol 1e-16 with no time marks. Rows marked
 (s) come from per-bench `signoff sim` runs of each corner (2026-12-23) before the drawn core was
-merged, so they are schematic figures; the SINAD row's tt (s) figure is the schematic record of
+merged, so they are schematic figures; the tt (s) figures of the four sine-record rows are the schematic record of
 2026-12-25 (`--schematic`, tree of e142147), at the same settings as the sign-off run. Rows named model come
 from the model bench of that sign-off run, whose parameters are taken from block simulations at
 the same corner, with es_ota1 and es_sc1 extracted. doc/es_int1.md gives the drawn integrator. The
