@@ -12,7 +12,7 @@ CONFIG     := signoff/electrum_sigma.toml
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout layout_png plots main model sine test pytest signoff typical slow fast mc ron cmp_spread reversed clean
+.PHONY: all netlists layout layout_png plots main model sine sine_leaf test pytest signoff typical slow fast mc ron cmp_spread reversed clean
 
 all: main
 
@@ -102,6 +102,15 @@ model:
 sine: netlists layout
 	signoff sim signoff/electrum_sigma_sine.toml sine --corner tt | tee build/sine_tt.txt
 	$(PYTHON) -m measure.report sine build/signoff/electrum_sigma_sine.sim.sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
+
+# the record with one drawn leaf extracted and the other from its schematic
+# (LEAF=es_ota1 or es_sc1; signoff/trace/sine_LEAF.toml), a trace of the loss
+# between the schematic and the extracted record (doc/notes/sine-second-harmonic.md)
+LEAF ?= es_sc1
+
+sine_leaf: netlists layout
+	@test -f signoff/trace/sine_$(LEAF).toml || { echo "no trace configuration signoff/trace/sine_$(LEAF).toml"; exit 1; }
+	signoff sim signoff/trace/sine_$(LEAF).toml sine --corner tt | tee build/sine_$(LEAF)_tt.txt
 
 # datasheet plots from the records of the last `make test` (committed)
 RECORDS := build/signoff/electrum_sigma/spec
