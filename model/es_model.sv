@@ -146,6 +146,24 @@ module es_model (
     return step - ((step < 0.0) ? -1.0 : 1.0) * sr * tau_ns * $exp(-(t_ns - t_slew) / tau_ns);
   endfunction
 
+  // One integrating phase of each integrator from its state before it, the
+  // sample u, the decision v and the input-referred error e of this sample
+  // (noise; the own offset is added here). int1_steps and int2_steps
+  // (tb_es_step.sv) call these for the states of a transistor record.
+  function automatic real int1_next(input real x1_now, input real x2_now, input real u_now,
+                                    input real v_now, input real e);
+    real step;
+    step = gain_error1 * b1 * (u_now + vos1 + e - v_now * vref);
+    return pole1 * x1_now + settled(step, tau1_ns, slew1_v_per_us, t_int_ns);
+  endfunction
+
+  function automatic real int2_next(input real x1_now, input real x2_now, input real u_now,
+                                    input real v_now, input real e);
+    real step;
+    step = gain_error2 * b2 * (x1_now + vos2 + e);
+    return pole2 * x2_now + settled(step, tau2_ns, slew2_v_per_us, t_int_ns);
+  endfunction
+
   // section k of an OTA, one step: f[n+1] = a f[n] + g w[n]. The eight
   // sections are written out: with a loop over an index, 2^18 + 1024 cycles
   // at tt took 19 s of CPU in Icarus, written out 13.5 s, the same bits
@@ -171,7 +189,7 @@ module es_model (
   // ---------------------------------------------------------------------------
 
   real v = 1.0;
-  real e1, e2, step1, step2;
+  real e1, e2, x2_next;
 
   // Decision at the end of p1 (clk falling), integration in p2
   always @(negedge clk) begin
@@ -181,18 +199,17 @@ module es_model (
     v = (y - cmp_offset > -cmp_hyst * v) ? 1.0 : -1.0;
     bs <= (v > 0.0);
 
-    // input-referred errors of each integrator for this sample
-    e1 = vos1 + ktc1_v * `NORMAL(seed_ktc1) + ota1_white_v * `NORMAL(seed_ota1_white) + flicker1();
-    e2 = vos2 + ktc2_v * `NORMAL(seed_ktc2) + ota2_white_v * `NORMAL(seed_ota2_white) + flicker2();
+    // input-referred noise of each integrator for this sample
+    e1 = ktc1_v * `NORMAL(seed_ktc1) + ota1_white_v * `NORMAL(seed_ota1_white) + flicker1();
+    e2 = ktc2_v * `NORMAL(seed_ktc2) + ota2_white_v * `NORMAL(seed_ota2_white) + flicker2();
 
     if (!rst_n) begin
       x1 = x1_reset_ratio * b1 * (u - v * vref);
       x2 = 0.0;
     end else begin
-      step1 = gain_error1 * b1 * (u + e1 - v * vref);
-      step2 = gain_error2 * b2 * (x1 + e2);
-      x2 = pole2 * x2 + settled(step2, tau2_ns, slew2_v_per_us, t_int_ns);
-      x1 = pole1 * x1 + settled(step1, tau1_ns, slew1_v_per_us, t_int_ns);
+      x2_next = int2_next(x1, x2, u, v, e2);
+      x1      = int1_next(x1, x2, u, v, e1);
+      x2      = x2_next;
     end
   end
 
