@@ -25,11 +25,14 @@ bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
 
 .save v(clk) v(bs) v(rst_n) v(x1) v(x2)
 .tran 1n {t_stop} 0 10n
-* Device bypass: a 500-cycle record of this deck at tt (chgtol 1e-16, one
-* thread) took 427 s of CPU with it and 524 s without, both with no cycle
-* off the loop equations (worst x1 step error 1.26 and 0.95 mV); kept while
-* the whole record's loop check shows no lost step
-.options bypass=1
+* No device bypass. With bypass, a device whose terminals moved less than
+* the tolerance keeps its last currents and charges: no step of the record
+* is lost, but with es_ota1 and es_sc1 extracted each first-integrator step
+* erred by an even-order term (589 uV/V^2 of the tone against 26 on the
+* schematic) and the record's SINAD fell 5 dB; without it that term reads
+* -26 uV/V^2 (doc/notes/sine-second-harmonic.md). Cost: about 1.25 x the
+* CPU time (a 500-cycle record: 524 s against 427 s)
+.options bypass=0
 
 .control
 run
