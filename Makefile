@@ -98,6 +98,20 @@ PARAMS ?= tests/cases/ideal.params
 model:
 	tclsh benches/model.tcl --params $(PARAMS) --dir build/model
 
+# SNDR against input level: the model bench's block simulations at each locked
+# corner, then es_model with each corner's parameters and with the ideal
+# loop's from -100 dBFS to full scale (benches/levels.tcl, JOBS runs side by
+# side, one thread each); the figures (measure.levels) into OUT/figures.txt
+# and the plot doc/plots/levels.png. 15.2 minutes with JOBS=2 (2026-12-25)
+.PHONY: levels
+levels: JOBS = 4
+levels: OUT ?= build/levels
+levels: netlists layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(OUT)/blocks
+	tclsh benches/levels.tcl --blocks $(OUT)/blocks/spec/model --out $(OUT) --jobs $(JOBS)
+	set -o pipefail; $(PYTHON) -m measure.levels $(OUT) | tee $(OUT)/figures.txt
+	$(PYTHON) -m measure.report levels $(OUT) doc/plots/levels.png
+
 # the transistor record of the tone (about an hour on one thread: 57.5 minutes at tt)
 sine: netlists layout
 	signoff sim signoff/electrum_sigma_sine.toml sine --corner tt | tee build/sine_tt.txt

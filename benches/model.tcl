@@ -5,7 +5,8 @@
 # set the parameters of es_model, which then runs 2^18 + 1024 cycles of the
 # coherent 3.797 kHz, 0.4 V tone. Outside signoff, `tclsh benches/model.tcl
 # --params FILE` runs the model from a parameter file alone (into build/model
-# unless --dir is given).
+# unless --dir is given). --amplitude V sets the tone's peak differential
+# amplitude (default 0.4 V), as the dynamic-range sweep does (benches/levels.tcl).
 
 set root   [pwd]
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
@@ -27,17 +28,24 @@ source $root/model/params.tcl
 # Parameters: from a file, or from block simulations at this corner
 # -----------------------------------------------------------------------------
 
+set usage "usage: tclsh benches/model.tcl ?--params FILE? ?--dir FOLDER? ?--amplitude V?"
 set params_file ""
 set dir [file join $root build model]
+if {[llength $argv] % 2} {
+    fail $usage
+}
 foreach {option value} $argv {
     switch -- $option {
-        --params { set params_file $value }
-        --dir    { set dir $value }
-        default  { fail "usage: tclsh benches/model.tcl ?--params FILE? ?--dir FOLDER?" }
+        --params    { set params_file $value }
+        --dir       { set dir $value }
+        --amplitude {
+            if {![string is double -strict $value] || $value < 0} {
+                fail "--amplitude $value is not a peak amplitude in V"
+            }
+            set amplitude $value
+        }
+        default     { fail $usage }
     }
-}
-if {[llength $argv] % 2} {
-    fail "usage: tclsh benches/model.tcl ?--params FILE? ?--dir FOLDER?"
 }
 
 if {$params_file ne ""} {

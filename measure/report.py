@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 from .count import transistor_bits
+from .levels import IDEAL, analyse, read_sweep, run_order
 from .post import CLOCK_HZ, CYCLES, RATIO, SETTLE_OUTPUTS, SINE_COLUMNS, TONE_HZ
 from .decimate import sinc3
 from .sinefit import sinad_db
@@ -52,6 +53,47 @@ def worst_run(runs, name="sndr_db"):
     scored = [(figure_of(os.path.join(run, "command.log"), name), run) for run in sorted(runs)]
     value, run = min(scored)
     return run, value
+
+
+def corner_of(folder):
+    """The corner of a record: signoff names each run's folder after it."""
+    name = os.path.basename(os.path.normpath(folder))
+    if not name:
+        raise MeasureError(f"{folder}: no corner folder")
+    return name
+
+
+def listed(names):
+    """'tt', 'tt and ff_hot', 'tt, ss_cold and ff_hot'."""
+    names = list(names)
+    if not names:
+        raise MeasureError("no corners to name")
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def model_titles(corners, worst, sndr, sfdr):
+    """Titles of the model spectrum and the NTF, naming the corners of the
+    records: the worst is named as such only among several."""
+    corners = run_order(corners)
+    if worst not in corners:
+        raise MeasureError(f"{worst} is not one of the records' corners {corners}")
+    if len(corners) == 1:
+        return (f"es_model, {worst}: SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB",
+                f"noise transfer function, block parameters at {worst}")
+    return (f"es_model, {worst} (worst of {listed(corners)}): SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB",
+            f"noise transfer function, block parameters at {worst} (worst of {listed(corners)})")
+
+
+def levels_title(runs, date):
+    """Title of the dynamic-range plot: the corners swept, the ideal loop, the date."""
+    corners = [run for run in run_order(runs) if run != IDEAL]
+    if corners:
+        loops = f"es_model at {listed(corners)}" + (", and the ideal loop" if IDEAL in runs else "")
+    elif IDEAL in runs:
+        loops = "es_model, the ideal loop"
+    else:
+        raise MeasureError("no runs to name")
+    return f"{loops}: SNDR against input level, sweep of {date}"
 
 
 def read_params(path):
@@ -96,7 +138,7 @@ def sine(arguments):
     axis.axvline(BAND_HZ, color="gray", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS (Hann, 4096 points)")
-    axis.set_title(f"es_mod transistors, tt: 0.4 V tone, SINAD {sinad:.1f} dB (sinc3/64 + fit)")
+    axis.set_title(f"es_mod transistors, {corner_of(arguments.folder)}: 0.4 V tone, SINAD {sinad:.1f} dB (sinc3/64 + fit)")
     axis.set_ylim(-140, 5)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -108,7 +150,7 @@ def sine(arguments):
 def model(arguments):
     runs = [path for path in glob.glob(os.path.join(arguments.runs, "*")) if os.path.isdir(path)]
     run, sndr = worst_run(runs)
-    corner = os.path.basename(run)
+    corner = corner_of(run)
     sfdr = figure_of(os.path.join(run, "command.log"), "sfdr_db")
     try:
         table = np.loadtxt(os.path.join(run, "model_spectrum.txt"), ndmin=2)
@@ -120,6 +162,7 @@ def model(arguments):
     missing = [name for name in ("b1", "b2", "a1", "a2") if name not in params]
     if missing:
         raise MeasureError(f"{run}: model.params has no {', '.join(missing)}")
+    spectrum_title, ntf_title = model_titles([corner_of(path) for path in runs], corner, sndr, sfdr)
 
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(7, 4), dpi=90)
@@ -127,7 +170,7 @@ def model(arguments):
     axis.axvline(BAND_HZ, color="gray", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS (Hann, 2^18 points)")
-    axis.set_title(f"es_model, {corner} (worst corner): SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB")
+    axis.set_title(spectrum_title)
     axis.set_ylim(-180, 5)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -142,7 +185,7 @@ def model(arguments):
     axis.axvline(BAND_HZ, color="gray", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|NTF| (dB)")
-    axis.set_title("noise transfer function")
+    axis.set_title(ntf_title)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend()
     figure.tight_layout()
@@ -165,12 +208,56 @@ def bode(arguments):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=90)
     top.semilogx(freqs, gain, linewidth=0.9)
     top.set_ylabel("gain (dB)")
-    top.set_title(f"es_ota1 extracted, integrating load, tt: DC gain {gain_db:.1f} dB")
+    top.set_title(f"es_ota1 extracted, integrating load, {corner_of(arguments.folder)}: DC gain {gain_db:.1f} dB")
     top.grid(True, which="both", linewidth=0.3)
     bottom.semilogx(freqs, phase, linewidth=0.9)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     bottom.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(arguments.png)
+    print(f"plot = {arguments.png}")
+
+
+def levels(arguments):
+    date, runs = read_sweep(arguments.folder)
+    names = run_order(runs)
+    results = {run: analyse(runs[run]) for run in names}
+    title = levels_title(names, date)
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(7, 4.5), dpi=90)
+    # the top 10 dB of input, where the loop overloads, enlarged in the empty corner
+    inset = axis.inset_axes([0.62, 0.08, 0.36, 0.42])
+    for run in names:
+        level = np.array([point.level for point in runs[run]])
+        sndr = np.array([point.sndr for point in runs[run]])
+        found = results[run]
+        style = dict(color="black", linestyle=":") if run == IDEAL else {}
+        line, = axis.plot(level, sndr, marker=".", markersize=4, linewidth=0.9,
+                          label=f"{run}: peak {found['peak_sndr_db']:.1f} dB, DR {found['dynamic_range_db']:.1f} dB, "
+                                f"up to {found['max_input_dbfs']:g} dBFS", **style)
+        style = dict(color=line.get_color(), linestyle=line.get_linestyle())
+        inset.plot(level, sndr, marker=".", markersize=4, linewidth=0.9, **style)
+        # the trend through the fitted levels, up to the largest input followed (circled)
+        span = np.array([found["fit_levels"][0], found["max_input_dbfs"]])
+        for where in (axis, inset):
+            where.plot(span, found["fit_slope_db_per_db"] * span + found["fit_intercept_db"],
+                       color=line.get_color(), linewidth=0.5, linestyle="--")
+            where.plot([found["max_input_dbfs"]], [found["max_input_sndr_db"]], marker="o", markersize=7,
+                       markerfacecolor="none", color=line.get_color())
+    inset.set_xlim(-10, 0.5)
+    inset.set_ylim(70, 106)
+    inset.tick_params(labelsize=7)
+    inset.grid(True, linewidth=0.3)
+    axis.axhline(0.0, color="gray", linewidth=0.6)
+    axis.set_xlabel("input level (dBFS, 0 dBFS = 0.6 V peak differential)")
+    axis.set_ylabel("SNDR (dB, 24 kHz, 2^18 points)")
+    axis.set_title(title, fontsize=9)
+    axis.set_xlim(-105, 2)
+    axis.set_ylim(-15, 110)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     figure.savefig(arguments.png)
     print(f"plot = {arguments.png}")
@@ -184,11 +271,15 @@ def main(argv):
     command.add_argument("png")
     command.add_argument("--vdd", type=float, default=1.8)
     command.set_defaults(run=sine)
-    command = commands.add_parser("model", help="model spectrum and NTF at the worst corner")
+    command = commands.add_parser("model", help="model spectrum and NTF at the worst of the records' corners")
     command.add_argument("runs", help="folder holding the model bench's corner folders")
     command.add_argument("png")
     command.add_argument("ntf")
     command.set_defaults(run=model)
+    command = commands.add_parser("levels", help="SNDR against input level from a benches/levels.tcl sweep")
+    command.add_argument("folder", help="the sweep's folder, with levels.txt")
+    command.add_argument("png")
+    command.set_defaults(run=levels)
     command = commands.add_parser("bode", help="OTA1 Bode plot from the ota1_ac record")
     command.add_argument("folder")
     command.add_argument("png")
