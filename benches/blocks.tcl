@@ -21,6 +21,17 @@ namespace eval blocks {
     variable run_cycles  14
     variable skip_cycles 2
     variable b1          [expr {1.0 / 3}]
+    # every state is read at the decision instant, the end of p1 (clk falls
+    # half a period into the cycle): there the comparator decides and es_int2
+    # and the summer take x1
+    variable decision_phase 0.5
+    # p1 held after the large step: half a period after the decision instant
+    # shows what p1 had left there, and the rest of the hold keeps the record's
+    # end clear of it. With the hold and the summing nodes saved, int1_step.sp
+    # took 17.9 s at tt against 17.1 s before, int2_step.sp 6.7 s against 6.6
+    variable hold_cycles 3
+    # es_int2's large step: x1 sampled at 0.3 V, the largest x1 of the loop
+    variable x1_step     0.3
 
     # comparator ramps: {center span cycles} in volts of y
     variable fine_ramp   {0 4e-3 20}
@@ -242,7 +253,8 @@ proc blocks::closed_loop {} {
 
 # First cycle and count of the alternating steps in an integrator record:
 # from skip_cycles after release to the last cycle sampled before the input's
-# edge (three quarters into cycle rst_cycles + run_cycles - 2)
+# edge (three quarters into cycle rst_cycles + run_cycles - 2). The steps
+# between them are the integrating phases of the first count - 1 cycles.
 proc blocks::step_window {} {
     variable rst_cycles
     variable run_cycles
@@ -255,6 +267,23 @@ proc blocks::step_window {} {
     return [list $first $count]
 }
 
+# Kick, window, noise gain and tail time constant of an integrator's phases
+# (means over count cycles from first), and the step into the held cycle
+# with what its p1 had left at the decision instant (measure.blocks transfer);
+# nominal is the step of those phases' charge with the design's capacitances,
+# which the kick is taken over
+proc blocks::transfer {record first count nominal} {
+    variable settings
+    variable period
+    variable rst_cycles
+    variable run_cycles
+    variable decision_phase
+    return [figures [measure [list measure.blocks transfer $record --vdd [dict get $settings vdd] \
+        --period $period --first $first --count $count --phase $decision_phase \
+        --held [expr {$rst_cycles + $run_cycles}] --nominal $nominal]] \
+        {kick window_ns noise_gain tail_tau_ns held_step_mv left_mv} transfer]
+}
+
 proc blocks::integrators {} {
     variable settings
     variable period
@@ -262,12 +291,16 @@ proc blocks::integrators {} {
     variable run_cycles
     variable skip_cycles
     variable b1
+    variable decision_phase
+    variable hold_cycles
+    variable x1_step
     if {$rst_cycles % 2} {
         fail "rst_cycles must be even"
     }
     set dir [dict get $settings dir]
     set vdd [dict get $settings vdd]
-    set parameters [dict create rst_cycles $rst_cycles run_cycles $run_cycles]
+    set parameters [dict create rst_cycles $rst_cycles run_cycles $run_cycles \
+        hold_cycles $hold_cycles]
     lassign [step_window] first count
     set nominal [expr {$b1 * [dict get $settings vref]}]
     set result {}
@@ -281,23 +314,37 @@ proc blocks::integrators {} {
     dict set result settle1_last_2ns_uv [dict get $found last_2ns_uv]
     dict set result step1_large_mv [dict get $found step_mv]
     set found [figures [measure [list measure.blocks integrator $dir/int1_step.txt \
-        --period $period --first $first --count $count --alternate $nominal --gain $b1 \
-        --release $rst_cycles]] {step_pos_mv step_neg_mv drift_mv offset_mv release_mv} integrator]
+        --period $period --first $first --count $count --phase $decision_phase \
+        --alternate $nominal --gain $b1 --release $rst_cycles]] \
+        {step_pos_mv step_neg_mv drift_mv offset_mv release_mv} integrator]
+    dict for {name value} $found {
+        dict set result int1_$name $value
+    }
+    # the alternating steps' phases, all wholly before the input's edge
+    set found [transfer $dir/int1_step.txt $first [expr {$count - 1}] $nominal]
     dict for {name value} $found {
         dict set result int1_$name $value
     }
 
-    deck int2_step int2_step $parameters
+    deck int2_step int2_step [dict merge $parameters [dict create x1_step $x1_step]]
     ngspice int2_step
     set found [figures [measure [list measure.blocks step $dir/int2_step.txt --vdd $vdd]] \
         {step_mv slew_v_per_us settle_ns} step]
     dict set result slew2_v_per_us [dict get $found slew_v_per_us]
     dict set result settle2_ns [dict get $found settle_ns]
     set found [figures [measure [list measure.blocks integrator $dir/int2_step.txt \
-        --period $period --first $first --count $count]] {drift_mv offset_mv} integrator]
+        --period $period --first $first --count $count --phase $decision_phase]] \
+        {drift_mv offset_mv} integrator]
     dict for {name value} $found {
         dict set result int2_$name $value
     }
+    # the large step alone (x1 is zero in every other cycle); Cs2 = Cf2 by
+    # design, so its nominal step is x1 itself
+    set found [transfer $dir/int2_step.txt [expr {$rst_cycles + $run_cycles - 1}] 1 $x1_step]
+    dict for {name value} $found {
+        dict set result int2_$name $value
+    }
+    dict set result int2_input_mv [expr {$x1_step * 1e3}]
     return $result
 }
 

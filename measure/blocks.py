@@ -192,6 +192,98 @@ def held_drift(samples):
 
 
 # -----------------------------------------------------------------------------
+# The integrating phase as es_model's step takes it
+# -----------------------------------------------------------------------------
+
+def phase_pulses(time, phase, threshold):
+    """(rise, fall) of every whole pulse of phase."""
+    rises = _edges(time, phase, threshold, True)
+    falls = _edges(time, phase, threshold, False)
+    pulses = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            pulses.append((rise, after[0]))
+    return pulses
+
+
+def transfer(time, output, summing, start, stop, before, nominal, grid=0.05e-9, guard=1.5e-9,
+             high=0.04, low=0.008):
+    """Kick, window, noise gain and tail time constant of one integrating phase.
+
+    The phase runs from start to stop; before is the output at the decision
+    instant that precedes it and final the output guard before stop. As the
+    top plates close, the output jumps away from final, by a capacitive
+    divider that the charge sets: kick is how much farther than before its
+    farthest point in the phase's first third lies from final, over nominal,
+    the step that charge would make (a starved OTA's own travel is far
+    shorter). The window runs from that point to stop. While the OTA recovers, the
+    charge on Cf, Cs and the summing node's own capacitance is constant, so
+    the output falls by the noise gain 1 + (Cs + Cp) / Cf for each volt the
+    summing nodes' difference rises: the slope of a straight line through the
+    approach's last high of error, where the phase ends and where the pair's
+    gate capacitance is that of a pair near balance (through the whole
+    recovery it reads 1.544 at tt, against 1.589 here). A starved OTA still
+    slews there and gives what it gives; a slope of the wrong sign (summing
+    nodes read the other way round) fails. The tail time constant is the time
+    from the last instant the output is high from final to the last instant
+    it is low from it, over ln(high / low): the linear end of the approach.
+    """
+    if not start < stop - guard:
+        raise MeasureError("phase pulse shorter than its guard")
+    uniform = np.arange(start, stop - guard, grid)
+    wave = np.interp(uniform, time, output)
+    sums = np.interp(uniform, time, summing)
+    final = wave[-1]
+    travel = final - before
+    if abs(travel) < 1e-3:
+        raise MeasureError(f"step of {travel * 1e3:.3f} mV is too small to measure")
+    if not nominal > 0:
+        raise MeasureError(f"nominal step {nominal} V is not positive")
+    error = wave - final
+    third = max(2, len(uniform) // 3)
+    farthest = int(np.argmax(np.abs(error[:third])))
+    size = abs(error[farthest])
+    if size <= high:
+        raise MeasureError(f"farthest error {size * 1e3:.2f} mV is within {high * 1e3:g} mV")
+    kick = (size - abs(travel)) / nominal
+    window = stop - uniform[farthest]
+    approach = slice(farthest, len(uniform))
+    near = np.abs(error[approach]) <= high
+    if np.count_nonzero(near) < 3:
+        raise MeasureError(f"fewer than three points of the approach within {high * 1e3:g} mV")
+    slope = np.polyfit(sums[approach][near], wave[approach][near], 1)[0]
+    if not slope < 0:
+        raise MeasureError(f"output against summing nodes has slope {slope:.3f}, not negative")
+    times = uniform[approach]
+    rest = np.abs(error[approach])
+    tail = (_last_above(times, rest, low) - _last_above(times, rest, high)) / np.log(high / low)
+    if not tail > 0:
+        raise MeasureError("the approach does not pass from high to low")
+    return kick, window, -slope, tail
+
+
+def _last_above(time, value, level):
+    """The instant, interpolated, after which value stays at or below level."""
+    above = np.nonzero(value > level)[0]
+    if len(above) == 0 or above[-1] == len(value) - 1:
+        raise MeasureError(f"the approach does not end below {level * 1e3:g} mV")
+    index = above[-1]
+    fraction = (value[index] - level) / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def held_recovery(time, output, period, cycle, phase):
+    """The step into a cycle whose p1 is held, and what p1 had left at its
+    decision instant: the output there less the output half a period later."""
+    instants = (cycle + phase + np.array([-1.0, 0.0, 0.5])) * period
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("held cycle outside the record")
+    before, now, later = np.interp(instants, time, output)
+    return now - before, now - later
+
+
+# -----------------------------------------------------------------------------
 # Comparator thresholds from a ramp
 # -----------------------------------------------------------------------------
 
@@ -257,12 +349,27 @@ def main(argv=None):
     integrator.add_argument("--period", type=float, required=True)
     integrator.add_argument("--first", type=int, required=True)
     integrator.add_argument("--count", type=int, required=True)
+    integrator.add_argument("--phase", type=float, required=True,
+                            help="sampling instant, a share of the period into each cycle")
     integrator.add_argument("--release", type=int,
                             help="cycle whose sample is the state just after reset is released")
     integrator.add_argument("--alternate", type=float, default=0.0,
                             help="nominal step of alternating steps, first negative (V)")
     integrator.add_argument("--gain", type=float, default=1.0,
                             help="input-to-state gain that refers the drift to the input")
+
+    phase = commands.add_parser("transfer")
+    phase.add_argument("record")
+    phase.add_argument("--vdd", type=float, required=True)
+    phase.add_argument("--period", type=float, required=True)
+    phase.add_argument("--first", type=int, required=True,
+                       help="first cycle whose integrating phase is measured")
+    phase.add_argument("--count", type=int, required=True)
+    phase.add_argument("--phase", type=float, required=True,
+                       help="decision instant, a share of the period into each cycle")
+    phase.add_argument("--held", type=int, required=True, help="the cycle whose p1 is held")
+    phase.add_argument("--nominal", type=float, required=True,
+                       help="the step the phases' charge makes with the design's capacitances (V)")
 
     comparator = commands.add_parser("comparator")
     comparator.add_argument("record")
@@ -301,7 +408,7 @@ def main(argv=None):
             print(f"tau_ns = {tau * 1e9:.5g}")
             print(f"nbw_mhz = {bandwidth / 1e6:.5g}")
         elif args.command == "step":
-            record = read_wrdata(args.record, ["output", "phase"])
+            record = read_wrdata(args.record, ["output", "phase", "summing"])
             size, slew, settle, tail = step_response(record["time"], record["output"], record["phase"],
                                                args.vdd / 2)
             print(f"step_mv = {size * 1e3:.5g}")
@@ -309,11 +416,12 @@ def main(argv=None):
             print(f"settle_ns = {settle * 1e9:.5g}")
             print(f"last_2ns_uv = {tail * 1e6:.4g}")
         elif args.command == "integrator":
-            record = read_wrdata(args.record, ["output", "phase"])
+            record = read_wrdata(args.record, ["output", "phase", "summing"])
             samples = cycle_samples(record["time"], record["output"], args.period, args.first,
-                                    args.count)
+                                    args.count, args.phase)
             if args.release is not None:
-                released = cycle_samples(record["time"], record["output"], args.period, args.release, 1)
+                released = cycle_samples(record["time"], record["output"], args.period, args.release,
+                                         1, args.phase)
                 print(f"release_mv = {released[0] * 1e3:.5g}")
             if args.alternate > 0:
                 positive, negative, drift = alternating_steps(samples, True, args.alternate)
@@ -324,6 +432,30 @@ def main(argv=None):
                 print(f"step_spread_mv = {scatter * 1e3:.4g}")
             print(f"drift_mv = {drift * 1e3:.5g}")
             print(f"offset_mv = {drift / args.gain * 1e3:.5g}")
+        elif args.command == "transfer":
+            record = read_wrdata(args.record, ["output", "phase", "summing"])
+            time = record["time"]
+            pulses = phase_pulses(time, record["phase"], args.vdd / 2)
+            found = []
+            for cycle in range(args.first, args.first + args.count):
+                inside = [pulse for pulse in pulses
+                          if cycle * args.period <= pulse[0] < (cycle + 1) * args.period]
+                if len(inside) != 1:
+                    raise MeasureError(f"cycle {cycle} holds {len(inside)} whole phase pulses, not one")
+                before = np.interp((cycle + args.phase) * args.period, time, record["output"])
+                found.append(transfer(time, record["output"], record["summing"], *inside[0], before,
+                                      args.nominal))
+            if not found:
+                raise MeasureError("no cycle to measure")
+            kick, window, gain, tail = np.mean(found, axis=0)
+            step, left = held_recovery(time, record["output"], args.period, args.held, args.phase)
+            print(f"steps = {len(found)}")
+            print(f"kick = {kick:.5g}")
+            print(f"window_ns = {window * 1e9:.5g}")
+            print(f"noise_gain = {gain:.5g}")
+            print(f"tail_tau_ns = {tail * 1e9:.5g}")
+            print(f"held_step_mv = {step * 1e3:.6g}")
+            print(f"left_mv = {left * 1e3:.5g}")
         elif args.command == "comparator":
             record = read_wrdata(args.record, ["level", "bits"])
             inputs, bits = decisions(record["time"], record["level"], record["bits"], args.period,

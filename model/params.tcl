@@ -8,8 +8,6 @@
 
 namespace eval model {
     variable boltzmann 1.380649e-23
-    # the p2 time the integrators are given to settle: the phase_width row's floor
-    variable t_int_ns  34.0
 }
 
 proc model::need {figures name} {
@@ -17,6 +15,15 @@ proc model::need {figures name} {
         error "block figure $name is missing"
     }
     return [dict get $figures $name]
+}
+
+# A block figure over another, which must be a positive number
+proc model::ratio {figures name over} {
+    set denominator [need $figures $over]
+    if {!($denominator > 0)} {
+        error "block figure $over is $denominator, not positive"
+    }
+    return [expr {[need $figures $name] / double($denominator)}]
 }
 
 # The flicker sections of one OTA, fitted by measure.flicker
@@ -36,7 +43,6 @@ proc model::flicker {python table white_nv name} {
 # Parameters of es_model from the block figures (see benches/blocks.tcl)
 proc model::params {figures temp_c vref python} {
     variable boltzmann
-    variable t_int_ns
     set kt [expr {$boltzmann * ($temp_c + 273.15)}]
     set p {}
 
@@ -49,36 +55,55 @@ proc model::params {figures temp_c vref python} {
     set sx1 [expr {[need $figures sum_x1_ff] * 1e-15}]
     set sx2 [expr {[need $figures sum_x2_ff] * 1e-15}]
 
-    # loop coefficients from the capacitances. The first integrator's own
-    # steps (x1 falls by b1 vref for a one, rises for a zero) are printed
-    # beside b1 vref: with es_sc1 drawn they are 0.3% larger at tt, from the
-    # plates' wiring, and a slow OTA makes them short, which the model's own
-    # settling and slew terms carry
+    # loop coefficients. b1 and b2 are the integrators' measured steps
+    # (benches/blocks/int1_step.sp: the alternating DAC steps over vref, 0.3%
+    # over Cs1 / Cf1 at tt with es_sc1 drawn, from the plates' wiring;
+    # int2_step.sp: the large step over the x1 it took); es_model solves the
+    # charge gains whose own steps equal them. a1 and a2 from the summer's
+    # capacitances
     set step_pos [expr {[need $figures int1_step_pos_mv] * 1e-3}]
     set step_neg [expr {[need $figures int1_step_neg_mv] * 1e-3}]
-    set b1 [expr {$cs1 / $cf1}]
+    set b1 [expr {($step_pos - $step_neg) / (2.0 * $vref)}]
+    set b2 [ratio $figures int2_held_step_mv int2_input_mv]
     dict set p b1 $b1
-    dict set p b2 [expr {$cs2 / $cf2}]
+    dict set p b1_at_v $vref
+    dict set p b2 $b2
+    dict set p b2_at_v [expr {[need $figures int2_input_mv] * 1e-3}]
     dict set p a1 [expr {$sx1 / $su}]
     dict set p a2 [expr {$sx2 / $su}]
+    dict set p int1_step_ratio [expr {$b1 / ($cs1 / $cf1)}]
+    dict set p int2_step_ratio [expr {$b2 / ($cs2 / $cf2)}]
     # x1 just after reset is released, over the last reset cycle's step (the
     # block deck's last reset step is +b1 vref): the reset leaves part of each
     # step, and its release injects charge in proportion
     dict set p x1_reset_ratio [expr {[need $figures int1_release_mv] * 1e-3 / ($b1 * $vref)}]
-    dict set p int1_step_ratio [expr {($step_pos - $step_neg) / (2.0 * $b1 * $vref)}]
 
-    # finite gain, own offsets, settling and slew
+    # finite gain (ota1_ac.sp, ota2_ac.sp) and own offsets: each integrator's
+    # drift a cycle at zero input, referred to its input; a difference between
+    # the two DAC steps is the same constant, so it is here
     dict set p gain1_db       [need $figures ota1_gain_db]
     dict set p gain2_db       [need $figures ota2_gain_db]
-    # each integrator's drift a cycle at zero input, referred to its input; a
-    # difference between the two DAC steps is the same constant, so it is here
     dict set p vos1           [expr {[need $figures int1_drift_mv] * 1e-3 / $b1}]
-    dict set p vos2           [expr {[need $figures int2_drift_mv] * 1e-3 / [dict get $p b2]}]
-    dict set p tau1_ns        [need $figures tau1_ns]
-    dict set p tau2_ns        [need $figures tau2_ns]
-    dict set p slew1_v_per_us [need $figures slew1_v_per_us]
-    dict set p slew2_v_per_us [need $figures slew2_v_per_us]
-    dict set p t_int_ns       $t_int_ns
+    dict set p vos2           [expr {[need $figures int2_drift_mv] * 1e-3 / $b2}]
+
+    # the integrating phase, from the same records (measure.blocks transfer
+    # and step): the noise gain 1 + (Cs + Cp) / Cf, the kick at the phase's
+    # start over the travel, the time from it to the phase's end, the
+    # approach's tail time constant and the slew of the recovery; the DAC
+    # steps' means for es_int1, the large step for es_int2. ota1_closed.sp
+    # and ota2_closed.sp give the AC time constants beside them (tau1_ns,
+    # tau2_ns figures), for the noise bandwidths only
+    foreach n {1 2} {
+        dict set p noise_gain$n     [need $figures int${n}_noise_gain]
+        dict set p kick$n           [need $figures int${n}_kick]
+        dict set p window${n}_ns    [need $figures int${n}_window_ns]
+        dict set p tau${n}_ns       [need $figures int${n}_tail_tau_ns]
+        dict set p slew${n}_v_per_us [need $figures slew${n}_v_per_us]
+        # p1 held after the large step: what p1 had left at the decision
+        # instant, over that step
+        dict set p left$n [expr {[need $figures int${n}_left_mv]
+                                 / [need $figures int${n}_held_step_mv]}]
+    }
 
     # comparator, referred to y (the summer's input scale), as its block
     # simulation found it: the kit's mismatch draw at the corner's seed in
@@ -109,8 +134,9 @@ proc model::params {figures temp_c vref python} {
 
 # Names that es_model reads
 proc model::known {name} {
-    set names {b1 b2 a1 a2 x1_reset_ratio gain1_db gain2_db vos1 vos2 tau1_ns tau2_ns
-               slew1_v_per_us slew2_v_per_us t_int_ns cmp_offset cmp_hyst
+    set names {b1 b2 b1_at_v b2_at_v a1 a2 x1_reset_ratio gain1_db gain2_db vos1 vos2
+               noise_gain1 noise_gain2 kick1 kick2 window1_ns window2_ns tau1_ns tau2_ns
+               slew1_v_per_us slew2_v_per_us left1 left2 cmp_offset cmp_hyst
                ktc1_v ktc2_v ktc_sum_v ota1_white_v ota2_white_v}
     return [expr {$name in $names || [regexp {^flicker[12]_[ag][0-7]$} $name]
                   || [regexp {^seed_(ktc1|ktc2|ktc_sum|ota[12]_(white|flicker))$} $name]}]

@@ -301,3 +301,176 @@ def test_recovery_rate_after_a_kick_past_the_final_value():
     # the same kick away from the final value
     error = np.concatenate([np.full(40, -0.27), np.linspace(-0.27, -0.6, 40), np.minimum(-0.6 + 7e6 * np.arange(0, 90e-9, grid), 0)])
     assert recovery_rate(error, grid) == pytest.approx(7e6, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# The integrating phase: kick, window, noise gain, tail, held p1
+# -----------------------------------------------------------------------------
+
+def recovery(time, travel, kick, slew, tau, start, delay=1e-9):
+    """Error from the final value of one p2 that starts at start: delay into
+    it the output jumps in 0.5 ns from travel to kick times the travel away,
+    then recovers as d err/dt = -slew tanh(err / (slew tau))."""
+    size = abs(travel)
+    a = slew * tau
+    far = start + delay + 0.5e-9
+    largest = (1 + kick) * size
+    jump = size + (largest - size) * np.clip((time - start - delay) / 0.5e-9, 0, 1)
+    tanh_law = a * np.arcsinh(np.sinh(largest / a) * np.exp(-np.maximum(time - far, 0) / tau))
+    return math.copysign(1, travel) * np.where(time < far, jump, tanh_law), far
+
+
+def phase_record(before, travel, kick, slew, tau, gain, start=20e-9, stop=56e-9):
+    """One p2 pulse from start to stop; the summing nodes hold the charge:
+    output + gain * summing stays at the final value."""
+    time = np.arange(0, 80e-9, 0.02e-9)
+    final = before + travel
+    error, far = recovery(time, travel, kick, slew, tau, start)
+    output = final - error
+    summing = (final - output) / gain
+    phase = np.where((time > start) & (time < stop), 1.8, 0.0)
+    return time, output, summing, phase, far
+
+
+def expected_tail(kick, travel, slew, tau, high=0.04, low=0.008):
+    a = slew * tau
+    return tau * math.log(math.sinh(high / a) / math.sinh(low / a)) / math.log(high / low)
+
+
+@pytest.mark.parametrize("travel, kick, gain", [(0.2, 1.2, 1.545), (-0.3, 0.25, 2.8)])
+def test_transfer_known_phase(travel, kick, gain):
+    from measure.blocks import transfer
+    slew, tau = 59e6, 3e-9
+    time, output, summing, phase, far = phase_record(-0.05, travel, kick, slew, tau, gain)
+    found_kick, window, found_gain, tail = transfer(time, output, summing, 20e-9, 56e-9, -0.05,
+                                                    abs(travel))
+    assert found_kick == pytest.approx(kick, abs=2e-3)
+    assert window == pytest.approx(56e-9 - far, abs=0.06e-9)
+    assert found_gain == pytest.approx(gain, rel=1e-3)
+    # the tanh law's own tail, 0.5% over tau between 40 and 8 mV
+    assert tail == pytest.approx(expected_tail(kick, travel, slew, tau), rel=0.01)
+    assert tail == pytest.approx(tau, rel=0.02)
+
+
+def test_transfer_kick_is_over_the_charge_step_not_a_short_travel():
+    # a starved OTA: 50 mV of travel for a charge worth 200 mV, and a jump
+    # 240 mV beyond where it started: a kick of 1.2, not 4.8
+    from measure.blocks import transfer
+    time, output, summing, phase, _ = phase_record(0.0, 0.05, 4.8, 59e6, 3e-9, 1.5)
+    kick = transfer(time, output, summing, 20e-9, 56e-9, 0.0, 0.2)[0]
+    assert kick == pytest.approx(1.2, abs=2e-3)
+    with pytest.raises(MeasureError):
+        transfer(time, output, summing, 20e-9, 56e-9, 0.0, 0.0)
+
+
+def test_transfer_slower_tail_reads_longer():
+    from measure.blocks import transfer
+    fast = transfer(*phase_record(0.0, 0.2, 1.2, 59e6, 2e-9, 1.5)[:3], 20e-9, 56e-9, 0.0, 0.2)[3]
+    slow = transfer(*phase_record(0.0, 0.2, 1.2, 59e6, 4e-9, 1.5)[:3], 20e-9, 56e-9, 0.0, 0.2)[3]
+    assert slow / fast == pytest.approx(2.0, rel=0.03)
+
+
+def test_transfer_refuses_what_it_cannot_read():
+    from measure.blocks import transfer
+    time, output, summing, phase, _ = phase_record(0.0, 0.2, 1.2, 59e6, 3e-9, 1.5)
+    # summing nodes read the other way round: output and summing rise together
+    with pytest.raises(MeasureError):
+        transfer(time, output, -summing, 20e-9, 56e-9, 0.0, 0.2)
+    # a step of 0.5 mV
+    with pytest.raises(MeasureError):
+        transfer(time, output * 0.0025, summing * 0.0025, 20e-9, 56e-9, 0.0, 0.2)
+    # a 10 mV step, whose kick stays within the 40 mV the tail is read from
+    with pytest.raises(MeasureError):
+        transfer(time, output * 0.05, summing * 0.05, 20e-9, 56e-9, 0.0, 0.01)
+
+
+def test_transfer_of_a_phase_that_ends_slewing():
+    # the figures are read against the output at the phase's end: a phase
+    # cut while the OTA slews reads the slew's last stretch as a short tail
+    # (a starved OTA's record), and the model's slew term then sets its step
+    from measure.blocks import transfer
+    time, output, summing, phase, _ = phase_record(0.0, 0.2, 1.2, 59e6, 3e-9, 1.5)
+    _, window, _, tail = transfer(time, output, summing, 20e-9, 26e-9, 0.0, 0.2)
+    assert window == pytest.approx(4.5e-9, abs=0.06e-9)
+    assert tail < 1e-9
+
+
+def test_held_recovery_step_and_what_p1_left():
+    from measure.blocks import held_recovery
+    # x1 is 0.1 V at cycle 4's decision, 0.4 V at cycle 5's, then recovers
+    # by 60 uV with a 5 ns time constant
+    time = np.arange(0, 9 * PERIOD, 0.1e-9)
+    decision = 5.5 * PERIOD
+    output = np.where(time < 5.1 * PERIOD, 0.1,
+                      0.4 - 60e-6 * (1 - np.exp(-np.maximum(time - decision, 0) / 5e-9)))
+    step, left = held_recovery(time, output, PERIOD, 5, 0.5)
+    assert step == pytest.approx(0.3, abs=1e-6)
+    assert left == pytest.approx(60e-6 * (1 - math.exp(-0.5 * PERIOD / 5e-9)), rel=3e-3)
+    with pytest.raises(MeasureError):
+        held_recovery(time, output, PERIOD, 8, 0.5)
+
+
+def integrator_record(tmp_path, steps, columns=3):
+    time, output = staircase(steps)
+    phase = np.where((time / PERIOD) % 1 > 0.56, 1.8, 0.0)
+    table = [time, output, time, phase]
+    if columns == 3:
+        table += [time, np.zeros_like(time)]
+    path = tmp_path / "int.txt"
+    np.savetxt(path, np.column_stack(table))
+    return str(path)
+
+
+def test_integrator_command_samples_at_the_given_phase(tmp_path, capsys):
+    from measure.blocks import main
+    # each step lands 0.75 into its cycle: sampled at 0.5 or at 0.8, the
+    # steps belong to different cycles, so the first step's sign flips
+    steps = [(-0.2 if k % 2 == 0 else 0.2) for k in range(10)]
+    path = integrator_record(tmp_path, steps)
+    arguments = ["integrator", path, "--period", str(PERIOD), "--first", "0", "--count", "9",
+                 "--alternate", "0.2"]
+    assert main(arguments + ["--phase", "0.5"]) == 0
+    early = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(early["step_pos_mv"]) == pytest.approx(200, abs=1e-6)
+    assert main(arguments + ["--phase", "0.8"]) == 0
+    late = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(late["step_pos_mv"]) == pytest.approx(-200, abs=1e-6)
+    # a record without the summing nodes' column
+    assert main(["integrator", integrator_record(tmp_path, steps, 2), "--period", str(PERIOD),
+                 "--first", "0", "--count", "9", "--phase", "0.5"]) == 1
+
+
+def test_transfer_command_figures_and_a_missing_pulse(tmp_path, capsys):
+    from measure.blocks import main
+    # two cycles, p2 from 0.56 to 1.01 of each period, steps +0.2 then -0.2 V;
+    # then a cycle whose p1 is held, flat
+    slew, tau, gain = 59e6, 3e-9, 1.545
+    time = np.arange(0, 4 * PERIOD, 0.02e-9)
+    output = np.zeros_like(time)
+    summing = np.zeros_like(time)
+    phase = np.zeros_like(time)
+    level = 0.0
+    for cycle, travel in enumerate([0.2, -0.2]):
+        start, stop = (cycle + 0.56) * PERIOD, (cycle + 1.01) * PERIOD
+        inside = (time >= start) & (time < (cycle + 1.5) * PERIOD)
+        error, _ = recovery(time, travel, 1.2, slew, tau, start)
+        output = np.where(inside, level + travel - error, output)
+        summing = np.where(inside, error / gain, summing)
+        phase = np.where((time > start) & (time < stop), 1.8, phase)
+        level += travel
+        output = np.where(time >= (cycle + 1.5) * PERIOD, level, output)
+    path = tmp_path / "phase.txt"
+    np.savetxt(path, np.column_stack([time, output, time, phase, time, summing]))
+    arguments = ["transfer", str(path), "--vdd", "1.8", "--period", str(PERIOD), "--phase", "0.5",
+                 "--held", "2", "--first", "0", "--nominal", "0.2"]
+    assert main(arguments + ["--count", "2"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert int(figures["steps"]) == 2
+    # the jump's corner falls between the grid's points: up to 3 mV of slew
+    assert float(figures["kick"]) == pytest.approx(1.2, abs=0.02)
+    assert float(figures["noise_gain"]) == pytest.approx(gain, rel=2e-3)
+    assert float(figures["tail_tau_ns"]) == pytest.approx(3.0, rel=0.02)
+    assert float(figures["held_step_mv"]) == pytest.approx(-200, abs=0.01)
+    assert float(figures["left_mv"]) == pytest.approx(0, abs=1e-6)
+    # the held cycle has no whole phase pulse
+    assert main(arguments + ["--count", "3"]) == 1

@@ -121,16 +121,18 @@ def test_run_takes_nominal_or_draw_only(tmp_path):
 
 def test_step_window_ends_on_the_last_cycle_before_the_input_edge():
     result = tcl("puts [blocks::step_window]\n"
-                 "puts \"$blocks::rst_cycles $blocks::run_cycles $blocks::skip_cycles\"")
+                 "puts \"$blocks::rst_cycles $blocks::run_cycles $blocks::skip_cycles\"\n"
+                 "puts $blocks::decision_phase")
     assert result.returncode == 0, result.stderr
-    window, settings = result.stdout.splitlines()
+    window, settings, phase = result.stdout.splitlines()
     first, count = map(int, window.split())
     rst, run, skip = map(int, settings.split())
+    phase = float(phase)
     assert first == rst + skip
     # int1_step.sp and int2_step.sp: the input steps 0.75 into cycle
-    # rst + run - 2; each cycle is sampled 0.4 into it
+    # rst + run - 2; each cycle is sampled at the decision instant
     edge = rst + run - 2 + 0.75
-    last = first + count - 1 + 0.4
+    last = first + count - 1 + phase
     assert last < edge < last + 1
 
 

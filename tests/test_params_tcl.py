@@ -22,6 +22,11 @@ FIGURES = {
     "tau1_ns": 2.95, "tau2_ns": 4.15, "slew1_v_per_us": 59.0, "slew2_v_per_us": 55.6,
     "cmp_offset_mv": -2.5, "cmp_hysteresis_mv": 0.1,
     "ota1_white_nv": 11.1, "ota2_white_nv": 23.4, "nbw1_mhz": 63.0, "nbw2_mhz": 54.7,
+    "int1_noise_gain": 1.544, "int1_kick": 1.228, "int1_window_ns": 32.19,
+    "int1_tail_tau_ns": 3.017, "int1_held_step_mv": 333.9, "int1_left_mv": 0.031,
+    "int2_noise_gain": 2.826, "int2_kick": 0.21, "int2_window_ns": 34.21,
+    "int2_tail_tau_ns": 3.51, "int2_held_step_mv": 299.3, "int2_left_mv": 0.0008,
+    "int2_input_mv": 300.0,
 }
 
 
@@ -55,8 +60,9 @@ def test_comparator_offset_is_the_block_figure(tmp_path):
     # the comparator's offset and hysteresis as found, in volts, sign kept
     assert values["cmp_offset"] == pytest.approx(-2.5e-3, rel=1e-12)
     assert values["cmp_hyst"] == pytest.approx(0.1e-3, rel=1e-12)
-    # unequal capacitances in both ratios: b1 = Cs1 / Cf1, not its inverse
-    assert values["b1"] == pytest.approx(1 / 3, rel=1e-12)
+    # b1 from the measured DAC steps (unequal, so a swapped sign shows), and
+    # a1 from unequal capacitances: Cx1 / Cu, not its inverse
+    assert values["b1"] == pytest.approx((200.2 + 201.0) / 1200, rel=1e-12)
     assert values["a1"] == pytest.approx(550 / 150, rel=1e-12)
     # a spread in the figures adds no draw of its own
     result, spread = params(tmp_path, {**FIGURES, "cmp_sigma_mv": 5.0})

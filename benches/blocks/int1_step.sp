@@ -1,12 +1,17 @@
 * First integrator: DAC steps, drift and the largest step
 * ------------------------------------------------------------------------------
-* int1_step.sp   es_int1w steps, drift, slew and settling
+* int1_step.sp   es_int1w steps, drift, slew, settling and p1 recovery
 * ------------------------------------------------------------------------------
-* The including script sets rst_cycles and run_cycles. rst_n rises a quarter
-* period into p1 of cycle rst_cycles; the DAC gates then alternate dp, dn
-* from that cycle on with the input at common mode, so x1 steps -b vref and
-* +b vref in turn. The last cycle is a dn cycle whose input sample is 0.4 V:
-* Cs1 carries u - v vref = 1.0 V, the largest charge of the integrating phase.
+* The including script sets rst_cycles, run_cycles and hold_cycles. rst_n
+* rises a quarter period into p1 of cycle rst_cycles; the DAC gates then
+* alternate dp, dn from that cycle on with the input at common mode, so x1
+* steps -b vref and +b vref in turn. The last cycle is a dn cycle whose input
+* sample is 0.4 V: Cs1 carries u - v vref = 1.0 V, the largest charge of the
+* integrating phase. clk then stays high for hold_cycles periods: p1 goes on
+* past its end, and x1 after the decision instant shows what OTA1, loaded by
+* Cs2 and the summer's x1 branch, had not yet recovered there. The record
+* holds the summing nodes too: in p2 their difference and x1 keep the charge
+* on Cf, Cs1 and the summing node's own capacitance constant.
 
 .include $ROOT/spice/es_int1w.spice
 .include $ROOT/spice/es_int2.spice
@@ -15,7 +20,9 @@
 .param edge      = 0.5n
 .param t_release = '(rst_cycles + 0.25) * period'
 .param t_input   = '(rst_cycles + run_cycles - 2 + 0.75) * period'
-.param t_stop    = '(rst_cycles + run_cycles + 0.3) * period'
+* clk stays high from t_hold, two edges into the last cycle, to the end
+.param t_hold    = '(rst_cycles + run_cycles) * period + 2 * edge'
+.param t_stop    = '(rst_cycles + run_cycles + hold_cycles) * period'
 .param u_step    = 0.4
 
 * ------------------------------------------------------------------------------
@@ -43,7 +50,8 @@ rinn     inn_s    inn      100
 * into p1, where p2d (es_sc1 gates them with it) is surely low: p2d falls
 * 1 to 2 ns after clk rises, and a change at clk's rise would swap the
 * reference at the end of p2.
-vclk     clk_s    0        pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+vclk     clk_p    0        pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+bclk     clk_s    0        v = time > {t_hold} ? {vdd} : v(clk_p)
 vrstn    rstn_s   0        pwl(0 0 {t_release} 0 {t_release + edge} {vdd})
 vdp      dp_s     0        pulse({vdd} 0 {1.25 * period} {edge} {edge} {period - edge} {2 * period})
 vdn      dn_s     0        pulse(0 {vdd} {1.25 * period} {edge} {edge} {period - edge} {2 * period})
@@ -89,12 +97,14 @@ cwx2n    x2n      0        20f
 * quarters of the CPU time
 .options klu
 bx1      x1       0        v = v(x1p) - v(x1n)
-.save v(x1) v(p2)
+* the summing nodes, inner nets of es_int1w's xi (OTA1's inputs)
+bsum     sum1     0        v = v(xint1.xi.sump) - v(xint1.xi.sumn)
+.save v(x1) v(p2) v(sum1)
 .tran 1n {t_stop} 0 10n
 
 .control
 run
-wrdata int1_step.txt v(x1) v(p2)
+wrdata int1_step.txt v(x1) v(p2) v(sum1)
 quit
 .endc
 .end

@@ -1,11 +1,13 @@
 * Second integrator: drift and the largest step
 * ------------------------------------------------------------------------------
-* int2_step.sp   es_int2 drift, slew and settling
+* int2_step.sp   es_int2 drift, slew, settling and p1 recovery
 * ------------------------------------------------------------------------------
-* The including script sets rst_cycles and run_cycles. rst_n rises a quarter
-* period into p1 of cycle rst_cycles; x1 is then held at zero differential,
-* so x2 moves by the integrator's own offset only. The last cycle samples
-* x1 = 0.3 V differential, the largest step of x2.
+* The including script sets rst_cycles, run_cycles, hold_cycles and x1_step.
+* rst_n rises a quarter period into p1 of cycle rst_cycles; x1 is then held
+* at zero differential, so x2 moves by the integrator's own offset only. The
+* last cycle samples x1 = x1_step differential (0.3 V, the largest step of
+* x2). clk then stays high for hold_cycles periods, as in int1_step.sp, and
+* the record holds the summing nodes' difference beside x2.
 
 .include $ROOT/spice/es_int2.spice
 
@@ -13,8 +15,9 @@
 .param edge      = 0.5n
 .param t_release = '(rst_cycles + 0.25) * period'
 .param t_input   = '(rst_cycles + run_cycles - 2 + 0.75) * period'
-.param t_stop    = '(rst_cycles + run_cycles + 0.3) * period'
-.param x1_step   = 0.3
+* clk stays high from t_hold, two edges into the last cycle, to the end
+.param t_hold    = '(rst_cycles + run_cycles) * period + 2 * edge'
+.param t_stop    = '(rst_cycles + run_cycles + hold_cycles) * period'
 
 * ------------------------------------------------------------------------------
 * Supplies, vcm, and x1 from the bench: 100 ohm a side
@@ -31,7 +34,8 @@ rx1n     x1n_s    x1n      100
 * ------------------------------------------------------------------------------
 * Clock and reset: 100 ohm, 0.5 ns edges
 * ------------------------------------------------------------------------------
-vclk     clk_s    0        pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+vclk     clk_p    0        pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+bclk     clk_s    0        v = time > {t_hold} ? {vdd} : v(clk_p)
 vrstn    rstn_s   0        pwl(0 0 {t_release} 0 {t_release + edge} {vdd})
 rclk     clk_s    clk      100
 rrstn    rstn_s   rst_n    100
@@ -68,12 +72,14 @@ cwx2n    x2n      0        20f
 * 55.6 V/us, drift under 1 uV a cycle either way, in 9.9 s of CPU against 13.4
 .options klu
 bx2      x2       0        v = v(x2p) - v(x2n)
-.save v(x2) v(p2)
+* the summing nodes, inner nets of es_int2 (OTA2's inputs)
+bsum     sum2     0        v = v(xint2.sump) - v(xint2.sumn)
+.save v(x2) v(p2) v(sum2)
 .tran 1n {t_stop} 0 10n
 
 .control
 run
-wrdata int2_step.txt v(x2) v(p2)
+wrdata int2_step.txt v(x2) v(p2) v(sum2)
 quit
 .endc
 .end
