@@ -112,7 +112,7 @@ levels: netlists layout
 	set -o pipefail; $(PYTHON) -m measure.levels $(OUT) | tee $(OUT)/figures.txt
 	$(PYTHON) -m measure.report levels $(OUT) doc/plots/levels.png
 
-# the transistor record of the tone (about an hour on one thread: 57.5 minutes at tt)
+# the transistor record of the tone (72.5 minutes at tt on one thread)
 sine: netlists layout
 	signoff sim signoff/electrum_sigma_sine.toml sine --corner tt | tee build/sine_tt.txt
 	$(PYTHON) -m measure.report sine build/signoff/electrum_sigma_sine.sim.sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
@@ -148,10 +148,10 @@ CONFIGS    := signoff/electrum_sigma_sine.toml signoff/electrum_sigma.toml signo
 
 # the configurations run side by side, each into its own log, printed whole after;
 # their workers share the 8 cores: the sine record is one ngspice thread for
-# about an hour, so the main configuration's runs and faults take six and
-# es_int1's checks one
+# about 75 minutes, the main configuration's runs and faults take seven and
+# es_int1's checks one (a few minutes, after which its core is the main's)
 JOBS_electrum_sigma_sine := 1
-JOBS_electrum_sigma      := 6
+JOBS_electrum_sigma      := 7
 JOBS_es_int1             := 1
 
 signoff: netlists layout

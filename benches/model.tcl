@@ -79,12 +79,7 @@ model::write_params $dir/model.params $params "es_model parameters $origin"
 # The model over 2^18 + 1024 cycles
 # -----------------------------------------------------------------------------
 
-set plusargs {}
-dict for {key value} $params {
-    if {[model::known $key]} {
-        lappend plusargs +$key=$value
-    }
-}
+set plusargs [model::plusargs $params]
 set tone_hz [expr {$tone_bin * $clock_hz / $points}]
 
 if {[catch {exec iverilog -g2012 -o $dir/model.vvp $root/model/es_model.sv $root/model/tb_es_model.sv} message]} {

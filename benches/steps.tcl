@@ -50,19 +50,11 @@ source $root/model/params.tcl
 source $root/benches/blocks.tcl
 # the comparator without mismatch, as the density bench's (es_model's step
 # functions do not read it)
-if {[catch {blocks::run nominal} figures]} {
-    fail "block simulations: $figures"
+if {[catch {model::from_blocks nominal $dir $env(SIGNOFF_TEMP) $vref $python $env(SIGNOFF_CORNER)} found]} {
+    fail $found
 }
-if {[catch {model::params $figures $env(SIGNOFF_TEMP) $vref $python} params]} {
-    fail $params
-}
-model::write_params $dir/model.params $params "es_model parameters from block simulations at $env(SIGNOFF_CORNER)"
-set plusargs {}
-dict for {key value} $params {
-    if {[model::known $key]} {
-        lappend plusargs +$key=$value
-    }
-}
+lassign $found figures params
+set plusargs [model::plusargs $params]
 
 # -----------------------------------------------------------------------------
 # The plan: the block figures predict the states it aims at (the DAC steps'

@@ -132,6 +132,29 @@ proc model::params {figures temp_c vref python} {
     return $p
 }
 
+# Block simulations at one corner (benches/blocks.tcl, sourced by the caller)
+# and es_model's parameters from them, written to DIR/model.params; returns
+# {figures params}. Any failure is an error naming its cause
+proc model::from_blocks {comparator dir temp_c vref python corner} {
+    if {[catch {blocks::run $comparator} figures]} {
+        error "block simulations: $figures"
+    }
+    set p [params $figures $temp_c $vref $python]
+    write_params $dir/model.params $p "es_model parameters from block simulations at $corner"
+    return [list $figures $p]
+}
+
+# es_model's plusargs: the parameters that it reads, as +name=value
+proc model::plusargs {p} {
+    set result {}
+    dict for {key value} $p {
+        if {[known $key]} {
+            lappend result +$key=$value
+        }
+    }
+    return $result
+}
+
 # Names that es_model reads
 proc model::known {name} {
     set names {b1 b2 b1_at_v b2_at_v a1 a2 x1_reset_ratio gain1_db gain2_db vos1 vos2
