@@ -96,8 +96,11 @@ Two commands do all the set-up and work on a fresh machine:
 
 Other targets: `make model PARAMS=FILE` runs es_model alone from a parameter file of `name = value`
 lines (tests/cases/ideal.params gives the ideal loop; a model bench's run folder holds the
-model.params of its corner), `make sine` keeps the transistor record of the tone at tt (about an
-hour), `make rtl` and `make flow` run the counter's bench and its OpenROAD flow, and `make plots`
+model.params of its corner), `make sine` keeps the transistor record of the tone at tt (72.5
+minutes on one thread), `make sine_leaf LEAF=es_ota1` (or es_sc1) runs the same record with that
+drawn leaf extracted and the other from its schematic (signoff/trace/), `make levels` runs es_model
+at each corner and on the ideal loop over input levels from -100 dBFS to full scale and draws SNDR
+against level (doc/plots/levels.png; JOBS runs side by side, 15 minutes with JOBS=2), `make rtl` and `make flow` run the counter's bench and its OpenROAD flow, and `make plots`
 draws the datasheet's plots from the records of the last `make test`. The model bench takes the
 comparator as the kit's mismatch draw at the corner's seed; `make cmp_spread` (CORNER=tt) runs 16
 seeded draws and prints their mean and sigma. `make reversed` extracts es_ota1 and es_sc1 again
@@ -141,10 +144,10 @@ the benches (mag/extract.tcl, build/pex/), and `make layout_png` draws its pictu
 |---|---|
 | xschem/ | leaf cells (es_bias, es_ota1, es_ota2, es_sc1, es_sc2, es_sum, es_cmp, es_clkgen), each drawn by hand |
 | spice/ | levels above the leaves: es_int1, es_int2, es_mod |
-| benches/ | ngspice decks, the model, density and rtl command benches (decks.tcl writes and runs their transistor decks), and the model's block decks (benches/blocks/, run by benches/blocks.tcl) |
+| benches/ | ngspice decks, the model, density, sine, step-map (steps.tcl), level-sweep (levels.tcl) and rtl command benches (decks.tcl writes and runs their transistor decks), and the model's block decks (benches/blocks/, run by benches/blocks.tcl) |
 | model/ | real-number SystemVerilog model, its bench, and the derivation of its parameters from block figures (params.tcl) |
 | rtl/ | es_count, its self-checking bench around es_model and its reset test |
 | flow/ | es_count's stock OpenROAD flow script and its synthesis into the kit's cells for the transistor benches |
-| measure/ | counts, sinc3, sine fit, spectrum, the loop check, block figures, capacitances, flicker fit and plots (numpy) |
+| measure/ | counts, sinc3, sine fit, spectrum, the loop check, block figures, the step maps, the level sweep's figures, capacitances, flicker fit and plots (numpy) |
 | tests/ | tests of the measurement code and the model; tests/faults holds the planted faults, tests/cases the project's own inputs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, their library and drawn-cell parts, the trace configurations (signoff/trace/), the locked limits and the pending list |

@@ -377,10 +377,10 @@ The following table gives SNDR against input level at each locked corner and for
 The figures are from es_model with its block parameters from the model bench's block simulations
 at each corner (es_bias, es_ota2, es_sc2, es_sum, es_cmp and es_clkgen from their schematics,
 es_ota1 and es_sc1 from their extracted layout), and from the difference equations alone
-(tests/cases/ideal.params) for the ideal loop. They come from one run of `make levels JOBS=2` on
-2026-12-25 (the working tree of 8504177, with es_model's step and the integrator block decks as
-they stood that day), 15.2 minutes on two cores: 2.4 minutes of block simulations, then 112 model
-runs. Each run is the model bench's: 2^18 + 1024 cycles of the coherent 3.797 kHz tone (bin 79 of
+(tests/cases/ideal.params) for the ideal loop. They come from one run of `make levels JOBS=5` on
+2026-12-25, tree of d831d19 (es_model's charge-sharing step, as the sign-off run of sections 5
+and 8), about 11 minutes beside the end of that sign-off run: the model bench's block
+simulations at the three corners, then 112 model runs. Each run is the model bench's: 2^18 + 1024 cycles of the coherent 3.797 kHz tone (bin 79 of
 2^18 at 12.6 MHz), Hann window, 24 kHz band (measure.bitstream), with the tone's amplitude set
 (benches/model.tcl --amplitude). The levels are -100 to -20 dBFS in 10 dB steps, -18 to -6 dBFS
 in 2 dB steps and -5.5 to 0 dBFS in 0.5 dB steps; 0 dBFS is 0.6 V peak differential. The figures
@@ -388,9 +388,9 @@ are measure.levels's; doc/plots/levels.png draws the curves.
 
 | run | peak SNDR | at | trend slope | SNDR = 0 dB at | dynamic range | largest input followed | SNDR there | x2 peak there |
 |---|---|---|---|---|---|---|---|---|
-| tt | 90.14 dB | -2.5 dBFS | 1.022 dB/dB | -92.65 dBFS | 92.7 dB | -1.5 dBFS | 88.68 dB | 0.95 V |
-| ss_cold | 89.89 dB | -3.0 dBFS | 1.016 dB/dB | -94.11 dBFS | 94.1 dB | -2.5 dBFS | 89.35 dB | 0.65 V |
-| ff_hot | 89.63 dB | -2.5 dBFS | 1.005 dB/dB | -92.52 dBFS | 92.5 dB | -1.0 dBFS | 86.86 dB | 1.24 V |
+| tt | 90.08 dB | -3.0 dBFS | 1.020 dB/dB | -92.62 dBFS | 92.6 dB | -1.5 dBFS | 88.64 dB | 0.93 V |
+| ss_cold | 89.86 dB | -3.0 dBFS | 1.016 dB/dB | -94.02 dBFS | 94.0 dB | -2.5 dBFS | 89.28 dB | 0.66 V |
+| ff_hot | 89.56 dB | -2.0 dBFS | 1.005 dB/dB | -92.53 dBFS | 92.5 dB | -1.0 dBFS | 86.86 dB | 1.24 V |
 | ideal loop | 100.73 dB | -4.5 dBFS | 1.043 dB/dB | -102.34 dBFS | 102.3 dB | -2.5 dBFS | 98.89 dB | 0.63 V |
 
 The figures are defined as follows.
@@ -399,13 +399,13 @@ The figures are defined as follows.
   depend on the level and the SNDR rises 1 dB a dB. A fitted slope outside 0.9 to 1.1 fails the
   measurement.
 - Dynamic range: full scale over the level at which the trend reads SNDR = 0 dB. The -100 dBFS
-  points (-7.6, -6.0 and -7.6 dB at tt, ss_cold and ff_hot) lie below 0 dB, so at the corners the
+  points (-7.6, -6.1 and -7.6 dB at tt, ss_cold and ff_hot) lie below 0 dB, so at the corners the
   zero is between measured levels. Taken from the largest input followed instead of full scale,
-  the range is 91.2, 91.6 and 91.5 dB.
+  the range is 91.1, 91.5 and 91.5 dB.
 - Largest input followed: the highest level at which SNDR, and the SNDR of every level below it,
   is within 6 dB of the trend. A 6 dB shortfall is four times the noise of the low-level floor,
   added by the level itself: quantization noise that rises near full scale, distortion, and then
-  the overload, in which the integrator states run away (x2 peaks at 2.2 V at -0.5 dBFS and at 40
+  the overload, in which the integrator states run away (x2 peaks at 2.2 to 2.4 V at -0.5 dBFS and at 40
   to 45 V at 0 dBFS in every run, where SNDR is 51.7 to 53.1 dB). The figure is the swept level, so it
   is known to the 0.5 dB step. The tone's own amplitude cannot place the overload: es_model's states
   are unbounded, and the bitstream's tone matches the input level within 0.01 dB from -60 dBFS up
@@ -413,7 +413,7 @@ The figures are defined as follows.
 
 The ideal loop has no noise but quantization, and quantization noise rises from about -4.5 dBFS,
 so it leaves the trend 6 dB sooner than the corners do, whose noise floor is 8 to 10 dB higher. At
-ss_cold the SNDR falls off sooner than at tt and ff_hot: its SFDR falls from 95.4 dB at -3 dBFS to
+ss_cold the SNDR falls off sooner than at tt and ff_hot: its SFDR falls from 95.3 dB at -3 dBFS to
 80.6 dB at -1 dBFS, and its SNDR is 78.1 dB at -1 dBFS. At every corner the SNDR is 80 dB or more
 from -12 to -1.5 dBFS. The model does not bound the integrator outputs, and x2's peak at the
-largest input followed (0.65 to 1.24 V differential) is to be held against the swing of es_ota2.
+largest input followed (0.63 to 1.24 V differential) is to be held against the swing of es_ota2.
