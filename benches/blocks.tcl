@@ -32,6 +32,12 @@ namespace eval blocks {
     variable hold_cycles 3
     # es_int2's large step: x1 sampled at 0.3 V, the largest x1 of the loop
     variable x1_step     0.3
+    # es_int1's large step: u sampled at 0.4 V with the DAC at -vref, 1.0 V of
+    # charge; x1 at its decision gives the readout of the sampled input
+    variable u_step      0.4
+    # es_int2 driven by OTA1 (int2_driven.sp): the first input sample, which
+    # starts x1 alternating -0.1, +0.1 V (b1 (u_first - vref) = -0.1 V)
+    variable u_first     0.3
 
     # comparator ramps: {center span cycles} in volts of y
     variable fine_ramp   {0 4e-3 20}
@@ -294,6 +300,8 @@ proc blocks::integrators {} {
     variable decision_phase
     variable hold_cycles
     variable x1_step
+    variable u_step
+    variable u_first
     if {$rst_cycles % 2} {
         fail "rst_cycles must be even"
     }
@@ -305,7 +313,7 @@ proc blocks::integrators {} {
     set nominal [expr {$b1 * [dict get $settings vref]}]
     set result {}
 
-    deck int1_step int1_step $parameters
+    deck int1_step int1_step [dict merge $parameters [dict create u_step $u_step]]
     ngspice int1_step
     set found [figures [measure [list measure.blocks step $dir/int1_step.txt --vdd $vdd]] \
         {step_mv slew_v_per_us settle_ns last_2ns_uv} step]
@@ -315,8 +323,9 @@ proc blocks::integrators {} {
     dict set result step1_large_mv [dict get $found step_mv]
     set found [figures [measure [list measure.blocks integrator $dir/int1_step.txt \
         --period $period --first $first --count $count --phase $decision_phase \
-        --alternate $nominal --gain $b1 --release $rst_cycles]] \
-        {step_pos_mv step_neg_mv drift_mv offset_mv release_mv} integrator]
+        --alternate $nominal --gain $b1 --release $rst_cycles --readout $u_step]] \
+        {step_pos_mv step_neg_mv drift_mv offset_mv release_mv readout_mv_per_v large_from_mv} \
+        integrator]
     dict for {name value} $found {
         dict set result int1_$name $value
     }
@@ -345,6 +354,19 @@ proc blocks::integrators {} {
         dict set result int2_$name $value
     }
     dict set result int2_input_mv [expr {$x1_step * 1e3}]
+    dict set result int1_input_mv [expr {$u_step * 1e3}]
+
+    # es_int2 with x1 from OTA1 alternating about zero: its gain and offset
+    # as the loop has them (es_model's b2 and vos2, model/params.tcl)
+    deck int2_driven int2_driven [dict create rst_cycles $rst_cycles run_cycles $run_cycles \
+        u_first $u_first]
+    ngspice int2_driven
+    set found [figures [measure [list measure.blocks driven $dir/int2_driven.txt \
+        --period $period --first $first --count [expr {$count + 1}] --phase $decision_phase]] \
+        {x1_pos_mv x2_pos_mv step_pos_mv x1_neg_mv x2_neg_mv step_neg_mv} driven]
+    dict for {name value} $found {
+        dict set result int2_driven_$name $value
+    }
     return $result
 }
 

@@ -183,12 +183,55 @@ def alternating_steps(samples, first_negative, nominal):
     return positive, negative, (positive + negative) / 2
 
 
+def readout_gain(samples, first_negative, sample):
+    """x1 at a decision per volt of the input sampled in that p1 (V/V).
+
+    samples holds the alternating steps' states and, last, the state at the
+    decision whose p1 samples sample (V) after cycles at 0 V; the DAC went on
+    alternating, so the step into it less the mean step of its sign is what
+    the sampled input moved x1 by in p1. A zero sample or fewer than two
+    steps of that sign fails.
+    """
+    if sample == 0:
+        raise MeasureError("the readout needs a nonzero input sample")
+    steps = np.diff(samples)
+    expected = np.where(np.arange(len(steps)) % 2 == 0, -1.0, 1.0)
+    if not first_negative:
+        expected = -expected
+    same = np.nonzero(expected[:-1] == expected[-1])[0]
+    if len(same) < 2:
+        raise MeasureError(f"{len(same)} steps of the last one's sign, at least 2 needed")
+    return (steps[-1] - np.mean(steps[same])) / sample
+
+
 def held_drift(samples):
     """Mean step a cycle and its spread, with the input held."""
     steps = np.diff(samples)
     if len(steps) < 4:
         raise MeasureError(f"{len(steps)} steps, at least 4 needed")
     return np.mean(steps), np.std(steps)
+
+
+def driven_steps(x1, x2):
+    """Means of es_int2's steps taken with x1 alternating about zero.
+
+    x1 and x2 are the states at successive decisions; step k is x2[k+1] -
+    x2[k], taken with x1[k]. Returns, for the steps with x1[k] > 0 and for
+    those with x1[k] < 0, the mean x1, the mean x2 before the step and the
+    mean step: (x1_pos, x2_pos, step_pos, x1_neg, x2_neg, step_neg). x1 must
+    change sign at every decision, with two steps of each sign at least.
+    """
+    x1 = np.asarray(x1, dtype=float)
+    x2 = np.asarray(x2, dtype=float)
+    if len(x1) != len(x2) or len(x1) < 5:
+        raise MeasureError(f"{len(x1)} and {len(x2)} states, 5 of each needed")
+    start = x1[:-1]
+    if np.any(start == 0) or np.any(np.sign(start[1:]) == np.sign(start[:-1])):
+        raise MeasureError("x1 does not change sign at every decision")
+    steps = np.diff(x2)
+    pos, neg = start > 0, start < 0
+    return (np.mean(start[pos]), np.mean(x2[:-1][pos]), np.mean(steps[pos]),
+            np.mean(start[neg]), np.mean(x2[:-1][neg]), np.mean(steps[neg]))
 
 
 # -----------------------------------------------------------------------------
@@ -357,6 +400,17 @@ def main(argv=None):
                             help="nominal step of alternating steps, first negative (V)")
     integrator.add_argument("--gain", type=float, default=1.0,
                             help="input-to-state gain that refers the drift to the input")
+    integrator.add_argument("--readout", type=float,
+                            help="input (V) sampled in the cycle after the window, the DAC "
+                                 "alternating on: x1 there less the alternating step, a volt of it")
+
+    driven = commands.add_parser("driven")
+    driven.add_argument("record")
+    driven.add_argument("--period", type=float, required=True)
+    driven.add_argument("--first", type=int, required=True)
+    driven.add_argument("--count", type=int, required=True, help="decisions read")
+    driven.add_argument("--phase", type=float, required=True,
+                        help="decision instant, a share of the period into each cycle")
 
     phase = commands.add_parser("transfer")
     phase.add_argument("record")
@@ -427,11 +481,30 @@ def main(argv=None):
                 positive, negative, drift = alternating_steps(samples, True, args.alternate)
                 print(f"step_pos_mv = {positive * 1e3:.5g}")
                 print(f"step_neg_mv = {negative * 1e3:.5g}")
+                if args.readout is not None:
+                    more = cycle_samples(record["time"], record["output"], args.period,
+                                         args.first, args.count + 1, args.phase)
+                    gain = readout_gain(more, True, args.readout)
+                    print(f"readout_mv_per_v = {gain * 1e3:.5g}")
+                    # x1 there: the state that the held large step starts from
+                    print(f"large_from_mv = {more[-1] * 1e3:.7g}")
+            elif args.readout is not None:
+                raise MeasureError("the readout is read from alternating steps")
             else:
                 drift, scatter = held_drift(samples)
                 print(f"step_spread_mv = {scatter * 1e3:.4g}")
             print(f"drift_mv = {drift * 1e3:.5g}")
             print(f"offset_mv = {drift / args.gain * 1e3:.5g}")
+        elif args.command == "driven":
+            record = read_wrdata(args.record, ["x1", "x2"])
+            x1 = cycle_samples(record["time"], record["x1"], args.period, args.first, args.count,
+                               args.phase)
+            x2 = cycle_samples(record["time"], record["x2"], args.period, args.first, args.count,
+                               args.phase)
+            found = driven_steps(x1, x2)
+            names = ("x1_pos", "x2_pos", "step_pos", "x1_neg", "x2_neg", "step_neg")
+            for name, value in zip(names, found):
+                print(f"{name}_mv = {value * 1e3:.7g}")
         elif args.command == "transfer":
             record = read_wrdata(args.record, ["output", "phase", "summing"])
             time = record["time"]

@@ -420,18 +420,32 @@ def record_states(path, plan, vdd):
 
 
 def judged_steps(plan, x1, x2):
-    """Cycle, x1, x2, u, v of each judged step and the transistor states after it."""
+    """Cycle, x1, x2, u, v of each judged step and the transistor states after
+    it; the u sampled in the next p1; the states and u of the decision before
+    and whether that one was out of reset (running)."""
     n = np.nonzero(plan["judged"])[0]
+    if np.any(n < 1):
+        raise MeasureError("a judged step at the plan's first cycle has no decision before it")
     return {"cycle": n, "x1": x1[n], "x2": x2[n], "u": plan["u"][n], "v": plan["v"][n],
-            "x1_next": x1[n + 1], "x2_next": x2[n + 1]}
+            "x1_next": x1[n + 1], "x2_next": x2[n + 1], "u_next": plan["u"][n + 1],
+            "x1_last": x1[n - 1], "x2_last": x2[n - 1], "u_last": plan["u"][n - 1],
+            "running": ~plan["reset"][n - 1]}
+
+
+STATE_COLUMNS = "x1 x2 u v u_next x1_last x2_last u_last running"
 
 
 def write_states(path, steps):
-    """tb_es_step.sv's input: x1 x2 u v, a judged step a line."""
+    """tb_es_step.sv's input, a judged step a line (STATE_COLUMNS)."""
     with open(path, "w") as handle:
-        handle.write("# x1 x2 u v, the states at the decision before each judged step (V)\n")
-        for x1, x2, u, v in zip(steps["x1"], steps["x2"], steps["u"], steps["v"]):
-            handle.write(f"{x1:.9e} {x2:.9e} {u:.9e} {v:+.0f}\n")
+        handle.write(f"# {STATE_COLUMNS}: the states at the decision before each judged step, "
+                     "the u of its p1 and the next, the decision before it (V), and 1 where "
+                     "that one was out of reset\n")
+        for k in range(len(steps["cycle"])):
+            handle.write(f"{steps['x1'][k]:.9e} {steps['x2'][k]:.9e} {steps['u'][k]:.9e} "
+                         f"{steps['v'][k]:+.0f} {steps['u_next'][k]:.9e} "
+                         f"{steps['x1_last'][k]:.9e} {steps['x2_last'][k]:.9e} "
+                         f"{steps['u_last'][k]:.9e} {int(steps['running'][k])}\n")
 
 
 def read_model(path, count):

@@ -43,6 +43,12 @@ module es_model (
   // share of a step that p1 has not recovered at the decision instant, where
   // the summer and es_int2 take the output
   real left1, left2;
+  // the large step that es_int1's slew rate is solved for: from state
+  // large1_x1 with charge large1_q (V); no solve where the step is zero
+  real large1_step, large1_q, large1_x1;
+  // x1 as the summer and es_int2 read it at the decision moves by readout1
+  // a volt of the u sampled in that p1 (V/V); the charge state does not
+  real readout1;
   // comparator offset and hysteresis, referred to y (V)
   real cmp_offset, cmp_hyst;
   // noise, rms a sample, referred to each integrator's input or to y (V)
@@ -107,6 +113,10 @@ module es_model (
     slew2_v_per_us = given("slew2_v_per_us", 0.0);
     left1          = given("left1", 0.0);
     left2          = given("left2", 0.0);
+    readout1       = given("readout1", 0.0);
+    large1_step    = given("large1_step", 0.0);
+    large1_q       = given("large1_q", 0.0);
+    large1_x1      = given("large1_x1", 0.0);
     cmp_offset     = given("cmp_offset", 0.0);
     cmp_hyst       = given("cmp_hyst", 0.0);
     ktc1_v         = given("ktc1_v", 0.0);
@@ -270,16 +280,67 @@ module es_model (
     return g_new;
   endfunction
 
+  // why the last solve kept the given slew rate, empty where it solved
+  string solve_note = "";
+
+  // The model's large step of es_int1 less the measured one, at slew rate sr
+  function automatic real large_miss(input real sr);
+    slew1_v_per_us = sr;
+    return int1_phase(large1_x1, large1_q + vos1) - large1_x1 - large1_step;
+  endfunction
+
+  // The slew rate whose large step equals the measured one: the tanh law
+  // takes one rate for a step's whole recovery, and at ss_cold OTA1 loses
+  // more of the largest charge than the record's slope gives. Bisection in
+  // the logarithm over a factor of 16 each way (the model's step grows with
+  // the rate); where the measured step lies outside, the rate stays as given
+  function automatic real solve_slew(input real given_sr);
+    real lo, hi, mid, f_lo, f_hi;
+    if (given_sr <= 0.0 || large1_step == 0.0) return given_sr;
+    lo = given_sr / 16.0;
+    hi = given_sr * 16.0;
+    f_lo = large_miss(lo);
+    f_hi = large_miss(hi);
+    slew1_v_per_us = given_sr;
+    if (f_lo * f_hi > 0.0) begin
+      solve_note = "the large step lies outside the model's reach";
+      return given_sr;
+    end
+    for (int k = 0; k < 60; k++) begin
+      mid = $sqrt(lo * hi);
+      if (large_miss(mid) * f_lo > 0.0) begin
+        lo = mid;
+        f_lo = large_miss(lo);
+      end else begin
+        hi = mid;
+      end
+    end
+    solve_note = "";
+    return $sqrt(lo * hi);
+  endfunction
+
+  // Charge gains and es_int1's slew rate together: the gains from the small
+  // steps (b1 at b1_at_v, b2 at b2_at_v), the slew rate from the large
+  // step, each through the other, four rounds
   function automatic void solve_gains();
+    real sr1;
+    sr1 = slew1_v_per_us;
     g1 = b1;
     g2 = b2;
-    g1 = solve_gain(1, b1, b1_at_v);
-    g2 = solve_gain(2, b2, b2_at_v);
+    terms();
+    for (int round = 0; round < 4; round++) begin
+      g1 = solve_gain(1, b1, b1_at_v);
+      g2 = solve_gain(2, b2, b2_at_v);
+      terms();
+      slew1_v_per_us = solve_slew(sr1);
+    end
     terms();
     left1_now = 0.0;
     left2_now = 0.0;
     $display("g1 = %.12g", g1);
     $display("g2 = %.12g", g2);
+    $display("slew1_solved = %.9g", slew1_v_per_us);
+    if (solve_note != "") $display("slew1 not solved: %s", solve_note);
   endfunction
 
   // section k of an OTA, one step: f[n+1] = a f[n] + g w[n]. The eight
@@ -307,15 +368,17 @@ module es_model (
   // ---------------------------------------------------------------------------
 
   real v = 1.0;
-  real e1, e2, x2_next;
+  real e1, e2, x2_next, x1_read;
   // the charge states: x1 and x2 less what p1 left of their last steps
   real s1 = 0.0, s2 = 0.0;
 
   // Decision at the end of p1 (clk falling), integration in p2
   always @(negedge clk) begin
 
-    // summer and comparator, with memory of the last decision
-    y = u + a1 * x1 + a2 * x2 + ktc_sum_v * `NORMAL(seed_ktc_sum);
+    // summer and comparator, with memory of the last decision; x1 as p1
+    // shows it with this sample on Cs1's bottom plates
+    x1_read = x1 + readout1 * u;
+    y = u + a1 * x1_read + a2 * x2 + ktc_sum_v * `NORMAL(seed_ktc_sum);
     v = (y - cmp_offset > -cmp_hyst * v) ? 1.0 : -1.0;
     bs <= (v > 0.0);
 
@@ -330,7 +393,7 @@ module es_model (
       s2 = x2;
     end else begin
       // es_int2 takes x1 as p1 left it; each phase starts from its charge
-      x2_next = int2_next(x1, s2, u, v, e2);
+      x2_next = int2_next(x1_read, s2, u, v, e2);
       s2      = x2_next - left2_now;
       x1      = int1_next(s1, x2, u, v, e1);
       s1      = x1 - left1_now;

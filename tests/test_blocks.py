@@ -474,3 +474,86 @@ def test_transfer_command_figures_and_a_missing_pulse(tmp_path, capsys):
     assert float(figures["left_mv"]) == pytest.approx(0, abs=1e-6)
     # the held cycle has no whole phase pulse
     assert main(arguments + ["--count", "3"]) == 1
+
+
+def test_readout_gain_known_coupling_and_sign():
+    from measure.blocks import readout_gain
+    # alternating steps -0.2 and +0.19 V (drift -5 mV a cycle); the last step,
+    # a falling one, lands 0.4 V of input later and reads 0.45 mV lower
+    steps = [-0.2, 0.19, -0.2, 0.19, -0.2, 0.19, -0.2 - 0.45e-3]
+    samples = np.concatenate([[0.0], np.cumsum(steps)])
+    assert readout_gain(samples, True, 0.4) == pytest.approx(-1.125e-3, rel=1e-9)
+    # the same record read with the input's sign swapped gives the other sign
+    assert readout_gain(samples, True, -0.4) == pytest.approx(1.125e-3, rel=1e-9)
+    # a record whose first step is positive: the last step is a rising one
+    rising = np.concatenate([[0.0], np.cumsum([0.19, -0.2, 0.19, -0.2, 0.19 + 0.3e-3])])
+    assert readout_gain(rising, False, 0.4) == pytest.approx(0.75e-3, rel=1e-9)
+    with pytest.raises(MeasureError):
+        readout_gain(samples, True, 0.0)
+    with pytest.raises(MeasureError):
+        readout_gain(samples[:3], True, 0.4)
+
+
+def test_integrator_command_readout(tmp_path, capsys):
+    from measure.blocks import main
+    # nine alternating steps in the window (ten samples), then a rising one
+    # 0.3 mV over the others into the sample after it
+    steps = [(-0.2 if k % 2 == 0 else 0.2) for k in range(10)]
+    steps[9] = 0.2 + 0.3e-3
+    path = integrator_record(tmp_path, steps)
+    arguments = ["integrator", path, "--period", str(PERIOD), "--first", "0", "--count", "10",
+                 "--phase", "0.5", "--alternate", "0.2", "--readout", "0.4"]
+    assert main(arguments) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(found["readout_mv_per_v"]) == pytest.approx(0.75, rel=1e-4)
+    # x1 at that decision: five -0.2 and five +0.2 steps, the last 0.3 mV over
+    assert float(found["large_from_mv"]) == pytest.approx(0.3, abs=1e-6)
+    assert float(found["step_neg_mv"]) == pytest.approx(-200, abs=1e-6)
+    # a readout asked of held steps fails
+    assert main(["integrator", path, "--period", str(PERIOD), "--first", "0", "--count", "10",
+                 "--phase", "0.5", "--readout", "0.4"]) == 1
+
+
+def test_driven_steps_means_by_the_sign_of_x1():
+    from measure.blocks import driven_steps
+    # x1 alternates +0.1, -0.09 V; x2 moves by x1 + 0.1 mV a cycle
+    x1 = np.array([0.1, -0.09, 0.1, -0.09, 0.1, -0.09, 0.1])
+    x2 = np.concatenate([[0.0], np.cumsum(x1[:-1] + 1e-4)])
+    x1_pos, x2_pos, step_pos, x1_neg, x2_neg, step_neg = driven_steps(x1, x2)
+    assert (x1_pos, x1_neg) == (pytest.approx(0.1), pytest.approx(-0.09))
+    assert step_pos == pytest.approx(0.1001, abs=1e-12)
+    assert step_neg == pytest.approx(-0.0899, abs=1e-12)
+    # x2 before the steps taken at positive x1 (0, 0.0102, 0.0204) and at negative
+    assert x2_pos == pytest.approx(0.0102, abs=1e-12)
+    assert x2_neg == pytest.approx(0.1001 + 0.0102, abs=1e-12)
+    # the opposite order: the first step's x1 negative
+    found = driven_steps(-x1, -x2)
+    assert found[0] == pytest.approx(0.09) and found[2] == pytest.approx(0.0899, abs=1e-12)
+    assert found[3] == pytest.approx(-0.1) and found[5] == pytest.approx(-0.1001, abs=1e-12)
+    with pytest.raises(MeasureError):
+        driven_steps(np.abs(x1), x2)
+    with pytest.raises(MeasureError):
+        driven_steps(x1[:4], x2[:4])
+    with pytest.raises(MeasureError):
+        driven_steps(x1, x2[:-1])
+
+
+def test_driven_command_reads_both_states(tmp_path, capsys):
+    from measure.blocks import main
+    x1_steps = [0.1 if k == 0 else (-0.2 if k % 2 else 0.2) for k in range(9)]
+    time, x1 = staircase(x1_steps)
+    x2_steps = [0.0] + [value + 1e-4 for value in np.cumsum(x1_steps)[:-1]]
+    _, x2 = staircase(x2_steps)
+    path = tmp_path / "driven.txt"
+    np.savetxt(path, np.column_stack([time, x1, time, x2]))
+    assert main(["driven", str(path), "--period", str(PERIOD), "--first", "1", "--count", "8",
+                 "--phase", "0.5"]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(found["x1_pos_mv"]) == pytest.approx(100, abs=1e-6)
+    assert float(found["x1_neg_mv"]) == pytest.approx(-100, abs=1e-6)
+    assert float(found["step_pos_mv"]) == pytest.approx(100.1, abs=1e-6)
+    assert float(found["step_neg_mv"]) == pytest.approx(-99.9, abs=1e-6)
+    # a record with one state only fails
+    np.savetxt(path, np.column_stack([time, x1]))
+    assert main(["driven", str(path), "--period", str(PERIOD), "--first", "1", "--count", "8",
+                 "--phase", "0.5"]) == 1

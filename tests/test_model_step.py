@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 # Through model/tb_es_step.sv: one line of states in, the model's x1 and x2
 # after the integrating phase out. Known answers from the step's equations.
+# A line of four (x1 x2 u v) is a step whose decision before was in reset
+# and whose next p1 samples the same u.
 
 import math
 import re
@@ -27,6 +29,8 @@ def stepper(tmp_path_factory):
                     str(ROOT / "model" / "tb_es_step.sv")], check=True, capture_output=True)
 
     def run(states, **params):
+        states = [tuple(line) + (line[2], line[0], line[1], line[2], 0) if len(line) == 4 else line
+                  for line in states]
         states_file = folder / "states.txt"
         out_file = folder / "out.txt"
         states_file.write_text("".join(" ".join(f"{value:.12g}" for value in line) + "\n"
@@ -37,8 +41,12 @@ def stepper(tmp_path_factory):
                                 capture_output=True, text=True, timeout=60)
         assert result.returncode == 0, result.stdout + result.stderr
         rows = [tuple(map(float, line.split())) for line in out_file.read_text().splitlines()]
-        shown = dict(re.findall(r"^(g[12]) = (\S+)$", result.stdout, re.M))
-        return rows, {key: float(value) for key, value in shown.items()}
+        shown = {key: float(value) for key, value in
+                 re.findall(r"^(g[12]|slew1_solved) = (\S+)$", result.stdout, re.M)}
+        note = re.search(r"^slew1 not solved: (.*)$", result.stdout, re.M)
+        if note:
+            shown["note"] = note.group(1)
+        return rows, shown
     return run
 
 
@@ -133,3 +141,68 @@ def test_finite_gain_pole_with_the_noise_gain(stepper):
     params = {"gain1_db": 40, "gain2_db": 200, "noise_gain1": 1.5}
     rows, _ = stepper([(0.2, 0.0, VREF, 1)], **params)
     assert rows[0][0] == pytest.approx(0.2 * (1 + (1.5 - 1 / 3) / 100) / 1.015, abs=1e-9)
+
+
+def test_readout_of_the_sampled_input(stepper):
+    # x1 is read 1.2 mV a volt of the sampled u off its charge state: the
+    # state is the read x1 less readout1 u, and the next read adds readout1
+    # times the next u. es_int2 takes x1 as read
+    params = {**IDEAL, "readout1": -1.2e-3}
+    rows, _ = stepper([(0.1, -0.2, 0.5, 1, -0.3, 0.1, -0.2, 0.5, 0),
+                       (0.1, -0.2, -0.3, 1, 0.5, 0.1, -0.2, -0.3, 0)], **params)
+    for row, u, u_next in zip(rows, (0.5, -0.3), (-0.3, 0.5)):
+        assert row[0] == pytest.approx(0.1 + 1.2e-3 * u + (u - VREF) / 3 - 1.2e-3 * u_next,
+                                       abs=1e-9)
+        assert row[1] == pytest.approx(-0.2 + 0.1, abs=1e-9)
+    # the sign: u falling by 0.8 V into the next p1 (the first line) raises
+    # the read x1 by 0.96 mV, rising (the second) lowers it as much
+    assert rows[0][0] - rows[1][0] == pytest.approx(0.8 / 3 + 2 * 1.2e-3 * 0.8, abs=1e-9)
+
+
+def test_what_p1_left_of_the_last_step_is_not_state(stepper):
+    # the decision before read x1 0.2 V lower and x2 0.1 V higher: with left1
+    # 0.01 and left2 -0.02, the states are the reads less 2 mV and plus 2 mV;
+    # out of reset (running 0) the reads are the states
+    params = {**IDEAL, "left1": 0.01, "left2": -0.02}
+    rows, _ = stepper([(0.05, 0.1, 0.0, 1, 0.0, -0.15, 0.2, 0.0, 1),
+                       (0.05, 0.1, 0.0, 1, 0.0, -0.15, 0.2, 0.0, 0)], **params)
+    travel1, travel2 = -VREF / 3, 0.05
+    assert rows[0][0] == pytest.approx(0.05 - 0.002 + 1.01 * travel1, abs=1e-9)
+    assert rows[0][1] == pytest.approx(0.1 - 0.002 + 0.98 * travel2, abs=1e-9)
+    assert rows[1][0] == pytest.approx(0.05 + 1.01 * travel1, abs=1e-9)
+    assert rows[1][1] == pytest.approx(0.1 + 0.98 * travel2, abs=1e-9)
+
+
+def test_garbled_state_lines_fail(stepper):
+    with pytest.raises(AssertionError):
+        stepper([(0.0, 0.0, 0.0, 1, 0.0, 0.0, 0.0, 0.0)], **IDEAL)
+    with pytest.raises(AssertionError):
+        stepper([(0.0, 0.0, 0.0, 1, 0.0, 0.0, 0.0, 0.0, 0.5)], **IDEAL)
+
+
+SLEWED = {**IDEAL, "tau1_ns": 3, "window1_ns": 30, "slew1_v_per_us": 20, "kick1": 1.2,
+          "noise_gain1": 1.5}
+
+
+def test_slew_rate_solved_so_the_large_step_comes_back(stepper):
+    # the model's own large step at 20 V/us; a measured step 0.2 mV short of
+    # it asks for a lower rate, 0.2 mV over for a higher one
+    rows, _ = stepper([(-0.19, 0.0, 0.4, -1)], **SLEWED)
+    own = rows[0][0] + 0.19
+    for miss, lower in ((-0.2e-3, True), (0.2e-3, False)):
+        params = {**SLEWED, "large1_step": own + miss, "large1_q": 1.0, "large1_x1": -0.19}
+        rows, shown = stepper([(-0.19, 0.0, 0.4, -1)], **params)
+        assert rows[0][0] + 0.19 == pytest.approx(own + miss, abs=1e-9)
+        assert (shown["slew1_solved"] < 20) == lower
+        assert shown["slew1_solved"] != pytest.approx(20, rel=1e-3)
+    # no large step given: the rate as given
+    _, shown = stepper([(-0.19, 0.0, 0.4, -1)], **SLEWED)
+    assert shown["slew1_solved"] == pytest.approx(20, rel=1e-12)
+
+
+def test_a_large_step_out_of_reach_keeps_the_given_rate(stepper):
+    # a step larger than the charge could make at any rate
+    params = {**SLEWED, "large1_step": 0.5, "large1_q": 1.0, "large1_x1": 0.0}
+    rows, shown = stepper([(0.0, 0.0, 0.4, -1)], **params)
+    assert shown["slew1_solved"] == pytest.approx(20, rel=1e-12)
+    assert shown["note"] == "the large step lies outside the model's reach"

@@ -24,12 +24,17 @@ def test_loop_coefficients_from_the_measured_steps(tmp_path):
     assert values["b1"] == pytest.approx(0.2006 / 0.6, rel=1e-12)
     assert values["b1_at_v"] == pytest.approx(0.6, rel=1e-12)
     assert values["int1_step_ratio"] == pytest.approx(0.2006 / 0.6 * 3, rel=1e-12)
-    # es_int2's step over its input, not the input over the step
-    assert values["b2"] == pytest.approx(299.3 / 300, rel=1e-12)
-    assert values["b2_at_v"] == pytest.approx(0.3, rel=1e-12)
+    # es_int2's gain with x1 from OTA1: the difference of its steps less
+    # OTA2's leak on x2 over the difference of x1 (the figures are built with
+    # b2 0.998 and vos2 +0.1 mV; without the leak b2 reads 2.3e-4 high), at
+    # half that difference; the ideal-driven large step beside it
+    assert values["b2"] == pytest.approx(0.998, rel=1e-9)
+    assert values["b2_at_v"] == pytest.approx(0.10005, rel=1e-12)
+    assert values["int2_large_step_ratio"] == pytest.approx(299.3 / 300, rel=1e-12)
     # the offsets referred through the measured coefficients
     assert values["vos1"] == pytest.approx(-0.4e-3 / (0.2006 / 0.6), rel=1e-12)
-    assert values["vos2"] == pytest.approx(0.002e-3 / (299.3 / 300), rel=1e-12)
+    assert values["vos2"] == pytest.approx(0.1e-3, rel=1e-6)
+    assert values["vos2_ideal_source"] == pytest.approx(0.002e-3 / 0.998, rel=1e-9)
 
 
 def test_phase_terms_come_from_the_step_records(tmp_path):
@@ -48,11 +53,22 @@ def test_phase_terms_come_from_the_step_records(tmp_path):
     # what p1 left over the held step (mV over mV), not its inverse
     assert values["left1"] == pytest.approx(0.031 / 333.9, rel=1e-12)
     assert values["left2"] == pytest.approx(0.0008 / 299.3, rel=1e-12)
+    # the readout in V/V from mV/V, its sign kept
+    assert values["readout1"] == pytest.approx(-1.13e-3, rel=1e-12)
+    # the large step for the slew solve: es_int1's held step with the charge
+    # of u_step on a dn cycle (u + vref), from x1 less the readout of u_step
+    # and less p1's remainder of the -201 mV step into it
+    assert values["large1_step"] == pytest.approx(0.3339, rel=1e-12)
+    assert values["large1_q"] == pytest.approx(1.0, rel=1e-12)
+    assert values["large1_x1"] == pytest.approx(-0.19 + 1.13e-3 * 0.4 + 0.031 / 333.9 * 0.201,
+                                                rel=1e-12)
     assert "t_int_ns" not in values
 
 
 @pytest.mark.parametrize("missing", ["int1_kick", "int2_noise_gain", "int1_left_mv",
-                                     "int2_input_mv", "int2_tail_tau_ns"])
+                                     "int2_input_mv", "int2_tail_tau_ns",
+                                     "int1_readout_mv_per_v", "int2_driven_step_neg_mv",
+                                     "int2_driven_x2_pos_mv", "int1_large_from_mv"])
 def test_a_missing_step_figure_fails(tmp_path, missing):
     figures = {key: value for key, value in FIGURES.items() if key != missing}
     result, values = params(tmp_path, figures)
@@ -83,3 +99,9 @@ def test_every_step_term_is_an_es_model_parameter(tmp_path):
     # the old fixed phase time is gone; the step ratio is printed, not read
     assert known["t_int_ns"] == "0"
     assert known["int1_step_ratio"] == "0"
+
+
+def test_driven_steps_must_straddle_zero(tmp_path):
+    result, _ = params(tmp_path, {**FIGURES, "int2_driven_x1_neg_mv": 0.5})
+    assert result.returncode != 0
+    assert "do not straddle zero" in result.stderr

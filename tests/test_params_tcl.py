@@ -18,6 +18,7 @@ FIGURES = {
     "cs1_ff": 2000.0, "cf1_ff": 6000.0, "cs2_ff": 400.0, "cf2_ff": 400.0,
     "sum_u_ff": 150.0, "sum_x1_ff": 550.0, "sum_x2_ff": 200.0,
     "int1_step_pos_mv": 200.2, "int1_step_neg_mv": -201.0, "int1_release_mv": 1.6,
+    "int1_readout_mv_per_v": -1.13, "int1_large_from_mv": -190.0, "int1_input_mv": 400.0,
     "ota1_gain_db": 74.0, "ota2_gain_db": 66.8, "int1_drift_mv": -0.37, "int2_drift_mv": 0.0004,
     "tau1_ns": 2.95, "tau2_ns": 4.15, "slew1_v_per_us": 59.0, "slew2_v_per_us": 55.6,
     "cmp_offset_mv": -2.5, "cmp_hysteresis_mv": 0.1,
@@ -27,6 +28,11 @@ FIGURES = {
     "int2_noise_gain": 2.826, "int2_kick": 0.21, "int2_window_ns": 34.21,
     "int2_tail_tau_ns": 3.51, "int2_held_step_mv": 299.3, "int2_left_mv": 0.0008,
     "int2_input_mv": 300.0,
+    # int2_driven.sp: b2 0.998, vos2 +0.1 mV, OTA2's leak from 66.8 dB and
+    # noise gain 2.826 with Cs2 = Cf2 (the steps follow from these)
+    "int2_driven_x1_pos_mv": 100.2, "int2_driven_x2_pos_mv": -99.9,
+    "int2_driven_step_pos_mv": 100.1450042018, "int2_driven_x1_neg_mv": -99.9,
+    "int2_driven_x2_neg_mv": 0.3, "int2_driven_step_neg_mv": -99.6005369496,
 }
 
 

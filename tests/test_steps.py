@@ -439,3 +439,28 @@ def test_a_plan_that_cannot_visit_every_cell_fails():
         steps.plan(VREF, max_segments=2)
     with pytest.raises(MeasureError):
         steps.plan(-0.6)
+
+
+def test_states_file_carries_the_next_u_and_the_decision_before(planned, tmp_path):
+    plan = plan_arrays(planned[0])
+    x1, x2 = ideal_states(plan)
+    found = steps.judged_steps(plan, x1, x2)
+    path = tmp_path / "states.txt"
+    steps.write_states(path, found)
+    table = np.loadtxt(path, ndmin=2)
+    assert table.shape == (len(found["cycle"]), 9)
+    n = found["cycle"]
+    assert np.allclose(table[:, 0], x1[n]) and np.allclose(table[:, 1], x2[n])
+    assert np.allclose(table[:, 2], plan["u"][n]) and np.allclose(table[:, 3], plan["v"][n])
+    # the next cycle's u, not the last one's, and the other way round
+    assert np.allclose(table[:, 4], plan["u"][n + 1])
+    assert np.allclose(table[:, 7], plan["u"][n - 1])
+    assert np.allclose(table[:, 5], x1[n - 1]) and np.allclose(table[:, 6], x2[n - 1])
+    # the plan judges no step just after a release: every decision before a
+    # judged step is running; one put in reset reads 0 there alone
+    assert np.all(table[:, 8] == 1)
+    held = {**plan, "reset": plan["reset"].copy()}
+    held["reset"][n[5] - 1] = True
+    steps.write_states(path, steps.judged_steps(held, x1, x2))
+    table = np.loadtxt(path, ndmin=2)
+    assert list(np.nonzero(table[:, 8] == 0)[0]) == [5]

@@ -115,9 +115,12 @@ N 670 -230 700 -230 {lab=vss}
 C {devices/lab_pin.sym} 700 -230 2 0 {name=l16 sig_type=std_logic lab=vss}
 
 T {current sinks} 780 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5 L=2 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 950 0 0 0 {name=M6 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {10 uA each} 860 40 0 0 0.2 0.2 {}
+T {ib1 11.25 uA: OTA1's slew for
+ss_cold's largest steps (12.5 uA
+costs ff_hot's gain at full swing);
+ib2 10 uA} 860 40 0 0 0.2 0.2 {}
 N 820 -100 820 -30 {lab=ib1}
 N 970 -100 970 -30 {lab=ib2}
 N 780 0 750 0 {lab=vn}

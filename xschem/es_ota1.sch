@@ -11,7 +11,8 @@ T {ports} -300 -1000 0 0 0.3 0.3 {}
 T {cascode bias and CMFB replica from ib} 0 -1080 0 0 0.3 0.3 {}
 T {folded cascode core} 1400 -1080 0 0 0.3 0.3 {}
 T {switched-capacitor common-mode feedback} 2600 -1080 0 0 0.3 0.3 {}
-T {units: W 7.5, L 1, 10 uA} 0 -1030 0 0 0.2 0.2 {}
+T {units: W 7.5, L 1, 10 uA; currents below for ib = 10 uA
+(es_bias gives 11.25 uA: each times 1.125, tail 202.5 uA)} 0 -1030 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -900 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -860 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -820 0 0 {name=p3 lab=outp}

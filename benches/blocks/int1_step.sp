@@ -2,12 +2,14 @@
 * ------------------------------------------------------------------------------
 * int1_step.sp   es_int1w steps, drift, slew, settling and p1 recovery
 * ------------------------------------------------------------------------------
-* The including script sets rst_cycles, run_cycles and hold_cycles. rst_n
+* The including script sets rst_cycles, run_cycles, hold_cycles and u_step. rst_n
 * rises a quarter period into p1 of cycle rst_cycles; the DAC gates then
 * alternate dp, dn from that cycle on with the input at common mode, so x1
 * steps -b vref and +b vref in turn. The last cycle is a dn cycle whose input
-* sample is 0.4 V: Cs1 carries u - v vref = 1.0 V, the largest charge of the
-* integrating phase. clk then stays high for hold_cycles periods: p1 goes on
+* sample is u_step (0.4 V): Cs1 carries u - v vref = 1.0 V, the largest charge
+* of the integrating phase, and x1 at that cycle's decision also shows how far
+* the sampled input moves x1 in p1 (the bottom plates' coupling to the summing
+* nodes). clk then stays high for hold_cycles periods: p1 goes on
 * past its end, and x1 after the decision instant shows what OTA1, loaded by
 * Cs2 and the summer's x1 branch, had not yet recovered there. The record
 * holds the summing nodes too: in p2 their difference and x1 keep the charge
@@ -23,7 +25,6 @@
 * clk stays high from t_hold, two edges into the last cycle, to the end
 .param t_hold    = '(rst_cycles + run_cycles) * period + 2 * edge'
 .param t_stop    = '(rst_cycles + run_cycles + hold_cycles) * period'
-.param u_step    = 0.4
 
 * ------------------------------------------------------------------------------
 * Supplies, references and input: 10 ohm with 100 pF, input 100 ohm a side

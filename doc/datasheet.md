@@ -53,8 +53,8 @@ SystemVerilog (rtl/es_count.sv).
 
 | cell | kind | contents |
 |---|---|---|
-| es_bias | leaf | constant-gm reference on res_high_po with start-up; 10 uA sinks ib1 and ib2; vcmi from a replica of OTA1's pair and tail, with a follower and 11 pF of decoupling |
-| es_ota1 | leaf | folded cascode, pfet_01v8_lvt pair (288/1) with its n-well on the common source, tail 180 uA, long-channel sinks (240/10) and tops (462/4) for flicker noise, switched-capacitor common-mode feedback with a start-up path |
+| es_bias | leaf | constant-gm reference on res_high_po with start-up; sinks ib1 11.25 uA (OTA1) and ib2 10 uA (OTA2); vcmi from a replica of OTA1's pair and tail, with a follower and 11 pF of decoupling |
+| es_ota1 | leaf | folded cascode, pfet_01v8_lvt pair (288/1) with its n-well on the common source, tail 202.5 uA (18 units of ib1), long-channel sinks (240/10) and tops (462/4) for flicker noise, switched-capacitor common-mode feedback with a start-up path |
 | es_ota2 | leaf | the same topology at 50 uA of tail |
 | es_sc1 | leaf | Cs1 = 4 and Cf1 = 12 units of 490 fF a side; lvt transmission gates 30/0.15 and 40/0.35; DAC gating; reset switches |
 | es_sc2 | leaf | Cs2 = Cf2 = 4 units of 100 fF a side |
