@@ -43,4 +43,5 @@ less model) over the tables of the sign-off run of a clean clone of d831d19 (`ba
 So a readout term for the sampled input (from a one-step deck that changes u with the DAC held)
 and es_int2's gain and offset with OTA1 driving x1 would take tt to about 60 uV; ss_cold's large
 steps, where OTA1's slew rate falls during the step, need more than the single-rate recovery.
-Neither is built: the rows stay on signoff/pending.
+Both were built next, with es_int1's slew rate solved for its held large step; the three
+attempts and their figures are in doc/notes/model-step-attempts.md.
