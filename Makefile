@@ -102,7 +102,7 @@ model:
 # corner, then es_model with each corner's parameters and with the ideal
 # loop's from -100 dBFS to full scale (benches/levels.tcl, JOBS runs side by
 # side, one thread each); the figures (measure.levels) into OUT/figures.txt
-# and the plot doc/plots/levels.png. 15.2 minutes with JOBS=2 (2026-12-25)
+# and the plot doc/plots/levels.png. 9 minutes with JOBS=8 (2026-12-25)
 .PHONY: levels
 levels: JOBS = 4
 levels: OUT ?= build/levels

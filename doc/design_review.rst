@@ -13,7 +13,7 @@ sign-off (DR21 to DR31). No limit was eased.
 
 The following table gives each finding with its failing case, severity, fix, the run or test that
 covers it, and its result. Unless a row says otherwise, every result comes from the sign-off run
-of a clean clone (`bash .ci/run`, which runs `make test`, on 2026-12-25, commit 8542764), with
+of a clean clone (`bash .ci/run`, which runs `make test`, on 2026-12-25, commit 787f16d), with
 es_ota1 and es_sc1 simulated from their extracted layout (capacitance only, mag/extract.tcl,
 parallel fingers merged) and every other leaf from its xschem netlist with junction areas and
 wire estimates.
@@ -33,7 +33,7 @@ wire estimates.
      - serious
      - pfet_01v8_lvt pair, n-well on its source; vcmi from a replica in es_bias
      - ota1_ac prints tail_vsd beside gain_db
-     - tail_vsd 0.70, 0.49, 0.94 V (tt, ss_cold, ff_hot) beside gain_db 74.0, 74.2, 68.8 dB
+     - tail_vsd 0.69, 0.48, 0.92 V (tt, ss_cold, ff_hot) beside gain_db 73.7, 74.5, 65.3 dB
    * - DR2
      - standard-Vt transmission gates have a dead band at 0.9 V at ss_cold
      - serious
@@ -45,29 +45,30 @@ wire estimates.
      - serious
      - OTA1 at 450 uA; DAC gated by p2d AND the comparator's own held decision
      - the model bench's OTA1 slew and settling (block simulation of es_int1 at each corner)
-     - OTA1 recovers from the kick at p2's rise at 59.0, 37.6 and 87.5 V/us (tt, ss_cold,
-       ff_hot), with a closed-loop time constant of 2.95, 3.35 and 2.50 ns; its largest step
-       (337 mV at tt) is within 67 uV, 5.6 mV and 16 uV of its end value 2 ns before p2 falls;
-       model SNDR 90.1, 90.8 and 89.1 dB. With fault 1 OTA1 recovers at 6.8, 3.3 and 11.9 V/us
-       and the model reads 41.0, 16.7 and 55.2 dB (doc/notes/model-slew-kick.md,
-       doc/notes/model-starved-ota-no-value.md)
+     - OTA1 (ib1 11.25 uA since DR27's map, 450 uA planned at 10 uA) recovers from the kick at
+       p2's rise at 66.7, 42.7 and 95.5 V/us (tt, ss_cold, ff_hot; es_model solves 40.5 V/us at
+       ss_cold for the held large step), with a step tail time constant of 2.85, 2.93 and 2.50
+       ns; its largest step (334 mV) is within 108 uV, 564 uV and 5 uV of its end value 2 ns
+       before p2 falls; model SNDR 89.9, 91.0 and 89.2 dB. With fault 1 the model reads 12.5,
+       -25.1 and 23.8 dB (doc/notes/model-slew-kick.md, doc/notes/model-starved-ota-no-value.md,
+       doc/notes/ota1-slew-ss-cold.md)
    * - DR4
      - OTA benches with static clocks have no operating point
      - serious
      - bench-only DC paths; operating point checked before any figure
      - ota1_ac, ota1_loop, ota1_noise, ota2_loop print outcm_mv and the supply current beside
        their figures
-     - ota1_ac: outcm_mv -2.1, -5.4, +3.3 (tt, ss_cold, ff_hot); OTA1 supply 435, 290, 640 uA, each within 10% of 44.4 times its own reference; every OTA row's figure printed only after these checks. The model bench's own block decks make the same checks but print their figures as found, with a failed check as a note beside the parameters, since the model takes a block as it is (doc/notes/model-starved-ota-no-value.md)
+     - ota1_ac: outcm_mv -0.7, -4.5, +5.4 (tt, ss_cold, ff_hot); OTA1 supply 502, 337, 734 uA, each within 10% of 44.4 times its own reference (11.2, 7.8, 16.0 uA); every OTA row's figure printed only after these checks. The model bench's own block decks make the same checks but print their figures as found, with a failed check as a note beside the parameters, since the model takes a block as it is (doc/notes/model-starved-ota-no-value.md)
    * - DR5
      - the noise budget left out OTA1's sampled noise
      - serious
      - 490 fF units (Cs1 >= 1.7 pF at cap low); OTA1 noise from .noise
      - the model bench's noise terms, printed with the parameters it uses
      - per sample at the input, tt (ss_cold, ff_hot): kT/C of Cs1 92 (76, 107) uV, OTA1's
-       sampled white noise 88 (76, 97) uV, an estimate from 11.1 nV/sqrt(Hz) through a 63 MHz
-       closed-loop noise bandwidth; OTA1 flicker 4.4 (4.2, 4.5) uV in band from sections
+       sampled white noise 87 (75, 96) uV, an estimate from 10.4 nV/sqrt(Hz) through a 70 MHz
+       closed-loop noise bandwidth; OTA1 flicker 4.4 (4.1, 4.5) uV in band from sections
        fitted to .noise. In band these give about 9.5 uV with quantization at tt, and the
-       model's SNDR is 90.1, 90.8 and 89.1 dB, over the 86 dB goal at every corner
+       model's SNDR is 89.9, 91.0 and 89.2 dB, over the 86 dB goal at every corner
    * - DR6
      - a reset that shorts Cf1 turns the lvt pair off and loses charge
      - serious
@@ -75,8 +76,8 @@ wire estimates.
      - density prints OTA1's tail Vsd over the first 10 cycles and x1 at cycle 10 beside the
        model's
      - no failing cycle and a ones error of 0 at every corner and input; OTA1's tail Vsd at
-       least 0.66, 0.44 and 0.89 V in the first 10 cycles; x1 at cycle 10 within 3.45, 1.51 and
-       1.52 mV of the model's (tt, ss_cold, ff_hot), with the model carrying the block
+       least 0.65, 0.43 and 0.88 V in the first 10 cycles; x1 at cycle 10 within 3.87, 0.58 and
+       1.10 mV of the model's (tt, ss_cold, ff_hot), with the model carrying the block
        simulations' reset residue and drift (doc/notes/model-reset-residue.md)
    * - DR7
      - a slow decision is erased by the summer reset and races the DAC
@@ -84,7 +85,7 @@ wire estimates.
      - DAC gated by p2d AND the held decision; summer reset rs = p2 AND (dp OR dn OR rst)
      - dr7_decision at y = +1 mV, +10 uV, -10 uV; rows decision_before_dac, no_early_reset,
        no_double_dac
-     - 1 mV decided 4.08, 4.80, 3.61 ns before p2d rises (tt, ss_cold, ff_hot); no summer reset before valid and never dp and dn together, at every corner
+     - 1 mV decided 4.06, 4.80, 3.60 ns before p2d rises (tt, ss_cold, ff_hot); no summer reset before valid and never dp and dn together, at every corner
    * - DR8
      - with es_sc2 dead at a corner, every row still passes (first-order loop)
      - serious
@@ -120,7 +121,7 @@ wire estimates.
        doc/notes/ota1-flicker-noise.md
      - deck ota1_noise (.noise without KLU, input-referred, 1 Hz to 24 kHz, five largest
        contributors printed), project row ota1_noise <= 6 uV, every corner
-     - ota1_noise 4.75, 4.50, 4.84 uV (tt, ss_cold, ff_hot; row <= 6 uV), extracted es_ota1; met on the third complete sizing (rows 5 and 6 of the note)
+     - ota1_noise 4.67, 4.40, 4.78 uV (tt, ss_cold, ff_hot; row <= 6 uV), extracted es_ota1; met on the third complete sizing (rows 5 and 6 of the note)
    * - DR12
      - the comparator decided against y: es_sum's top node floated as p1d fell and its gates'
        channel charge reached the StrongARM
@@ -129,8 +130,8 @@ wire estimates.
        falls after the decision; the summer's dummies removed
      - rows loop_equations and x1_cycle10 (within 5 mV of the model), both at every corner;
        dr7_decision.p1d_after_decision_ns
-     - loop_equations 0 at every corner; x1_cycle10 at most 3.45 mV (tt), 1.51 mV (ss_cold)
-       and 1.52 mV (ff_hot) with the extracted core (384, 18 and 16 mV at tt before es_sc1's
+     - loop_equations 0 at every corner; x1_cycle10 at most 3.87 mV (tt), 0.58 mV (ss_cold)
+       and 1.10 mV (ff_hot) with the extracted core (384, 18 and 16 mV at tt before es_sc1's
        channel was redrawn, doc/notes/layout-sc1-offset.md)
    * - DR13
      - OTA1 gain 62.9 dB at ff_hot and CMFB phase margin 61.9 deg at tt on the schematic leave
@@ -140,7 +141,7 @@ wire estimates.
        differential margin; the larger sink gate area slows the common-mode loop
      - rows ota1_gain, ota1_pm_dm, ota1_pm_cm on the extracted es_ota1; es_int1's int1_ac,
        extracted
-     - extracted es_ota1: ota1_gain 74.0, 74.2, 68.8 dB; ota1_pm_dm 72.2, 68.0, 73.4 deg; ota1_pm_cm 81.7, 80.8, 82.8 deg (tt, ss_cold, ff_hot); es_int1 int1_ac 68.8 dB worst; the differential margin at ss_cold (68.0 deg) is over the row (60) and the aim (65)
+     - extracted es_ota1: ota1_gain 73.7, 74.5, 65.3 dB; ota1_pm_dm 72.2, 68.0, 73.4 deg; ota1_pm_cm 82.9, 81.0, 84.0 deg (tt, ss_cold, ff_hot); es_int1 int1_ac 65.3 dB worst (68.8 dB before ib1 went to 11.25 uA); the differential margin at ss_cold (68.0 deg) is over the row (60) and the aim (65)
    * - DR14
      - the 4096-cycle sine record took 28 minutes on one thread; CI 39 to 44 minutes
      - serious
@@ -202,10 +203,11 @@ wire estimates.
        the main configuration; the main lock lists its longest runs first (power, density,
        testmode); power shortened (DR25); the model bench's comparator one seeded draw
      - CI's wall time and each bench's CPU time, from one clean-clone run (README)
-     - in this run 87 minutes on 8 cores (05:10 to 06:38): the sine bench 58 minutes on one
-       worker beside the main configuration's benches (35 minutes) and faults (53 minutes, fault
-       2's nine density runs two at a time); under 110 minutes, over the aim of build + sine
-       record + 15 minutes (about 75) by the faults' tail; each bench's thread time in the README
+     - in this run 105 minutes on 8 cores (13:39 to 15:24): the sine bench 85 minutes on one
+       worker beside the main configuration's benches (44 minutes) and faults (59 minutes, fault
+       2's nine density runs two at a time); under 110 minutes and within build + sine record +
+       15 minutes (about 102), over the aim of 75 minutes by the faults' tail; each bench's
+       thread time in the README
    * - DR22
      - ngspice's default chgtol (1e-14 C) switches off the error control on femtofarad latch
        nodes: without the decks' time marks a DAC step was lost, and the marks held the
@@ -230,17 +232,27 @@ wire estimates.
      - es_model's step from the one-step decks' figures (doc/notes/model-step-charge.md): the
        state keeps g / noise gain of the output's shortfall at the end of p2 (0.211 and 0.359 at
        tt, not the whole of it), p2's kick and window, a tanh recovery at the slew rate, p1's
-       remainder, b1 and b2 from the measured steps; judged over the drawn integrators' step
+       remainder, b1 and b2 from the measured steps; then the readout of the sampled input on
+       x1 (int1_step.sp), es_int2's gain and offset with OTA1 driving x1 (int2_driven.sp) and
+       es_int1's slew rate solved for int1_step.sp's held large step; es_bias's ib1 from 10 to
+       11.25 uA, since with the solved rate OTA1 recovered ss_cold's largest charges at the edge
+       of its window (doc/notes/ota1-slew-ss-cold.md). Judged over the drawn integrators' step
        map by int1_steps and int2_steps, which never feed it (as DR27 revises)
      - rows sndr, sfdr and sfdr_stretch (model) and the project rows int1_steps_worst and
-       int2_steps_worst (<= 20 uV), every corner
-     - model rows met in this run (SNDR 89.57, 89.14, 89.06 dB, SFDR 99.86, 95.13, 101.97 dB at tt, ss_cold,
-       ff_hot); the step rows missed: int1 1363, 1584, 1511 uV, int2 464, 737, 518 uV (tt, ss_cold, ff_hot), on
-       signoff/pending. A fit of the tt map's differences finds the terms the model lacks: x1 at
-       the decision moves by -1.17 mV per V of the u sampled in that p1 (the drawn es_sc1's
-       bottom-plate couplings to the opposite summing nodes), and es_int2 driven by OTA1 gains
-       0.12% and 113 uV a step; with them the worst at tt would be about 60 uV
-       (doc/notes/bench-steps-plan.md). One attempt
+       int2_steps_worst (<= 20 uV), every corner; three recorded attempts in
+       doc/notes/model-step-attempts.md
+     - model rows met in this run (SNDR 89.85, 91.04, 89.23 dB, SFDR 101.64, 101.88, 101.88 dB
+       at tt, ss_cold, ff_hot); with the slew rate solved and ib1 at 10 uA the model had read
+       79.73 dB at ss_cold. The step rows missed after three attempts: in this run int1 108.1,
+       280.5, 162.3 uV and int2 50.4, 531.3, 296.2 uV (tt, ss_cold, ff_hot), from 1363, 1584,
+       1511 and 464, 737, 518 uV in the first attempt; on signoff/pending with the attempts'
+       best figures. The attempts' terms: x1 at the decision moves by -1.12, -0.99, -1.31 mV
+       per V of the u sampled in that p1; es_int2 driven by OTA1 gains 0.99887 against 0.99759
+       from an ideal source, with 0.113 mV of offset (tt); OTA1's rate solved 40.5 V/us at
+       ss_cold (42.7 measured), while at tt and ff_hot the held step lies beyond the model's
+       reach and the measured rate stays. Left: steps with u near full scale and a small charge
+       (about +52 uV per V of u at tt), es_int2 at |x2| over 0.45 V, and ss_cold's largest
+       charges, where one tanh rate does not follow a rate that falls during the step
    * - DR24
      - doc/crossings.md was stale and held x1_cycle10 misses (10.8 and 15.7 mV) from a tree
        before the model carried drift and reset residue
@@ -255,8 +267,8 @@ wire estimates.
        cycles); power averaged over the counting cycles; the scanned count held to the ones of
        bs at the same edges
      - power's figures (scan_count, ones, power) and its run time
-     - in this run 8.1 minutes on one thread (from its files' times): 1.267 mW, of which the
-       counter 0.011 mW, scanned count 4 equal to the ones of bs; at tt on 28de5f6 alone, 9.1
+     - in this run 10.9 minutes on one thread (from its files' times), beside six other runs:
+       1.392 mW, of which the counter 0.011 mW, scanned count 4 equal to the ones of bs; at tt on 28de5f6 alone, 9.1
        minutes of wall time and 8.4 of CPU
    * - DR26
      - es_int1 is a 953 x 234 um strip: the summing nodes run about 500 um to the array (526
@@ -271,15 +283,20 @@ wire estimates.
        would break its 60 s budget
      - serious
      - the model's step from a few block figures of the one-step decks (int1_step.sp,
-       int2_step.sp: noise gain, kick, window, tail time constant, slew rate, p1's remainder,
-       the measured steps); int1_steps and int2_steps their own benches, once a corner, reading
-       es_model's step through model/tb_es_step.sv; fault 1 not claimed for the map. The map at
-       a reduced bias waits for a low-power mode, which is not built
-     - int1_steps, int2_steps at every corner; the model bench's block time
-     - the maps run at tt, ss_cold and ff_hot in this run (every cell of both maps visited at
-       least twice; about 5 to 7 minutes a bench on one thread); the model's parameters name
-       their decks in model/params.tcl; the model bench's block simulations 42.8 s at tt on a
-       quiet core (2026-12-25, tree of 7044c2b) and up to 59.5 s on a shared machine, under 60 s
+       int2_step.sp, int2_driven.sp: noise gain, kick, window, tail time constant, slew rate,
+       p1's remainder, the readout, the measured and driven steps); int1_steps and int2_steps
+       their own benches, once a corner, reading es_model's step through model/tb_es_step.sv;
+       fault 1 not claimed for the map. The map at a reduced bias waits for a low-power mode,
+       which is not built
+     - int1_steps, int2_steps at every corner; the model bench's block time (blocks_seconds)
+     - the maps run at tt, ss_cold and ff_hot in this run (210 steps a corner; 17.6 minutes of
+       thread time a bench over the three corners); the model's parameters name their decks in
+       model/params.tcl. The block budget is missed since int2_driven.sp: the model bench's
+       block simulations took 85.1, 93.1 and 79.8 s (tt, ss_cold, ff_hot) in this run, and
+       81.8 s at tt alone on one thread beside CI's last runs (2026-12-25, tree of 787f16d:
+       int1_step.sp 23.8 s, int2_driven.sp 23.5 s, the comparator's two decks 18.0 s, int2_step.sp
+       8.6 s, the AC and .noise decks 4.1 s), against 60 s; open. int2_driven.sp's 24 cycles
+       could share int2_step.sp's reset, or its reset be shortened
    * - DR28
      - fault 1 goes blind when es_bias is drawn
      - serious
@@ -301,8 +318,11 @@ wire estimates.
        equations in both. Bypass was kept while the loop check showed no lost step, but it put
        the second harmonic of DR30 into the extracted record, so the sine deck runs without
        it: the whole record took 72.5 minutes beside one other (2026-12-25, tree of 4334f11;
-       bench limit 95 minutes) and the sine bench SINE_MIN minutes in this run. The power deck
-       keeps bypass (its average moved 0.5%, and no step is judged there)
+       bench limit 95 minutes) and 82.8 minutes in this run (the sine bench 85 minutes), beside
+       the main configuration's seven workers, all busy for its first 50 minutes, and with
+       es_bias's ib1 at 11.25 uA since DR23; the 500-cycle timing was not repeated at that
+       bias. 12 minutes are left under the bench's limit. The power deck keeps bypass (its
+       average moved 0.5%, and no step is judged there)
    * - DR30
      - the sine row had 0.6 dB of margin (70.59 dB) and an unexplained loss of about 4 dB
        against the schematic and the ideal loop
@@ -315,8 +335,8 @@ wire estimates.
        without it
      - rows sine, sinad_gap and sine_loop_equations (electrum_sigma_sine, tt); the records of
        doc/notes/sine-second-harmonic.md
-     - met in this run: sinad_db SINE_DB dB (2 dB over the row and more), model_sinad_db
-       SINE_MODEL dB, sinad_gap SINE_GAP dB, loop_errors 0. With bypass the extracted record
+     - met in this run: sinad_db 76.09 dB (6.1 dB over the row, 4.1 dB over the 72 dB aim),
+       model_sinad_db 75.81 dB, sinad_gap 0.28 dB, loop_errors 0. With bypass the extracted record
        read 70.18 dB, es_ota1 alone extracted 73.56 and es_sc1 alone 74.73 dB; without it the
        schematic reads 76.42 dB (tree of 4334f11)
    * - DR31

@@ -24,55 +24,59 @@ crossings outside the locked corners are recorded in doc/crossings.md.
 ## Results
 
 The figures below come from the sign-off run of a clean clone (`bash .ci/run`, which runs
-`make test`, 2026-12-25, commit 8542764, on 8 cores, 87 minutes in all). es_ota1 and
+`make test`, 2026-12-25, commit 787f16d, on 8 cores, 105 minutes in all). es_ota1 and
 es_sc1 are simulated from their drawn layout, extracted by mag/extract.tcl (capacitance only,
 parallel fingers merged); every other leaf from its xschem netlist with junction areas and wire
 estimates. Every deck runs at chgtol 1e-16 with no time marks (design review DR22). Model rows
 come from es_model with its parameters from block simulations at the same corner, made in the
-same run on the same netlists. electrum_sigma and es_int1 ended SIGNOFF PASS with all four faults
-caught; electrum_sigma_sine ended SIGNOFF OPEN: its locked sine row and its loop row are met and
-its project row sinad_gap is missed and listed in signoff/pending, with es_int2, which is not
-built yet.
+same run on the same netlists. electrum_sigma_sine and es_int1 ended SIGNOFF PASS;
+electrum_sigma ended SIGNOFF OPEN with all four faults caught: every locked row is met, and its
+project rows int1_steps_worst and int2_steps_worst are missed and listed in signoff/pending,
+with es_int2, which is not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sndr: model, 0.4 V, 3.797 kHz, Hann, 2^18 points | >= 80 dB | 90.09 dB | 90.74 dB | 88.97 dB | model |
-| sfdr: model, the same tone | >= 80 dB | 103.02 dB | 100.89 dB | 101.77 dB | model |
-| sfdr_stretch: model (printed, gates nothing) | >= 90 dB | 103.02 dB | 100.89 dB | 101.77 dB | model |
-| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles, transistors | >= 70 dB, tt | 70.18 dB | | | sine |
-| sinad_gap (project row): es_model on the same 4096 cycles, 75.19 dB | <= 2 dB, tt | 5.02 dB, missed (pending) | | | sine |
+| sndr: model, 0.4 V, 3.797 kHz, Hann, 2^18 points | >= 80 dB | 89.85 dB | 91.04 dB | 89.23 dB | model |
+| sfdr: model, the same tone | >= 80 dB | 101.64 dB | 101.88 dB | 101.88 dB | model |
+| sfdr_stretch: model (printed, gates nothing) | >= 90 dB | 101.64 dB | 101.88 dB | 101.88 dB | model |
+| sine: SINAD after sinc3/64 and a sine fit, 4096 cycles, transistors | >= 70 dB, tt | 76.09 dB | | | sine |
+| sinad_gap (project row): es_model on the same 4096 cycles, 75.81 dB | <= 2 dB, tt | 0.28 dB | | | sine |
 | sine_loop_equations (project row): cycles of the record off the loop's equations | 0, tt | 0 | | | sine |
 | density: ones error against the model, -0.3, 0, +0.3 V | <= 3 counts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
 | testmode: ones in 256 cycles, 20 mismatch samples, counted by es_count's RTL | 122 to 134 | 126 to 129 | | | testmode |
-| power: es_mod and es_count's kit cells counting an 8-cycle window, transistors | <= 4 mW, tt | 1.267 mW (counter 0.011 mW) | | | power |
-| ota1_gain, extracted | >= 60 dB | 74.0 dB | 74.2 dB | 68.8 dB | ota1_ac |
+| power: es_mod and es_count's kit cells counting an 8-cycle window, transistors | <= 4 mW, tt | 1.392 mW (counter 0.011 mW) | | | power |
+| ota1_gain, extracted | >= 60 dB | 73.7 dB | 74.5 dB | 65.3 dB | ota1_ac |
 | ota1_pm_dm, extracted | >= 60 deg | 72.2 deg | 68.0 deg | 73.4 deg | ota1_loop |
-| ota1_pm_cm, extracted | >= 60 deg | 81.7 deg | 80.8 deg | 82.8 deg | ota1_loop |
+| ota1_pm_cm, extracted | >= 60 deg | 82.9 deg | 81.0 deg | 84.0 deg | ota1_loop |
 | ota2_pm_dm | >= 60 deg | 83.9 deg | 85.7 deg | 83.1 deg | ota2_loop |
 | ota2_pm_cm | >= 60 deg | 73.9 deg | 72.3 deg | 74.8 deg | ota2_loop |
 | startup: settling after 1 us and 20 us ramps | <= 50 us | 18.9 us | 19.2 us | 18.8 us | startup |
-| bias_on: reference current after the ramps | >= 2 uA | 10.1 uA | 6.9 uA | 14.4 uA | startup |
+| bias_on: reference current after the ramps | >= 2 uA | 11.5 uA | 8.0 uA | 16.4 uA | startup |
 | logic_bench: es_count's bench and reset test | 0 checks | 0 | | | rtl |
 | logic_setup, logic_hold: routed es_count, slow and fast, 5% derate | >= 0 ns | 27.655, 0.239 ns | | | flow |
 | logic_route: route and antenna violations | 0 | 0 | | | flow |
-| int1_ac (es_int1 configuration), extracted | >= 60 dB | 74.0 dB | 74.2 dB | 68.8 dB | int1_ac |
+| int1_ac (es_int1 configuration), extracted | >= 60 dB | 73.7 dB | 74.5 dB | 65.3 dB | int1_ac |
 | es_int1 DRC, LVS, fault 3 | 0, match, caught | pass | | | es_int1 |
-| ota1_noise (project row), estimate from .noise, extracted | <= 6 uV | 4.75 uV | 4.50 uV | 4.84 uV | ota1_noise |
+| ota1_noise (project row), estimate from .noise, extracted | <= 6 uV | 4.67 uV | 4.40 uV | 4.78 uV | ota1_noise |
 | loop_equations (project row), -0.3, 0, +0.3 V | 0 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
-| x1_cycle10 (project row), -0.3, 0, +0.3 V | <= 5 mV | 1.58, 3.45, 0.95 mV | 0.88, 0.38, 1.17 mV | 1.74, 0.21, 1.08 mV | density |
+| x1_cycle10 (project row), -0.3, 0, +0.3 V | <= 5 mV | 1.04, 3.87, 0.34 mV | 0.05, 0.58, 0.44 mV | 1.10, 0.24, 0.41 mV | density |
 | tg_ron (project row) | <= 500 ohm | 190 ohm | 393 ohm | 138 ohm | ron_tg |
 | phase_gap (project row) | 1 to 4 ns | 1.98 ns | 2.46 ns | 1.71 ns | clkgen |
 | phase_width, phase_width_p1 (project rows) | >= 34 ns | 36.9, 37.3 ns | 36.2, 36.7 ns | 37.3, 37.6 ns | clkgen |
 | decision_before_dac (project row) | >= 0 ns | 4.06 ns | 4.80 ns | 3.60 ns | dr7_decision |
 | no_early_reset, no_double_dac, rs_outside_p1d (project rows) | 0 flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | dr7_decision |
+| int1_steps_worst (project row): a step of es_int1, extracted, less es_model's from the same state | <= 20 uV | 108.1 uV, missed | 280.5 uV, missed | 162.3 uV, missed | int1_steps |
+| int2_steps_worst (project row): a step of es_int2 less es_model's | <= 20 uV | 50.4 uV, missed | 531.3 uV, missed | 296.2 uV, missed | int2_steps |
 
-The sine record loses about 5 dB against the model and the schematic (75.07 dB, model 77.55 dB,
-`signoff sim signoff/electrum_sigma_sine.toml sine --corner tt --schematic`, tree of e142147)
-with no cycle off the loop's equations: the extracted record carries a second harmonic at -72
-dBc, which appears only with es_ota1 and es_sc1 both extracted (doc/notes/sine-second-harmonic.md).
+The sine record ran without device bypass, whose even-order error in the extracted first
+integrator's steps had cost about 5 dB (doc/notes/sine-second-harmonic.md); the schematic reads
+76.42 dB at the same settings (`signoff sim signoff/electrum_sigma_sine.toml sine --corner tt
+--schematic`, tree of 4334f11). The step rows compare each drawn integrator's steps with es_model's
+over a map of states and charges; they are missed after three recorded attempts and stay on
+signoff/pending with their best figures (doc/notes/model-step-attempts.md).
 
 The faults check caught fault 1 (es_bias's sink for OTA1 at about a tenth of its width: the model
-reads 14.5 to 55.4 dB SNDR over the three corners, the worst at ss_cold, and SFDR 14.6 to 55.4 dB),
+reads -25.1 to 23.8 dB SNDR over the three corners, the worst at ss_cold, and SFDR -19.4 to 24.1 dB),
 fault 2 (dp and dn exchanged at es_int1: density 64 to 128 counts), fault 3 (one Cf1 unit on the
 other side in the layout script, lvs) and fault 4 (the counter's window compare one cycle late,
 rtl: 42 failed checks). The model's spectrum at its worst corner, its NTF, OTA1's Bode plot and
@@ -91,7 +95,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and the drawn core's extraction, then runs the main job: the model bench at the typical corner (block simulations, then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone), which prints SNDR, SFDR and every parameter used, and draws its spectrum and NTF into build/ (74 s at tt on a shared machine, 2026-12-25: 19 s of signoff's own checks of the drawn cells, 42 s of block simulations, 11 s of es_model) |
+| `make` | builds the netlists and the drawn core's extraction, then runs the main job: the model bench at the typical corner (block simulations, then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone), which prints SNDR, SFDR and every parameter used, and draws its spectrum and NTF into build/ (110 s at tt beside two other runs, 2026-12-25, tree of 787f16d: 8 s of signoff's own checks of the drawn cells, 82 s of block simulations, over the architecture's 60 s (design review DR27), 18 s of es_model and its spectrum) |
 | `make test` | the tests of the measurement code and the model, then `signoff run` on every configuration in signoff/ |
 
 Other targets: `make model PARAMS=FILE` runs es_model alone from a parameter file of `name = value`
@@ -100,7 +104,7 @@ model.params of its corner), `make sine` keeps the transistor record of the tone
 minutes on one thread), `make sine_leaf LEAF=es_ota1` (or es_sc1) runs the same record with that
 drawn leaf extracted and the other from its schematic (signoff/trace/), `make levels` runs es_model
 at each corner and on the ideal loop over input levels from -100 dBFS to full scale and draws SNDR
-against level (doc/plots/levels.png; JOBS runs side by side, 15 minutes with JOBS=2), `make rtl` and `make flow` run the counter's bench and its OpenROAD flow, and `make plots`
+against level (doc/plots/levels.png; JOBS runs side by side, 9 minutes with JOBS=8), `make rtl` and `make flow` run the counter's bench and its OpenROAD flow, and `make plots`
 draws the datasheet's plots from the records of the last `make test`. The model bench takes the
 comparator as the kit's mismatch draw at the corner's seed; `make cmp_spread` (CORNER=tt) runs 16
 seeded draws and prints their mean and sigma. `make reversed` extracts es_ota1 and es_sc1 again
@@ -109,27 +113,29 @@ runs density at tt on that extraction (`-D pex=pex_reversed`; JOBS runs side by 
 
 `.ci/run` installs the Python packages in requirements.txt and runs `make test`, which runs the
 three configurations side by side: electrum_sigma_sine on one worker (the sine record), electrum_sigma
-on six and es_int1 on one (JOBS_* in the Makefile). The run above took 87 minutes on 8
-cores: about a minute of build and tests, then the sine record beside the main configuration's
-benches (35 minutes) and faults (53 minutes). The faults, not the sine record,
-set the end: fault 2's nine density runs take about 1.7 times a clean run's time each and ran two at
-a time. The run is under 110 minutes but longer than build + sine record + 15 minutes (about
-75), the budget's aim, by the faults' tail. The following table gives each bench's thread time in that run: each run's wall
+on six and es_int1 on one (JOBS_* in the Makefile). The run above took 105 minutes on 8
+cores: about two minutes of build and tests, then the sine record (85 minutes for its bench) beside
+the main configuration's benches (44 minutes) and faults (59 minutes). The faults, not the sine
+record, set the end: fault 2's nine density runs take about 1.4 times a clean run's time each and
+ran two at a time. The run is within 110 minutes and within build + sine record + 15 minutes
+(about 102), the budget, but over its aim of 75 minutes. The following table gives each bench's thread time in that run: each run's wall
 time on its own thread, from the times of its run folder's files, summed over its runs (no core
 was shared, so it stands for CPU time), and the span from its first run's start to its last's end.
 
 | configuration | bench | runs | thread time | span |
 |---|---|---|---|---|
-| electrum_sigma | testmode (20 mismatch samples) | 20 | 112.0 min | 22.5 min |
-| electrum_sigma | fault 2, dp_dn_exchanged (density) | 9 | 99.5 min | 52.4 min |
-| electrum_sigma | density | 9 | 60.2 min | 13.6 min |
-| electrum_sigma_sine | sine | 1 | 58.1 min | 58.1 min |
-| electrum_sigma | dr7_decision | 3 | 11.5 min | 4.0 min |
-| electrum_sigma | power | 1 | 8.1 min | 8.1 min |
-| electrum_sigma | fault 1, bias_mirror_tenth and its SFDR entry (model) | 6 | 10.4 min | 3.1 min |
-| electrum_sigma | model | 3 | 3.0 min | 1.5 min |
-| electrum_sigma | flow | 1 | 1.7 min | 1.7 min |
-| es_int1 | int1_ac | 3 | 0.7 min | 0.4 min |
+| electrum_sigma | testmode (20 mismatch samples) | 20 | 135.2 min | 26.3 min |
+| electrum_sigma | fault 2, dp_dn_exchanged (density) | 9 | 113.3 min | 59.3 min |
+| electrum_sigma_sine | sine | 1 | 84.6 min | 84.6 min |
+| electrum_sigma | density | 9 | 81.6 min | 17.1 min |
+| electrum_sigma | int1_steps | 3 | 17.6 min | 8.2 min |
+| electrum_sigma | int2_steps | 3 | 17.6 min | 7.5 min |
+| electrum_sigma | dr7_decision | 3 | 15.8 min | 5.7 min |
+| electrum_sigma | power | 1 | 10.9 min | 10.9 min |
+| electrum_sigma | fault 1, bias_mirror_tenth and its SFDR entry (model) | 6 | 16.1 min | 4.8 min |
+| electrum_sigma | model | 3 | 5.4 min | 2.3 min |
+| electrum_sigma | flow | 1 | 1.9 min | 1.9 min |
+| es_int1 | int1_ac | 3 | 1.9 min | 1.0 min |
 | electrum_sigma | clkgen, ota1_loop, ron_tg, ota2_loop, ota1_ac, startup, ota1_noise, rtl, fault 4 | 25 | under 1 min together | |
 
 `make crossings` runs each block's shortest bench at four crossings outside CI. While designing,

@@ -130,7 +130,7 @@ of that time. rst_n must stay low for at least 30 clock cycles with clk running.
 after rst_n rises is the decision at the end of that p1.
 
 The following table gives the phase timing. Figures without a mark come from the sign-off run of a
-clean clone (`bash .ci/run`, 2026-12-25, commit 8542764) with es_ota1 and es_sc1 simulated from
+clean clone (`bash .ci/run`, 2026-12-25, commit 787f16d) with es_ota1 and es_sc1 simulated from
 their extracted layout. Figures marked (s) come from per-bench `signoff sim` runs of each corner (2026-12-23)
 before the drawn core was merged, so they are schematic figures.
 
@@ -239,11 +239,12 @@ The following table gives the counter's results. The flow figures come from
 ## 5. Electrical characteristics
 
 The following table gives the characteristics. Rows without a mark come from the sign-off run of a
-clean clone (`bash .ci/run`, 2026-12-25, commit 8542764) with es_ota1 and es_sc1 simulated from
+clean clone (`bash .ci/run`, 2026-12-25, commit 787f16d) with es_ota1 and es_sc1 simulated from
 their drawn layout (mag/extract.tcl), every deck at chgtol 1e-16 with no time marks. Rows marked
 (s) come from per-bench `signoff sim` runs of each corner (2026-12-23) before the drawn core was
 merged, so they are schematic figures; the tt (s) figures of the four sine-record rows are the schematic record of
-2026-12-25 (`--schematic`, tree of e142147), at the same settings as the sign-off run. Rows named model come
+2026-12-25 (`--schematic`, tree of 4334f11, without device bypass as in the sign-off run, with
+es_model's settled() step and es_bias's ib1 at 10 uA). Rows named model come
 from the model bench of that sign-off run, whose parameters are taken from block simulations at
 the same corner, with es_ota1 and es_sc1 extracted. doc/es_int1.md gives the drawn integrator. The
 corners are those of section 8. No transistor figure includes noise, since ngspice's devices are
@@ -251,22 +252,22 @@ silent in a transient, and the model's noise terms are estimates from .noise and
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 70.18 dB (75.07 dB (s)) | 77.5 dB (s) | 74.4 dB (s) | >= 70 dB at tt |
-| SINAD, model | es_model with the corner's block parameters, the same cycles, reset and post | 75.19 dB (77.55 dB (s)) | | | |
-| SINAD, model less transistors | | 5.02 dB (2.48 dB (s)), missed | | | <= 2 dB at tt (project row) |
+| SINAD, sinc3/64 and sine fit | 0.4 V, 3.797 kHz, 4096 cycles | 76.09 dB (76.42 dB (s)) | 77.5 dB (s) | 74.4 dB (s) | >= 70 dB at tt |
+| SINAD, model | es_model with the corner's block parameters, the same cycles, reset and post | 75.81 dB (77.55 dB (s)) | | | |
+| SINAD, model less transistors | | 0.28 dB (1.13 dB (s)) | | | <= 2 dB at tt (project row) |
 | cycles off the loop's equations | the same 4096-cycle record | 0 (0 (s)) | | | 0 (project row) |
 | ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
 | test-mode ones | tmode, 20 mismatch samples, counted by es_count's RTL | 126 to 129 | | | 122 to 134 |
-| supply power | es_mod and es_count counting an 8-cycle window in test mode, 12.6 MHz | 1.267 mW | | | <= 4 mW |
-| OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 74.0 dB | 74.2 dB | 68.8 dB | >= 60 dB |
-| OTA1 tail Vsd (s) | worst of the three points | 0.70 V | 0.49 V | 0.94 V | >= 0.2 V |
+| supply power | es_mod and es_count counting an 8-cycle window in test mode, 12.6 MHz | 1.392 mW | | | <= 4 mW |
+| OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 73.7 dB | 74.5 dB | 65.3 dB | >= 60 dB |
+| OTA1 tail Vsd | worst of the three points | 0.69 V | 0.48 V | 0.92 V | >= 0.2 V |
 | OTA1 phase margin, differential | worse of p1 and p2 | 72.2 deg | 68.0 deg | 73.4 deg | >= 60 deg |
-| OTA1 phase margin, common mode | worse of p1 and p2 | 81.7 deg | 80.8 deg | 82.8 deg | >= 60 deg |
-| OTA1 input noise, 1 Hz to 24 kHz | p2 load, .noise (an estimate) | 4.75 uV | 4.50 uV | 4.84 uV | <= 6 uV |
+| OTA1 phase margin, common mode | worse of p1 and p2 | 82.9 deg | 81.0 deg | 84.0 deg | >= 60 deg |
+| OTA1 input noise, 1 Hz to 24 kHz | p2 load, .noise (an estimate) | 4.67 uV | 4.40 uV | 4.78 uV | <= 6 uV |
 | OTA2 phase margin, differential | worse of p1 and p2 | 83.9 deg | 85.7 deg | 83.1 deg | >= 60 deg |
 | OTA2 phase margin, common mode | worse of p1 and p2 | 73.9 deg | 72.3 deg | 74.8 deg | >= 60 deg |
-| bias settling | 1 us and 20 us ramps | 18.9 us | 19.1 us | 18.8 us | <= 50 us |
-| bias reference current | after the ramps | 10.1 uA | 6.9 uA | 14.4 uA | >= 2 uA |
+| bias settling | 1 us and 20 us ramps | 18.9 us | 19.2 us | 18.8 us | <= 50 us |
+| bias reference current | after the ramps | 11.5 uA | 8.0 uA | 16.4 uA | >= 2 uA |
 | vcmi (s) | | 0.559 V | 0.504 V | 0.554 V | |
 | es_sc1 gate resistance | 0.55 to 1.25 V | 190 ohm | 393 ohm | 138 ohm | <= 500 ohm |
 | phase gap | with the switch loads | 1.98 ns | 2.46 ns | 1.71 ns | 1 to 4 ns |
@@ -280,22 +281,26 @@ silent in a transient, and the model's noise terms are estimates from .noise and
 | summer reset during p1d | four cases | 0 | 0 | 0 | 0 flags |
 | comparator offset, referred to y (s) | slow ramp | -0.52 mV | -2.02 mV | -0.37 mV | |
 | loop-check failures | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | 0 |
-| x1 at cycle 10 less the model's | -0.3, 0, +0.3 V | 1.58, 3.45, 0.95 mV | 0.88, 0.38, 1.17 mV | 1.74, 0.21, 1.08 mV | <= 5 mV |
-| SNDR, model | 0.4 V, 3.797 kHz, Hann window, 2^18 points, 24 kHz band | 90.1 dB | 90.7 dB | 89.0 dB | >= 80 dB |
-| SFDR, model | the same tone | 103.0 dB | 100.9 dB | 101.8 dB | >= 80 dB (90 dB stretch) |
-| OTA1 slew rate, model | recovery after the kick at p2's rise, es_int1 block simulation | 59.0 V/us | 37.6 V/us | 87.5 V/us | |
-| OTA1 settling time constant, model | p2 closed loop, AC | 2.95 ns | 3.35 ns | 2.50 ns | |
+| x1 at cycle 10 less the model's | -0.3, 0, +0.3 V | 1.04, 3.87, 0.34 mV | 0.05, 0.58, 0.44 mV | 1.10, 0.24, 0.41 mV | <= 5 mV |
+| SNDR, model | 0.4 V, 3.797 kHz, Hann window, 2^18 points, 24 kHz band | 89.9 dB | 91.0 dB | 89.2 dB | >= 80 dB |
+| SFDR, model | the same tone | 101.6 dB | 101.9 dB | 101.9 dB | >= 80 dB (90 dB stretch) |
+| OTA1 slew rate, model | recovery after the kick at p2's rise (int1_step.sp); es_model solves it for int1_step.sp's held large step where that step is within its reach | 66.7 V/us | 42.7 V/us, 40.5 V/us solved | 95.5 V/us | |
+| x1 readout of the sampled input, model | x1 at the decision per V of the u sampled in that p1 (int1_step.sp) | -1.12 mV/V | -0.99 mV/V | -1.31 mV/V | |
+| es_int2 gain and offset with OTA1 driving x1, model | int2_driven.sp, less OTA2's finite-gain leak | 0.99887, 0.113 mV | 1.00092, 0.046 mV | 0.99849, 0.186 mV | |
+| first integrator's step less es_model's | int1_steps: 210 steps, u across full scale, both bits, x1 to +-0.3 V | 108.1 uV | 280.5 uV | 162.3 uV | <= 20 uV (project row), missed |
+| second integrator's step less es_model's | int2_steps: x1 to +-0.3 V, x2 to +-0.5 V | 50.4 uV | 531.3 uV | 296.2 uV | <= 20 uV (project row), missed |
+| OTA1 settling time constant, model | the tail of p2's step (int1_step.sp) | 2.85 ns | 2.93 ns | 2.50 ns | |
 | kT/C noise of Cs1, model | 4kT/Cs1 a sample at the input, the corner's temperature | 92 uV | 76 uV | 107 uV | |
-| OTA1 sampled white noise, model (estimate) | 11.1, 10.3, 11.2 nV/sqrt(Hz) through 63, 54, 76 MHz, a sample | 88 uV | 76 uV | 97 uV | |
+| OTA1 sampled white noise, model (estimate) | 10.4, 9.7, 10.6 nV/sqrt(Hz) through 70, 60, 83 MHz, a sample | 87 uV | 75 uV | 96 uV | |
 | OTA2 sampled white noise, model (estimate) | at es_int2's input, a sample | 173 uV | 149 uV | 191 uV | |
-| flicker noise in band, model (estimate) | OTA1 at the input; OTA2 at es_int2's input, shaped by the first integrator | 4.4, 55.6 uV | 4.2, 52.9 uV | 4.5, 56.6 uV | |
+| flicker noise in band, model (estimate) | OTA1 at the input; OTA2 at es_int2's input, shaped by the first integrator | 4.4, 55.6 uV | 4.1, 52.9 uV | 4.5, 56.6 uV | |
 | counter power share | es_count's synthesized cells, counting, 12.6 MHz | 0.011 mW | | | |
 
-The model reads its worst SNDR, 89.0 dB, at ff_hot, 9.0 dB over the specification's 80 dB. Its
-noise terms at tt add to about 9.5 uV in band (kT/C of Cs1 5.7 uV, OTA1's sampled white noise 5.5
-uV, OTA1's flicker 4.4 uV and quantization 2.8 uV), which sets the 90.1 dB. OTA1's in-band input
+The model reads its worst SNDR, 89.2 dB, at ff_hot, 9.2 dB over the specification's 80 dB. Its
+noise terms at tt add to about 9.5 uV in band (kT/C of Cs1 5.7 uV, OTA1's sampled white noise 5.4
+uV, OTA1's flicker 4.4 uV and quantization 2.8 uV), which sets the 89.9 dB. OTA1's in-band input
 noise by .noise is 4.8 uV at most (the first OTA1's was 29 uV), led by its NMOS sinks and its
-pair. The model's x1 follows the transistors' to within 3.5 mV at cycle 10 once it carries the
+pair. The model's x1 follows the transistors' to within 3.9 mV at cycle 10 once it carries the
 first integrator's reset residue and drift from its block simulation.
 
 ## 6. Power by block
@@ -309,15 +314,18 @@ and their sum is what is left of the total.
 
 | block | budget | measured, tt |
 |---|---|---|
-| OTA1 (es_ota1) | 0.81 mW | 0.78 mW (435 uA) |
+| OTA1 (es_ota1) | 0.81 mW | 0.90 mW (502 uA), over its budget |
 | OTA2 (es_ota2) | 0.27 mW | 0.26 mW (146 uA) |
 | bias, clocks and switches, summer, comparator | 0.38 mW | 0.22 mW together |
-| es_mod | about 1.5 mW | 1.257 mW |
+| es_mod | about 1.5 mW | 1.382 mW |
 | es_count | 0.1 mW | 0.011 mW |
-| es_mod and es_count | | 1.267 mW |
+| es_mod and es_count | | 1.392 mW |
 
 The specification's limit is 4 mW for the modulator and the test logic together, at the typical
-corner.
+corner. OTA1 is 0.09 mW over the architecture's budget for it since es_bias's ib1 went from 10 to
+11.25 uA, which gives OTA1 the slew rate to recover the loop's largest charges at ss_cold
+(doc/notes/ota1-slew-ss-cold.md); es_mod stays 0.12 mW under the architecture's 1.5 mW, and the
+total is about a third of the limit.
 
 ## 7. Plots
 
@@ -325,11 +333,12 @@ The following table lists the datasheet's plots in doc/plots/ and what made each
 
 | plot | what made it |
 |---|---|
-| model_spectrum.png | `make plots` draws the model's spectrum at the worst corner from the model bench's records of `make test`. |
+| model_spectrum.png | `make plots` draws the model's spectrum at the worst corner of the corners that the model bench's records of `make test` hold (its title names them). |
 | ntf.png | `make plots` draws the noise transfer function of the design's coefficients and of the worst corner's block parameters from the same records. |
 | ota1_bode.png | `make plots` draws the Bode plot of es_ota1, extracted, in its integrating load at tt from the ota1_ac record of `make test`. |
 | es_int1_layout.png | `make layout_png`, which `make plots` runs, draws es_int1's layout from build/layout/es_int1.gds. |
 | sine_tt_spectrum.png | `make plots` draws the spectrum of the bitstream of the transistor record of the 0.4 V, 3.797 kHz tone at tt from the sine bench's record of `make test` (`make sine` draws it from a run of its own). |
+| levels.png | `make levels` draws es_model's SNDR against input level at tt, ss_cold and ff_hot and on the ideal loop (section 9). |
 
 The plots of the model, of OTA1 and of the sine record come from the sign-off run of section 5
 (the sine plot by measure.report sine on that run's record).
@@ -358,7 +367,8 @@ The following table gives each bench and what it runs.
 | cmp_spread | no row's bench (`make cmp_spread`): es_sum and es_cmp through their own phases without mismatch for the hysteresis, then the rising ramp of 16 mismatch draws (seeds 1001 to 1016); mean and sigma of their thresholds, referred to y |
 | power | es_mod with es_count as the kit's standard cells (build/synth/es_count.spice) in test mode: right after reset a window of 8 cycles is loaded by scan (8 scan edges, so that counting starts 10 cycles after reset), counted and shifted out, all 16 bits; supply power over the 8 counting cycles, the counter's own share through its own ammeter; the scanned count must equal the ones of bs over the same clock edges |
 | sine | signoff/electrum_sigma_sine.toml, tt only: the model bench's block simulations (without the comparator's mismatch spread), then 4096 cycles of the 0.4 V, 3.797 kHz tone on es_mod (benches/sine.sp) and on es_model with those parameters, the same reset and the tone's phase at each decision; both bit records through the same sinc3 by 64 and three-parameter sine fit (measure.sine: sinad_db, model_sinad_db, sinad_gap_db), and the loop check of the transistor record with the tone (benches/sine.tcl) |
-| model | block simulations at the corner (AC, .noise, slew and drift, the comparator's offset and hysteresis as the kit's mismatch draw at the corner's seed), then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone and the spectrum code: SNDR, SFDR and the parameters used |
+| model | block simulations at the corner (AC, .noise, the one-step decks of es_int1 and es_int2 for the step's figures, slew and drift, es_int2 driven by OTA1, the comparator's offset and hysteresis as the kit's mismatch draw at the corner's seed), then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone and the spectrum code: SNDR, SFDR and the parameters used |
+| int1_steps, int2_steps | once a corner, never feeding the model: the model bench's block simulations, then es_int1w and es_int2 with es_clkgen's phases and their loads (benches/steps.sp) through a planned sequence of inputs and DAC gates that visits every step size the loop takes from starting states across the swing (x1 to +-0.3 V, x2 to +-0.5 V); each step at the decision beside es_model's step from the same state through model/tb_es_step.sv (measure.steps): the worst difference and the table of every step |
 | rtl | es_count's self-checking bench in Icarus against es_model at -0.3, 0 and +0.2 V DC and the 0.4 V, 3.797 kHz tone, and a reset test that fails on any unknown output; no corners |
 | flow | es_count through the stock OpenROAD flow on sky130hd (flow/es_count.tcl): setup and hold slack at the slow and fast corners with a 5% derate, detailed-route and antenna violations; no corners |
 
@@ -367,8 +377,8 @@ sink for OTA1 at about a tenth of its width, and must fail the model's SNDR and,
 entry, its SFDR. Fault 2 exchanges dp and dn at es_int1 and must fail density. Fault 3 wires one
 Cf1 unit to the other side in the layout script and must fail es_int1's lvs. Fault 4 puts the
 counter's window compare one cycle late and must fail rtl. In the sign-off run of section 5 each
-was caught: with fault 1 the model read 41.0, 16.7 and 55.2 dB SNDR (tt, ss_cold, ff_hot) and
-the same SFDR within 0.1 dB, with fault 2 density read 64 to 128 counts, fault 3 failed lvs, and
+was caught: with fault 1 the model read 12.5, -25.1 and 23.8 dB SNDR (tt, ss_cold, ff_hot) and
+15.8, -19.4 and 24.1 dB SFDR, with fault 2 density read 64 to 128 counts, fault 3 failed lvs, and
 fault 4 gave 42 failed checks.
 
 ## 9. Dynamic range
@@ -377,9 +387,10 @@ The following table gives SNDR against input level at each locked corner and for
 The figures are from es_model with its block parameters from the model bench's block simulations
 at each corner (es_bias, es_ota2, es_sc2, es_sum, es_cmp and es_clkgen from their schematics,
 es_ota1 and es_sc1 from their extracted layout), and from the difference equations alone
-(tests/cases/ideal.params) for the ideal loop. They come from one run of `make levels JOBS=5` on
-2026-12-25, tree of d831d19 (es_model's charge-sharing step, as the sign-off run of sections 5
-and 8), about 11 minutes beside the end of that sign-off run: the model bench's block
+(tests/cases/ideal.params) for the ideal loop. They come from one run of `make levels JOBS=8` on
+2026-12-25, tree of 351a14e (es_model's step with the readout of the sampled input, es_int2's
+driven gain and es_int1's solved slew rate; es_bias's ib1 at 11.25 uA), 9 minutes on a quiet
+machine: the model bench's block
 simulations at the three corners, then 112 model runs. Each run is the model bench's: 2^18 + 1024 cycles of the coherent 3.797 kHz tone (bin 79 of
 2^18 at 12.6 MHz), Hann window, 24 kHz band (measure.bitstream), with the tone's amplitude set
 (benches/model.tcl --amplitude). The levels are -100 to -20 dBFS in 10 dB steps, -18 to -6 dBFS
@@ -388,9 +399,9 @@ are measure.levels's; doc/plots/levels.png draws the curves.
 
 | run | peak SNDR | at | trend slope | SNDR = 0 dB at | dynamic range | largest input followed | SNDR there | x2 peak there |
 |---|---|---|---|---|---|---|---|---|
-| tt | 90.08 dB | -3.0 dBFS | 1.020 dB/dB | -92.62 dBFS | 92.6 dB | -1.5 dBFS | 88.64 dB | 0.93 V |
-| ss_cold | 89.86 dB | -3.0 dBFS | 1.016 dB/dB | -94.02 dBFS | 94.0 dB | -2.5 dBFS | 89.28 dB | 0.66 V |
-| ff_hot | 89.56 dB | -2.0 dBFS | 1.005 dB/dB | -92.53 dBFS | 92.5 dB | -1.0 dBFS | 86.86 dB | 1.24 V |
+| tt | 90.32 dB | -2.5 dBFS | 1.018 dB/dB | -92.79 dBFS | 92.8 dB | -1.5 dBFS | 89.28 dB | 0.94 V |
+| ss_cold | 91.28 dB | -3.5 dBFS | 1.010 dB/dB | -94.44 dBFS | 94.4 dB | -2.0 dBFS | 88.33 dB | 0.76 V |
+| ff_hot | 89.69 dB | -2.0 dBFS | 1.003 dB/dB | -92.61 dBFS | 92.6 dB | -1.0 dBFS | 86.78 dB | 1.32 V |
 | ideal loop | 100.73 dB | -4.5 dBFS | 1.043 dB/dB | -102.34 dBFS | 102.3 dB | -2.5 dBFS | 98.89 dB | 0.63 V |
 
 The figures are defined as follows.
@@ -399,21 +410,22 @@ The figures are defined as follows.
   depend on the level and the SNDR rises 1 dB a dB. A fitted slope outside 0.9 to 1.1 fails the
   measurement.
 - Dynamic range: full scale over the level at which the trend reads SNDR = 0 dB. The -100 dBFS
-  points (-7.6, -6.1 and -7.6 dB at tt, ss_cold and ff_hot) lie below 0 dB, so at the corners the
+  points (-7.5, -5.6 and -7.6 dB at tt, ss_cold and ff_hot) lie below 0 dB, so at the corners the
   zero is between measured levels. Taken from the largest input followed instead of full scale,
-  the range is 91.1, 91.5 and 91.5 dB.
+  the range is 91.3, 92.4 and 91.6 dB.
 - Largest input followed: the highest level at which SNDR, and the SNDR of every level below it,
   is within 6 dB of the trend. A 6 dB shortfall is four times the noise of the low-level floor,
   added by the level itself: quantization noise that rises near full scale, distortion, and then
-  the overload, in which the integrator states run away (x2 peaks at 2.2 to 2.4 V at -0.5 dBFS and at 40
-  to 45 V at 0 dBFS in every run, where SNDR is 51.7 to 53.1 dB). The figure is the swept level, so it
+  the overload, in which the integrator states run away (x2 peaks at 2.2 to 2.3 V at -0.5 dBFS and at 40
+  to 45 V at 0 dBFS in every run, where SNDR is 52.3 to 53.2 dB). The figure is the swept level, so it
   is known to the 0.5 dB step. The tone's own amplitude cannot place the overload: es_model's states
   are unbounded, and the bitstream's tone matches the input level within 0.01 dB from -60 dBFS up
   to 0 dBFS.
 
 The ideal loop has no noise but quantization, and quantization noise rises from about -4.5 dBFS,
 so it leaves the trend 6 dB sooner than the corners do, whose noise floor is 8 to 10 dB higher. At
-ss_cold the SNDR falls off sooner than at tt and ff_hot: its SFDR falls from 95.3 dB at -3 dBFS to
-80.6 dB at -1 dBFS, and its SNDR is 78.1 dB at -1 dBFS. At every corner the SNDR is 80 dB or more
-from -12 to -1.5 dBFS. The model does not bound the integrator outputs, and x2's peak at the
-largest input followed (0.63 to 1.24 V differential) is to be held against the swing of es_ota2.
+ss_cold the SNDR falls off sooner than at tt and ff_hot: there OTA1's slew rate is the lowest (solved
+for the held large step of int1_step.sp), its SFDR falls from 102.6 dB at -3.5 dBFS to 83.3 dB at
+-1 dBFS, and its SNDR is 81.1 dB at -1 dBFS. At every corner the SNDR is 80 dB or more from -12 to
+-1 dBFS. The model does not bound the integrator outputs, and x2's peak at the
+largest input followed (0.63 to 1.32 V differential) is to be held against the swing of es_ota2.

@@ -26,7 +26,7 @@ ring; every terminal rises on a metal3 stub to its net's metal2 track.
 |---|---|---|---|---|---|
 | DRC (KLayout deck and Magic) | 0 | | | 0 | `signoff run signoff/es_int1.toml --only drc,lvs` |
 | LVS | match | | | match | the same run |
-| int1_ac.gain_db, OTA1 in situ, extracted | 73.97 | 74.23 | 68.83 | >= 60 dB | sign-off run of a clean clone, 2026-12-23 (`signoff sim signoff/es_int1.toml int1_ac --corner C` while designing) |
+| int1_ac.gain_db, OTA1 in situ, extracted | 73.74 | 74.47 | 65.29 | >= 60 dB | sign-off run of a clean clone of 787f16d, 2026-12-25, with es_bias's ib1 at 11.25 uA (73.97, 74.23, 68.83 dB at 10 uA, 2026-12-23) |
 | wiring between the leaves on sump, sumn, x1p, x1n | 4.8, 6.5, 7.0, 5.4 fF | | | | es_int1's extraction less its leaves' (`signoff extract`), drawing before es_sc1's channel was reordered; 10 fF each in spice/es_int1w.spice |
 | summing-node capacitance in es_int1's extraction, sump / sumn | 526 / 511 fF | | | | `signoff extract signoff/es_int1.toml es_int1`; of which about 280 fF lies between the Cf1 plates' nets, in parallel with Cf1 (4.8%), against 108 fF across Cs1 (5.6%): the first integrator's steps are about 1% large (doc/notes/layout-sc1-offset.md) |
 | area | 222,627 um2 | | | | es_int1.area_um2 |

@@ -52,6 +52,13 @@ the solved model on average. The rows stay on signoff/pending at their best figu
 (tt, attempt 2), 332 (ss_cold, attempt 3), 104.8 uV (ff_hot); int2 49.8 (tt), 246 (ss_cold,
 attempt 3 with es_int2's slew solved, 523 without), 293 uV (ff_hot).
 
+With es_bias's ib1 then raised to 11.25 uA (doc/notes/ota1-slew-ss-cold.md), the sign-off run of
+a clean clone of 787f16d (2026-12-25) read int1 108.1, 280.5 and 162.3 uV and int2 50.4, 531.3
+and 296.2 uV (tt, ss_cold, ff_hot): the faster OTA1 moved the int1 map at tt and ff_hot away
+from the model's single tanh rate, and es_int2 at ss_cold is attempt 2's figure, its slew solve
+having been dropped. The model bench read SNDR 89.85, 91.04 and 89.23 dB and SFDR 101.64, 101.88
+and 101.88 dB in that run.
+
 Left: the steps under 0.3 V of charge (30 to 60 uV at tt and ff_hot, a mean of the sign of the
 step); es_int2 at |x2| over 0.45 V (OTA2's gain falls at the edge of its swing, 300 uV at
 ff_hot); es_int1 at ss_cold over 1.05 V of charge, where the tanh law with one rate does not

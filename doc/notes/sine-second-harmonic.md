@@ -20,6 +20,7 @@ parameters, both through sinc3/64 and the three-parameter fit):
 | es_sc1 extracted alone, bypass | trace/sine_es_sc1.toml (`make sine_leaf LEAF=es_sc1`) | 0d8ab8b | 74.73 dB | 77.01 dB | 2.27 dB | 0 | 52.1 min |
 | both leaves extracted, no bypass | electrum_sigma_sine.toml | 4334f11 | 76.92 dB | 75.19 dB | 1.72 dB | 0 | 72.5 min |
 | schematic, no bypass | electrum_sigma_sine.toml `--schematic` | 4334f11 | 76.42 dB | 77.55 dB | 1.13 dB | 0 | 50.9 min |
+| both leaves extracted, no bypass, es_bias's ib1 at 11.25 uA (sign-off run of a clean clone, beside the main configuration) | electrum_sigma_sine.toml | 787f16d | 76.09 dB | 75.81 dB | 0.28 dB | 0 | 82.8 min |
 
 The exact solver (chgtol 1e-16, no time marks; e142147) came first and left the loss at 5 dB.
 Each leaf extracted alone lost 1.5 and 0.3 dB against the schematic, both together 4.9 dB: the
@@ -28,7 +29,10 @@ the schematic's, and the sine row has 6.9 dB of margin. The last two records ran
 settled() (tree of 4334f11); es_model's charge-sharing step (doc/notes/model-step-charge.md,
 tree of 7044c2b, parameters from the block simulations of `signoff sim
 signoff/electrum_sigma.toml int1_steps --corner tt`) reads 76.33 dB over the same cycles through
-the same post, a gap of 0.59 dB to the extracted record.
+the same post, a gap of 0.59 dB to the extracted record. In the sign-off run of 787f16d, with es_bias's ib1 at
+11.25 uA and es_model's step carrying the readout of the sampled input, es_int2's driven gain
+and es_int1's solved slew rate (doc/notes/model-step-attempts.md), the extracted record read
+76.09 dB and es_model 75.81 dB, a gap of 0.28 dB.
 
 ## Trace
 
