@@ -252,9 +252,10 @@ module es_model (
 
   // b1 and b2 are the measured steps; g1 and g2 the charge gains whose steps,
   // through the phase above, equal them: int1_step.sp's DAC steps of b1_at_v,
-  // int2_step.sp's one step from rest with x1 = b2_at_v. Secant steps from
-  // the measured figure; a step of the wrong sign (a starved OTA's) leaves
-  // the gain at the measured figure
+  // and one step from rest with x1 = b2_at_v for int2_driven.sp's steps with
+  // x1 alternating +-b2_at_v from OTA1 (OTA2's leak taken off in
+  // params.tcl). Secant steps from the measured figure; a step of the wrong
+  // sign (a starved OTA's) leaves the gain at the measured figure
   function automatic real found_step(input integer n, input real g);
     if (n == 1) g1 = g; else g2 = g;
     terms();
@@ -295,7 +296,7 @@ module es_model (
   // the logarithm over a factor of 16 each way (the model's step grows with
   // the rate); where the measured step lies outside, the rate stays as given
   function automatic real solve_slew(input real given_sr);
-    real lo, hi, mid, f_lo, f_hi;
+    real lo, hi, mid, f_lo, f_hi, f_mid;
     if (given_sr <= 0.0 || large1_step == 0.0) return given_sr;
     lo = given_sr / 16.0;
     hi = given_sr * 16.0;
@@ -308,9 +309,10 @@ module es_model (
     end
     for (int k = 0; k < 60; k++) begin
       mid = $sqrt(lo * hi);
-      if (large_miss(mid) * f_lo > 0.0) begin
+      f_mid = large_miss(mid);
+      if (f_mid * f_lo > 0.0) begin
         lo = mid;
-        f_lo = large_miss(lo);
+        f_lo = f_mid;
       end else begin
         hi = mid;
       end
