@@ -147,10 +147,12 @@ pytest:
 CONFIGS    := signoff/electrum_sigma_sine.toml signoff/electrum_sigma.toml signoff/es_int1.toml
 
 # the configurations run side by side, each into its own log, printed whole after;
-# their workers share the 8 cores: the sine record is one ngspice thread for
-# about 75 minutes, the main configuration's runs and faults take seven and
-# es_int1's checks one (a few minutes, after which its core is the main's)
-JOBS_electrum_sigma_sine := 1
+# their workers share the 8 cores: the sine configuration's two, one for the
+# sine record (one ngspice thread for about 85 minutes) and one for the
+# int1_tone records (about 20 minutes a corner, one after another), the main
+# configuration's runs and faults seven, and es_int1's checks one (a few
+# minutes, after which its core is the main's)
+JOBS_electrum_sigma_sine := 2
 JOBS_electrum_sigma      := 7
 JOBS_es_int1             := 1
 

@@ -21,7 +21,7 @@ def trajectory(inputs, vref=0.6, x2_gain=1.0, a2=A2):
 
 
 def write_record(path, x1, x2, v, period=10.0, release=22.5, step=0.5):
-    """clk, bs, rst_n, x1, x2 as wrdata writes them.
+    """clk, bs, rst_n, x1, x2 as wrdata writes them (without x2 where it is None).
 
     p1 of cycle n is [20 + 10 n, 25 + 10 n); the states change in mid-p2 and
     the bit of cycle n is put out as its p1 ends.
@@ -33,8 +33,11 @@ def write_record(path, x1, x2, v, period=10.0, release=22.5, step=0.5):
     inside = (bit_index >= 0) & (bit_index < len(v))
     bits = np.where(inside, np.take((v > 0) * VDD, np.clip(bit_index, 0, len(v) - 1)), 0.0)
     reset = np.where(time > release, VDD, 0.0)
+    signals = [clock, bits, reset, x1[state_index]]
+    if x2 is not None:
+        signals.append(x2[state_index])
     columns = []
-    for value in (clock, bits, reset, x1[state_index], x2[state_index]):
+    for value in signals:
         columns += [time, value]
     np.savetxt(path, np.column_stack(columns))
 
