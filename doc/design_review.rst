@@ -9,7 +9,7 @@ parts: ordinary operation at the typical corner, limits and mode changes, and bu
 reading of the plan added DR8 and DR9, and the first integration of the whole modulator found
 DR10. The first circuit was then reviewed against its netlists, benches and records (DR11 to
 DR16), the revised plan once more (DR17 to DR20), and the plan for an exact and faster
-sign-off (DR21 to DR31). No limit was eased.
+sign-off (DR21 to DR31); DR32 came from a transistor record at ss_cold. No limit was eased.
 
 The following table gives each finding with its failing case, severity, fix, the run or test that
 covers it, and its result. Unless a row says otherwise, every result comes from the sign-off run
@@ -346,6 +346,12 @@ wire estimates.
      - crossings from one commit at the end of each drawing step and after the modes
      - `make crossings` (not rerun since)
      - open, with DR24; the modes are not built
+   * - DR32
+     - first-integrator third harmonic at ss_cold: SNDR 79.1 dB with the transistors' steps
+     - serious
+     - MOS capacitors on OTA1's cascode gates
+     - rows int1_tone_sndr, int1_tone_sfdr
+     - 81.5 and 82.9 dB at ss_cold (`signoff sim`, 2026-12-26)
 
 2. Notes on the runs
 --------------------

@@ -585,6 +585,9 @@ group vss vss
 mos MNB    sky130_fd_pr__nfet_01v8 vbn vbn vss vss 2 1 1
 mos MNB2   sky130_fd_pr__nfet_01v8 vbpc vbn vss vss 2 1 1
 mos MNC    sky130_fd_pr__nfet_01v8 vbnc vbnc vss vss 1.4 8 1
+# vbnc's gate capacitor (60 / 10 nf 6, about 5 pF): holds the cascodes' gate
+# when a fold node swings at full steering
+mos MCBN   sky130_fd_pr__nfet_01v8 vss vbnc vss vss 60 10 6
 mos MRC    sky130_fd_pr__nfet_01v8 vbcm vbnc rf vss 5 1 1
 mos MRS    sky130_fd_pr__nfet_01v8 rf vbcm vss vss 10 10 1
 # NMOS cascodes (100 / 1 nf 20 a side)
@@ -619,6 +622,8 @@ mos MREF   sky130_fd_pr__pfet_01v8 refc ib vdd vdd 7.5 1 1
 mos MREFC  sky130_fd_pr__pfet_01v8 ib vbpc refc vdd 7.5 0.5 1
 mos MB1    sky130_fd_pr__pfet_01v8 vbn ib vdd vdd 3.75 1 1
 mos MPC    sky130_fd_pr__pfet_01v8 vbpc vbpc vdd vdd 1 2.5 1
+# vbpc's gate capacitor (30 / 10 nf 3, about 2.5 pF)
+mos MCBP   sky130_fd_pr__pfet_01v8 vdd vbpc vdd vdd 30 10 3
 mos MB2    sky130_fd_pr__pfet_01v8 b2c ib vdd vdd 3.75 1 1
 mos MB2C   sky130_fd_pr__pfet_01v8 vbnc vbpc b2c vdd 3.75 0.5 1
 mos MB3    sky130_fd_pr__pfet_01v8 b3c ib vdd vdd 6.25 1 1

@@ -17,7 +17,7 @@ quantization noise only. The clock is 12.6 MHz, the oversampling ratio 256 and t
 ```
 
 The datasheet (doc/datasheet.md) gives the blocks, ports, phases and figures, doc/es_int1.md the
-drawn first integrator, and doc/design_review.rst the design review (DR1 to DR31) with the run that
+drawn first integrator, and doc/design_review.rst the design review (DR1 to DR32) with the run that
 covers each finding. Each design failure met so far has a short note under doc/notes/, and the
 crossings outside the locked corners are recorded in doc/crossings.md.
 
@@ -32,13 +32,18 @@ come from es_model with its parameters from block simulations at the same corner
 same run on the same netlists. electrum_sigma_sine and es_int1 ended SIGNOFF PASS;
 electrum_sigma ended SIGNOFF OPEN with all four faults caught: every locked row is met, and its
 project rows int1_steps_worst and int2_steps_worst are missed and listed in signoff/pending,
-with es_int2, which is not built yet.
+with es_int2, which is not built yet. Rows marked (m) come from per-bench `signoff sim` runs of
+each corner on 2026-12-26 on the tree that added MOS capacitors on OTA1's cascode gates (design
+review DR32), es_ota1 and es_sc1 extracted; the other rows were measured before them.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sndr: model, 0.4 V, 3.797 kHz, Hann, 2^18 points | >= 80 dB | 89.85 dB | 91.04 dB | 89.23 dB | model |
-| sfdr: model, the same tone | >= 80 dB | 101.64 dB | 101.88 dB | 101.88 dB | model |
-| sfdr_stretch: model (printed, gates nothing) | >= 90 dB | 101.64 dB | 101.88 dB | 101.88 dB | model |
+| sndr: model, 0.4 V, 3.797 kHz, Hann, 2^18 points (m) | >= 80 dB | 90.02 dB | 88.99 dB | 89.07 dB | model |
+| sfdr: model, the same tone (m) | >= 80 dB | 102.50 dB | 93.55 dB | 102.15 dB | model |
+| sfdr_stretch: model (printed, gates nothing) (m) | >= 90 dB | 102.50 dB | 93.55 dB | 102.15 dB | model |
+| int1_tone_sndr (project row): the model's SNDR with the transistors' first-integrator step error, its harmonics 2 to 6 from a 1024-cycle record of es_mod (m) | >= 80 dB | 89.28 dB | 81.51 dB | 88.81 dB | int1_tone |
+| int1_tone_sfdr (project row): the same, SFDR (m) | >= 80 dB | 102.12 dB | 82.87 dB | 102.15 dB | int1_tone |
+| int1_tone_sfdr_stretch (printed, gates nothing) (m) | >= 90 dB | 102.12 dB | 82.87 dB, missed | 102.15 dB | int1_tone |
 | sine: SINAD after sinc3/64 and a sine fit, 4096 cycles, transistors | >= 70 dB, tt | 76.09 dB | | | sine |
 | sinad_gap (project row): es_model on the same 4096 cycles, 75.81 dB | <= 2 dB, tt | 0.28 dB | | | sine |
 | sine_loop_equations (project row): cycles of the record off the loop's equations | 0, tt | 0 | | | sine |
@@ -46,8 +51,8 @@ with es_int2, which is not built yet.
 | testmode: ones in 256 cycles, 20 mismatch samples, counted by es_count's RTL | 122 to 134 | 126 to 129 | | | testmode |
 | power: es_mod and es_count's kit cells counting an 8-cycle window, transistors | <= 4 mW, tt | 1.392 mW (counter 0.011 mW) | | | power |
 | ota1_gain, extracted | >= 60 dB | 73.7 dB | 74.5 dB | 65.3 dB | ota1_ac |
-| ota1_pm_dm, extracted | >= 60 deg | 72.2 deg | 68.0 deg | 73.4 deg | ota1_loop |
-| ota1_pm_cm, extracted | >= 60 deg | 82.9 deg | 81.0 deg | 84.0 deg | ota1_loop |
+| ota1_pm_dm, extracted (m) | >= 60 deg | 72.1 deg | 67.9 deg | 73.3 deg | ota1_loop |
+| ota1_pm_cm, extracted (m) | >= 60 deg | 84.2 deg | 81.2 deg | 85.6 deg | ota1_loop |
 | ota2_pm_dm | >= 60 deg | 83.9 deg | 85.7 deg | 83.1 deg | ota2_loop |
 | ota2_pm_cm | >= 60 deg | 73.9 deg | 72.3 deg | 74.8 deg | ota2_loop |
 | startup: settling after 1 us and 20 us ramps | <= 50 us | 18.9 us | 19.2 us | 18.8 us | startup |
@@ -59,14 +64,19 @@ with es_int2, which is not built yet.
 | es_int1 DRC, LVS, fault 3 | 0, match, caught | pass | | | es_int1 |
 | ota1_noise (project row), estimate from .noise, extracted | <= 6 uV | 4.67 uV | 4.40 uV | 4.78 uV | ota1_noise |
 | loop_equations (project row), -0.3, 0, +0.3 V | 0 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | density |
-| x1_cycle10 (project row), -0.3, 0, +0.3 V | <= 5 mV | 1.04, 3.87, 0.34 mV | 0.05, 0.58, 0.44 mV | 1.10, 0.24, 0.41 mV | density |
+| x1_cycle10 (project row), -0.3, 0, +0.3 V (m) | <= 5 mV | 0.88, 4.08, 0.19 mV | 0.25, 0.53, 0.69 mV | 1.01, 0.23, 0.33 mV | density |
 | tg_ron (project row) | <= 500 ohm | 190 ohm | 393 ohm | 138 ohm | ron_tg |
 | phase_gap (project row) | 1 to 4 ns | 1.98 ns | 2.46 ns | 1.71 ns | clkgen |
 | phase_width, phase_width_p1 (project rows) | >= 34 ns | 36.9, 37.3 ns | 36.2, 36.7 ns | 37.3, 37.6 ns | clkgen |
 | decision_before_dac (project row) | >= 0 ns | 4.06 ns | 4.80 ns | 3.60 ns | dr7_decision |
 | no_early_reset, no_double_dac, rs_outside_p1d (project rows) | 0 flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | dr7_decision |
-| int1_steps_worst (project row): a step of es_int1, extracted, less es_model's from the same state | <= 20 uV | 108.1 uV, missed | 280.5 uV, missed | 162.3 uV, missed | int1_steps |
-| int2_steps_worst (project row): a step of es_int2 less es_model's | <= 20 uV | 50.4 uV, missed | 531.3 uV, missed | 296.2 uV, missed | int2_steps |
+| int1_steps_worst (project row): a step of es_int1, extracted, less es_model's from the same state (m) | <= 20 uV | 63.8 uV, missed | 195.5 uV, missed | 223.8 uV, missed | int1_steps |
+| int2_steps_worst (project row): a step of es_int2 less es_model's (m) | <= 20 uV | 54.0 uV, missed | 556.0 uV, missed | 301.0 uV, missed | int2_steps |
+
+With the transistors' first-integrator step error beside the model (int1_tone, a 1024-cycle record
+of es_mod at each corner), the worst corner is ss_cold: 81.51 dB SNDR and 82.87 dB SFDR, 1.5 and
+2.9 dB over the specification's 80 dB, set by the step error's third harmonic (-82.87 dBc), which
+es_model does not carry; es_model alone reads 88.99 and 93.55 dB there (m). (doc/notes/int1-third-harmonic-ss-cold.md).
 
 The sine record ran without device bypass, whose even-order error in the extracted first
 integrator's steps had cost about 5 dB (doc/notes/sine-second-harmonic.md); the schematic reads
@@ -112,8 +122,9 @@ with the parasitic capacitors in reverse order (EXTRACT_ORDER=reversed, build/pe
 runs density at tt on that extraction (`-D pex=pex_reversed`; JOBS runs side by side).
 
 `.ci/run` installs the Python packages in requirements.txt and runs `make test`, which runs the
-three configurations side by side: electrum_sigma_sine on one worker (the sine record), electrum_sigma
-on six and es_int1 on one (JOBS_* in the Makefile). The run above took 105 minutes on 8
+three configurations side by side: electrum_sigma_sine on two workers (the sine record on one, the
+int1_tone records of the three corners on the other), electrum_sigma on seven and es_int1 on one
+(JOBS_* in the Makefile). The run above took 105 minutes on 8
 cores: about two minutes of build and tests, then the sine record (85 minutes for its bench) beside
 the main configuration's benches (44 minutes) and faults (59 minutes). The faults, not the sine
 record, set the end: fault 2's nine density runs take about 1.4 times a clean run's time each and

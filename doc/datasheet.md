@@ -54,7 +54,7 @@ SystemVerilog (rtl/es_count.sv).
 | cell | kind | contents |
 |---|---|---|
 | es_bias | leaf | constant-gm reference on res_high_po with start-up; sinks ib1 11.25 uA (OTA1) and ib2 10 uA (OTA2); vcmi from a replica of OTA1's pair and tail, with a follower and 11 pF of decoupling |
-| es_ota1 | leaf | folded cascode, pfet_01v8_lvt pair (288/1) with its n-well on the common source, tail 202.5 uA (18 units of ib1), long-channel sinks (240/10) and tops (462/4) for flicker noise, switched-capacitor common-mode feedback with a start-up path |
+| es_ota1 | leaf | folded cascode, pfet_01v8_lvt pair (288/1) with its n-well on the common source, tail 202.5 uA (18 units of ib1), long-channel sinks (240/10) and tops (462/4) for flicker noise, switched-capacitor common-mode feedback with a start-up path; MOS capacitors on the cascode gates (about 5 pF on vbnc, 2.5 pF on vbpc) that hold them when a fold node swings at full steering |
 | es_ota2 | leaf | the same topology at 50 uA of tail |
 | es_sc1 | leaf | Cs1 = 4 and Cf1 = 12 units of 490 fF a side; lvt transmission gates 30/0.15 and 40/0.35; DAC gating; reset switches |
 | es_sc2 | leaf | Cs2 = Cf2 = 4 units of 100 fF a side |
@@ -244,8 +244,11 @@ their drawn layout (mag/extract.tcl), every deck at chgtol 1e-16 with no time ma
 (s) come from per-bench `signoff sim` runs of each corner (2026-12-23) before the drawn core was
 merged, so they are schematic figures; the tt (s) figures of the four sine-record rows are the schematic record of
 2026-12-25 (`--schematic`, tree of 4334f11, without device bypass as in the sign-off run, with
-es_model's settled() step and es_bias's ib1 at 10 uA). Rows named model come
-from the model bench of that sign-off run, whose parameters are taken from block simulations at
+es_model's settled() step and es_bias's ib1 at 10 uA). Rows marked (m) come from per-bench
+`signoff sim` runs of each corner on 2026-12-26 on the tree that added the MOS capacitors on
+OTA1's cascode gates (DR32), es_ota1 and es_sc1 extracted; the rows without a mark were measured
+before those capacitors. Rows named model come
+from the model bench of the run named, whose parameters are taken from block simulations at
 the same corner, with es_ota1 and es_sc1 extracted. doc/es_int1.md gives the drawn integrator. The
 corners are those of section 8. No transistor figure includes noise, since ngspice's devices are
 silent in a transient, and the model's noise terms are estimates from .noise and kT/C.
@@ -256,14 +259,14 @@ silent in a transient, and the model's noise terms are estimates from .noise and
 | SINAD, model | es_model with the corner's block parameters, the same cycles, reset and post | 75.81 dB (77.55 dB (s)) | | | |
 | SINAD, model less transistors | | 0.28 dB (1.13 dB (s)) | | | <= 2 dB at tt (project row) |
 | cycles off the loop's equations | the same 4096-cycle record | 0 (0 (s)) | | | 0 (project row) |
-| ones error against the model | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
+| ones error against the model (m) | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | <= 3 |
 | test-mode ones | tmode, 20 mismatch samples, counted by es_count's RTL | 126 to 129 | | | 122 to 134 |
 | supply power | es_mod and es_count counting an 8-cycle window in test mode, 12.6 MHz | 1.392 mW | | | <= 4 mW |
-| OTA1 DC gain, integrating load | at rest and +-0.35 V out, worst | 73.7 dB | 74.5 dB | 65.3 dB | >= 60 dB |
-| OTA1 tail Vsd | worst of the three points | 0.69 V | 0.48 V | 0.92 V | >= 0.2 V |
-| OTA1 phase margin, differential | worse of p1 and p2 | 72.2 deg | 68.0 deg | 73.4 deg | >= 60 deg |
-| OTA1 phase margin, common mode | worse of p1 and p2 | 82.9 deg | 81.0 deg | 84.0 deg | >= 60 deg |
-| OTA1 input noise, 1 Hz to 24 kHz | p2 load, .noise (an estimate) | 4.67 uV | 4.40 uV | 4.78 uV | <= 6 uV |
+| OTA1 DC gain, integrating load (m) | at rest and +-0.35 V out, worst | 73.7 dB | 74.5 dB | 65.3 dB | >= 60 dB |
+| OTA1 tail Vsd (m) | worst of the three points | 0.69 V | 0.48 V | 0.92 V | >= 0.2 V |
+| OTA1 phase margin, differential (m) | worse of p1 and p2 | 72.1 deg | 67.9 deg | 73.3 deg | >= 60 deg |
+| OTA1 phase margin, common mode (m) | worse of p1 and p2 | 84.2 deg | 81.2 deg | 85.6 deg | >= 60 deg |
+| OTA1 input noise, 1 Hz to 24 kHz (m) | p2 load, .noise (an estimate) | 4.67 uV | 4.40 uV | 4.78 uV | <= 6 uV |
 | OTA2 phase margin, differential | worse of p1 and p2 | 83.9 deg | 85.7 deg | 83.1 deg | >= 60 deg |
 | OTA2 phase margin, common mode | worse of p1 and p2 | 73.9 deg | 72.3 deg | 74.8 deg | >= 60 deg |
 | bias settling | 1 us and 20 us ramps | 18.9 us | 19.2 us | 18.8 us | <= 50 us |
@@ -281,14 +284,17 @@ silent in a transient, and the model's noise terms are estimates from .noise and
 | summer reset during p1d | four cases | 0 | 0 | 0 | 0 flags |
 | comparator offset, referred to y (s) | slow ramp | -0.52 mV | -2.02 mV | -0.37 mV | |
 | loop-check failures | -0.3, 0, +0.3 V, 256 cycles | 0 | 0 | 0 | 0 |
-| x1 at cycle 10 less the model's | -0.3, 0, +0.3 V | 1.04, 3.87, 0.34 mV | 0.05, 0.58, 0.44 mV | 1.10, 0.24, 0.41 mV | <= 5 mV |
-| SNDR, model | 0.4 V, 3.797 kHz, Hann window, 2^18 points, 24 kHz band | 89.9 dB | 91.0 dB | 89.2 dB | >= 80 dB |
-| SFDR, model | the same tone | 101.6 dB | 101.9 dB | 101.9 dB | >= 80 dB (90 dB stretch) |
+| x1 at cycle 10 less the model's (m) | -0.3, 0, +0.3 V | 0.88, 4.08, 0.19 mV | 0.25, 0.53, 0.69 mV | 1.01, 0.23, 0.33 mV | <= 5 mV |
+| SNDR, model (m) | 0.4 V, 3.797 kHz, Hann window, 2^18 points, 24 kHz band | 90.0 dB | 89.0 dB | 89.1 dB | >= 80 dB |
+| SNDR, model with the transistors' first-integrator step error (m) | the model's SNDR with the harmonics 2 to 6 of each cycle's step error on es_mod added (int1_tone: 1024 cycles, 0.4 V tone of one period) | 89.3 dB | 81.5 dB | 88.8 dB | >= 80 dB (project row) |
+| SFDR, model (m) | the same tone | 102.5 dB | 93.6 dB | 102.2 dB | >= 80 dB (90 dB stretch) |
+| SFDR, model with the transistors' first-integrator step error (m) | the larger of the model's largest spur and the step error's largest harmonic in band | 102.1 dB | 82.9 dB | 102.2 dB | >= 80 dB (project row; 90 dB stretch, missed at ss_cold) |
+| first-integrator step error's third and fifth harmonics (m) | int1_tone, dBc of the 0.4 V tone | -111.1, -102.1 dBc | -82.9, -92.8 dBc | -102.3, -108.9 dBc | |
 | OTA1 slew rate, model | recovery after the kick at p2's rise (int1_step.sp); es_model solves it for int1_step.sp's held large step where that step is within its reach | 66.7 V/us | 42.7 V/us, 40.5 V/us solved | 95.5 V/us | |
 | x1 readout of the sampled input, model | x1 at the decision per V of the u sampled in that p1 (int1_step.sp) | -1.12 mV/V | -0.99 mV/V | -1.31 mV/V | |
 | es_int2 gain and offset with OTA1 driving x1, model | int2_driven.sp, less OTA2's finite-gain leak | 0.99887, 0.113 mV | 1.00092, 0.046 mV | 0.99849, 0.186 mV | |
-| first integrator's step less es_model's | int1_steps: 210 steps, u across full scale, both bits, x1 to +-0.3 V | 108.1 uV | 280.5 uV | 162.3 uV | <= 20 uV (project row), missed |
-| second integrator's step less es_model's | int2_steps: x1 to +-0.3 V, x2 to +-0.5 V | 50.4 uV | 531.3 uV | 296.2 uV | <= 20 uV (project row), missed |
+| first integrator's step less es_model's (m) | int1_steps: 210 steps, u across full scale, both bits, x1 to +-0.3 V | 63.8 uV | 195.5 uV | 223.8 uV | <= 20 uV (project row), missed |
+| second integrator's step less es_model's (m) | int2_steps: x1 to +-0.3 V, x2 to +-0.5 V | 54.0 uV | 556.0 uV | 301.0 uV | <= 20 uV (project row), missed |
 | OTA1 settling time constant, model | the tail of p2's step (int1_step.sp) | 2.85 ns | 2.93 ns | 2.50 ns | |
 | kT/C noise of Cs1, model | 4kT/Cs1 a sample at the input, the corner's temperature | 92 uV | 76 uV | 107 uV | |
 | OTA1 sampled white noise, model (estimate) | 10.4, 9.7, 10.6 nV/sqrt(Hz) through 70, 60, 83 MHz, a sample | 87 uV | 75 uV | 96 uV | |
@@ -296,11 +302,14 @@ silent in a transient, and the model's noise terms are estimates from .noise and
 | flicker noise in band, model (estimate) | OTA1 at the input; OTA2 at es_int2's input, shaped by the first integrator | 4.4, 55.6 uV | 4.1, 52.9 uV | 4.5, 56.6 uV | |
 | counter power share | es_count's synthesized cells, counting, 12.6 MHz | 0.011 mW | | | |
 
-The model reads its worst SNDR, 89.2 dB, at ff_hot, 9.2 dB over the specification's 80 dB. Its
+The model reads its worst SNDR, 89.0 dB, at ss_cold, 9.0 dB over the specification's 80 dB (m).
+With the first integrator's step error from the transistors added (int1_tone), the worst corner
+is ss_cold at 81.5 dB SNDR and 82.9 dB SFDR, 1.5 and 2.9 dB over the specification's 80 dB (m):
+its third harmonic, -82.9 dBc, which es_model does not carry (doc/notes/int1-third-harmonic-ss-cold.md). The model's
 noise terms at tt add to about 9.5 uV in band (kT/C of Cs1 5.7 uV, OTA1's sampled white noise 5.4
-uV, OTA1's flicker 4.4 uV and quantization 2.8 uV), which sets the 89.9 dB. OTA1's in-band input
+uV, OTA1's flicker 4.4 uV and quantization 2.8 uV), which sets about 90 dB. OTA1's in-band input
 noise by .noise is 4.8 uV at most (the first OTA1's was 29 uV), led by its NMOS sinks and its
-pair. The model's x1 follows the transistors' to within 3.9 mV at cycle 10 once it carries the
+pair. The model's x1 follows the transistors' to within 4.1 mV at cycle 10 (m) once it carries the
 first integrator's reset residue and drift from its block simulation.
 
 ## 6. Power by block
@@ -368,6 +377,7 @@ The following table gives each bench and what it runs.
 | power | es_mod with es_count as the kit's standard cells (build/synth/es_count.spice) in test mode: right after reset a window of 8 cycles is loaded by scan (8 scan edges, so that counting starts 10 cycles after reset), counted and shifted out, all 16 bits; supply power over the 8 counting cycles, the counter's own share through its own ammeter; the scanned count must equal the ones of bs over the same clock edges |
 | sine | signoff/electrum_sigma_sine.toml, tt only: the model bench's block simulations (without the comparator's mismatch spread), then 4096 cycles of the 0.4 V, 3.797 kHz tone on es_mod (benches/sine.sp) and on es_model with those parameters, the same reset and the tone's phase at each decision; both bit records through the same sinc3 by 64 and three-parameter sine fit (measure.sine: sinad_db, model_sinad_db, sinad_gap_db), and the loop check of the transistor record with the tone (benches/sine.tcl) |
 | model | block simulations at the corner (AC, .noise, the one-step decks of es_int1 and es_int2 for the step's figures, slew and drift, es_int2 driven by OTA1, the comparator's offset and hysteresis as the kit's mismatch draw at the corner's seed), then es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone and the spectrum code: SNDR, SFDR and the parameters used |
+| int1_tone | signoff/electrum_sigma_sine.toml, every corner: the model bench's block simulations and es_model over 2^18 + 1024 cycles of the 0.4 V, 3.797 kHz tone (the sndr and sfdr rows' figures), then 1024 cycles of es_mod with a 0.4 V tone of exactly one period (benches/int1_tone.sp, 12.30 kHz), x1 read at each decision; each cycle's step error referred to the input, (x1[n+1] - x1[n]) / b - (u[n] - v[n] vref), by a plain DFT at the tone's harmonics 2 to 6, which stand for those of the 3.797 kHz tone that lie in band, since the error is a function of each cycle's charge; SNDR and SFDR with them added to es_model's (measure.int1tone) |
 | int1_steps, int2_steps | once a corner, never feeding the model: the model bench's block simulations, then es_int1w and es_int2 with es_clkgen's phases and their loads (benches/steps.sp) through a planned sequence of inputs and DAC gates that visits every step size the loop takes from starting states across the swing (x1 to +-0.3 V, x2 to +-0.5 V); each step at the decision beside es_model's step from the same state through model/tb_es_step.sv (measure.steps): the worst difference and the table of every step |
 | rtl | es_count's self-checking bench in Icarus against es_model at -0.3, 0 and +0.2 V DC and the 0.4 V, 3.797 kHz tone, and a reset test that fails on any unknown output; no corners |
 | flow | es_count through the stock OpenROAD flow on sky130hd (flow/es_count.tcl): setup and hold slack at the slow and fast corners with a 5% derate, detailed-route and antenna violations; no corners |
