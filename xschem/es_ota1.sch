@@ -416,14 +416,12 @@ T {vbnc to vss, 600 um2, about 5 pF:
 a fold node that swings at full steering
 kicks vbnc through the cascodes' Cgs
 (about 1.1 pF); the weak diode alone
-takes tens of ns to restore it} 780 -320 0 0 0.2 0.2 {}
+takes tens of ns to restore it} 840 -320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 -260 0 0 {name=l90 lab=vbnc}
 N 660 -260 700 -260 {lab=vbnc}
 N 740 -290 740 -260 {lab=vss}
 N 740 -260 740 -230 {lab=vss}
 N 740 -260 770 -260 {lab=vss}
-N 740 -230 740 -200 {lab=vss}
-C {devices/lab_pin.sym} 740 -200 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 770 -260 0 1 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -260 0 0 {name=MCBP L=10 W=30 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 T {vbpc to vdd, 300 um2,
@@ -433,8 +431,4 @@ N 360 -260 400 -260 {lab=vbpc}
 N 440 -290 440 -260 {lab=vdd}
 N 440 -260 440 -230 {lab=vdd}
 N 440 -260 470 -260 {lab=vdd}
-N 440 -290 440 -310 {lab=vdd}
-C {devices/lab_pin.sym} 440 -310 0 0 {name=l94 lab=vdd}
 C {devices/lab_pin.sym} 470 -260 0 1 {name=l95 lab=vdd}
-N 440 -230 470 -230 {lab=vdd}
-C {devices/lab_pin.sym} 470 -230 0 1 {name=l96 lab=vdd}
