@@ -7,7 +7,7 @@
 # header (models, seed, temperature, parameters), the cells, then a body.
 
 namespace eval decks {
-    namespace export fail ngspice figure
+    namespace export fail ngspice figure param python
     variable root [pwd]
     variable bench ""
     variable dir ""
@@ -79,6 +79,27 @@ proc decks::ngspice {name} {
         fail "$name.sp: $line"
     }
     return $log
+}
+
+# The value of `.param NAME = value` in a deck's text, a number or an
+# arithmetic expression of numbers; source names the deck in the failure
+proc decks::param {deck name source} {
+    if {![regexp -line "^\\.param $name = '?(\[-+*/.0-9e \]+)'?\\s*$" $deck -> value]
+            || [catch {expr "double($value)"} number]} {
+        fail "$source: no .param $name that is a number"
+    }
+    return $number
+}
+
+# python -m MODULE ARGS in the project's root ($PYTHON, else python3); its
+# output, or a failure naming what was run
+proc decks::python {arguments what} {
+    variable root
+    set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+    if {[catch {exec sh -c "cd '$root' && exec \"\$@\"" sh $python -m {*}$arguments} output]} {
+        fail "$what: $output"
+    }
+    return $output
 }
 
 # The number printed as NAME = value in a log

@@ -18,7 +18,7 @@
 set root   [pwd]
 source $root/benches/decks.tcl
 decks::setup int1_tone
-namespace import decks::fail decks::ngspice decks::figure
+namespace import decks::fail decks::ngspice decks::figure decks::param decks::python
 foreach name {SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
@@ -37,26 +37,11 @@ set tone_bin   79
 set model_amp  0.4
 set band_hz    24e3
 
-proc run_python {arguments what} {
-    global root python
-    if {[catch {exec sh -c "cd '$root' && exec \"\$@\"" sh $python -m {*}$arguments} output]} {
-        fail "$what: $output"
-    }
-    return $output
-}
-
 # The deck is the record's one source: its tone, reset and length
 set deck [decks::slurp $root/benches/int1_tone.sp]
-proc deck_param {deck name} {
-    if {![regexp -line "^\\.param $name = '?(\[-+*/.0-9e \]+)'?\\s*$" $deck -> value]
-            || [catch {expr "double($value)"} number]} {
-        fail "benches/int1_tone.sp: no .param $name that is a number"
-    }
-    return $number
-}
-set amplitude [deck_param $deck amp]
-set tone_hz   [deck_param $deck fin]
-set cycles    [expr {int([deck_param $deck cycles])}]
+set amplitude [param $deck amp benches/int1_tone.sp]
+set tone_hz   [param $deck fin benches/int1_tone.sp]
+set cycles    [expr {int([param $deck cycles benches/int1_tone.sp])}]
 
 # -----------------------------------------------------------------------------
 # 1. Block simulations and es_model, as the model bench runs them
@@ -79,7 +64,7 @@ if {[catch {exec vvp -n $dir/model.vvp +cycles=[expr {$points + $settle}] +ampli
         +tone_hz=$model_tone_hz +vref=$vref +bits=$dir/model_bits.txt {*}$plusargs} model_log]} {
     fail "es_model: $model_log"
 }
-set spectrum [run_python [list measure.bitstream $dir/model_bits.txt --points $points \
+set spectrum [python [list measure.bitstream $dir/model_bits.txt --points $points \
         --tone-bin $tone_bin] "model spectrum"]
 set model_sndr [figure $spectrum sndr_db]
 set model_sfdr [figure $spectrum sfdr_db]
@@ -97,7 +82,7 @@ puts "record_minutes = [format %.2f [expr {([clock milliseconds] - $start) / 60e
 # 3. The step error's harmonics beside the model
 # -----------------------------------------------------------------------------
 
-puts [run_python [list measure.int1tone $dir/int1_tone_bits.txt --vdd $vdd --vref $vref \
+puts [python [list measure.int1tone $dir/int1_tone_bits.txt --vdd $vdd --vref $vref \
         --cycles $cycles --amplitude $amplitude --tone $tone_hz \
         --model-sndr $model_sndr --model-sfdr $model_sfdr \
         --model-tone $model_tone_hz --band $band_hz] "int1_tone post"]

@@ -11,7 +11,7 @@
 set root   [pwd]
 source $root/benches/decks.tcl
 decks::setup sine
-namespace import decks::fail decks::ngspice decks::figure
+namespace import decks::fail decks::ngspice decks::figure decks::param
 set dir    $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
 set vref   $env(SIGNOFF_VREF)
@@ -19,19 +19,11 @@ set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
 # The deck is the record's one source: its input, tone, reset and length
 set deck [decks::slurp $root/benches/sine.sp]
-# a number or an arithmetic expression of numbers, as fin's
-proc deck_param {deck name} {
-    if {![regexp -line "^\\.param $name = '?(\[-+*/.0-9e \]+)'?\\s*$" $deck -> value]
-            || [catch {expr "double($value)"} number]} {
-        fail "benches/sine.sp: no .param $name that is a number"
-    }
-    return $number
-}
-set vin        [deck_param $deck vin]
-set amplitude  [deck_param $deck amp]
-set tone_hz    [deck_param $deck fin]
-set rst_cycles [expr {int([deck_param $deck rst_cycles])}]
-set cycles     [expr {int([deck_param $deck cycles])}]
+set vin        [param $deck vin benches/sine.sp]
+set amplitude  [param $deck amp benches/sine.sp]
+set tone_hz    [param $deck fin benches/sine.sp]
+set rst_cycles [expr {int([param $deck rst_cycles benches/sine.sp])}]
+set cycles     [expr {int([param $deck cycles benches/sine.sp])}]
 
 # mod_stimulus.spice starts the tone as rst_n rises, a quarter period into
 # cycle 0; the model decides each cycle as clk falls, half a period in

@@ -23,7 +23,7 @@ if {[llength $argv] != 1 || [lindex $argv 0] ni {int1 int2}} {
 set which      [lindex $argv 0]
 set integrator [string index $which end]
 decks::setup ${which}_steps
-namespace import decks::fail decks::ngspice decks::figure
+namespace import decks::fail decks::ngspice decks::figure decks::python
 foreach name {SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
@@ -34,13 +34,6 @@ set vdd    $env(SIGNOFF_VDD)
 set vref   $env(SIGNOFF_VREF)
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
-proc run_python {arguments what} {
-    global root python
-    if {[catch {exec sh -c "cd '$root' && exec \"\$@\"" sh $python -m {*}$arguments} output]} {
-        fail "$what: $output"
-    }
-    return $output
-}
 
 # -----------------------------------------------------------------------------
 # Block simulations and the model's parameters, as the model bench takes them
@@ -66,7 +59,7 @@ set plusargs [model::plusargs $params]
 set ratio1 [expr {([dict get $figures int1_step_pos_mv] - [dict get $figures int1_step_neg_mv])
                   * 1e-3 / 2.0 / ($vref / 3.0)}]
 # (as --name=value: argparse takes a value such as -1.2e-08 for an option)
-set planned [run_python [list measure.steps plan --vref=$vref --vdd=$vdd \
+set planned [python [list measure.steps plan --vref=$vref --vdd=$vdd \
     --plan=$dir/steps_plan.txt --stimulus=$dir/steps_stimulus.spice \
     --ratio1=$ratio1 --drift1=[expr {[dict get $figures int1_drift_mv] * 1e-3}] \
     --gain1-db=[dict get $figures ota1_gain_db] --b2=[dict get $params b2] \
@@ -84,7 +77,7 @@ decks::write steps [lindex [split $deck \n] 0] $deck
 ngspice steps
 puts "record_minutes = [format %.2f [expr {([clock milliseconds] - $start) / 60e3}]]"
 
-run_python [list measure.steps states $dir/steps.txt $dir/steps_plan.txt --vdd=$vdd \
+python [list measure.steps states $dir/steps.txt $dir/steps_plan.txt --vdd=$vdd \
     --out=$dir/steps_states.txt] states
 
 # -----------------------------------------------------------------------------
@@ -105,7 +98,7 @@ set model_steps [figure $model_log steps]
 # Transistor against model, step by step
 # -----------------------------------------------------------------------------
 
-puts [run_python [list measure.steps compare $dir/steps.txt $dir/steps_plan.txt \
+puts [python [list measure.steps compare $dir/steps.txt $dir/steps_plan.txt \
     $dir/steps_model.txt --vdd=$vdd --vref=$vref --integrator=$integrator \
     --table=$dir/steps_table.txt] compare]
 puts "model_steps = $model_steps"

@@ -21,10 +21,9 @@ import sys
 
 import numpy as np
 
-from .loopcheck import B, tone_at_decisions
+from .loopcheck import B, CLOCK_HZ, tone_at_decisions
 from .waveform import MeasureError, read_wrdata, rising_edges, sample_at
 
-CLOCK_HZ = 12.6e6
 COLUMNS = ["clk", "bs", "rst_n", "x1"]
 # floor for a harmonic that the record holds none of, dBc
 FLOOR_DBC = -300.0

@@ -63,3 +63,26 @@ def test_figure_is_read_and_a_missing_one_fails(tmp_path):
     assert result.stdout.split() == ["-0.0042"]
     assert result.returncode != 0
     assert "no figure count" in result.stderr
+
+
+def test_param_reads_a_number_or_expression_and_fails_on_text(tmp_path):
+    env = with_start_file(tmp_path)
+    deck = ".param amp = 0.4\n.param fin = '12.6e6 / 1024'\n.param name = abc\n"
+    result = tcl('decks::setup sine\n'
+                 f'set deck "{deck}"\n'
+                 'puts [decks::param $deck amp a.sp]\n'
+                 'puts [decks::param $deck fin a.sp]\n'
+                 'decks::param $deck name a.sp', env)
+    assert [float(value) for value in result.stdout.split()] == [0.4, 12.6e6 / 1024]
+    assert result.returncode != 0
+    assert "a.sp: no .param name that is a number" in result.stderr
+
+
+def test_python_runs_a_module_in_the_root_and_a_failure_names_it(tmp_path):
+    env = with_start_file(tmp_path)
+    result = tcl('decks::setup sine\n'
+                 'puts [decks::python {measure.int1tone --help} help]\n'
+                 'decks::python {measure.int1tone missing.txt} "int1_tone post"', env)
+    assert "first-integrator step error on a tone" in result.stdout
+    assert result.returncode != 0
+    assert result.stderr.startswith("sine: int1_tone post: ")
