@@ -18,7 +18,8 @@
 *
 * last_edge is the last counted edge; the count is shifted out MSB first at
 * the scan_bits edges after it, while zeros shift in. Every scan edge is moved
-* 3 ns after clk falls, as bs is.
+* 3 ns after clk falls, in the half period in which bs changes, clear of
+* es_count's rising edges.
 
 .param v_load = 'vdd * min(load_bits, 1)'
 .param t_load = '(rst_cycles + load_bits + 0.5) * period + 3n'

@@ -10,9 +10,10 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
-# bs leaves the comparator's SR latch 2 to 5 ns after clk falls
+# bs leaves the comparator's latch once it has decided after clk falls: no
+# sooner than the falling edge itself (min 0) and within 5 ns (max)
 set_input_delay -clock clk -clock_fall -max 5.0 [get_ports bs]
-set_input_delay -clock clk -clock_fall -min 2.0 [get_ports bs]
+set_input_delay -clock clk -clock_fall -min 0.0 [get_ports bs]
 
 # tester ports and reset, launched on the rising edge
 set tester_inputs [get_ports {rst_n tmode scan_en scan_in}]

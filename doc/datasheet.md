@@ -79,7 +79,7 @@ The modulator cell es_mod (spice/es_mod.spice) has the following pins.
 | clk | input | 12.6 MHz clock, 50% duty; p1 is clk high |
 | rst_n | input | active-low reset, held for at least 30 clock cycles with clk running |
 | tmode | input | test mode; both input branches sample vcm instead of inp and inn |
-| bs | output | bitstream, 1 when y > 0; changes 2 to 5 ns after clk falls and is read at clk rising |
+| bs | output | bitstream, 1 when y > 0; changes once the comparator has decided after clk falls (section 3), and is read at the next rising edge of clk |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
 ### 2.2 es_count
@@ -121,8 +121,8 @@ never on an old bit. The StrongARM itself resets as p2d rises.
 
 The summer resets to vcm on rs = p2 AND (dp OR dn OR rst). It therefore resets only after a
 decision and never while p1d is high, and it takes the charge that the StrongARM's reset couples
-onto its inputs. A NAND latch keeps the decision for bs, which changes 2 to 5 ns after clk falls
-and is read at the next rising edge of clk.
+onto its inputs. A NAND latch keeps the decision for bs, which changes once the comparator has
+decided after clk falls, and is read at the next rising edge of clk.
 
 While rst_n is low, switches tie both summing nodes of each integrator to vcmi and short its
 outputs, so the loop starts from x1 = x2 = 0, as the model does. The summer is reset in every p2
@@ -211,9 +211,9 @@ clk, and bs on its falling edge.
 | rst_n, tmode, scan_en, scan_in change | after clk rises, input delay min to max | 1.0 to 15.87 | 0.013 to 0.2 |
 | rst_n, tmode, scan_en, scan_in setup | before the next clk rising edge | 63.50 | 0.8 |
 | rst_n, tmode, scan_en, scan_in hold | after clk rises | 1.0 | 0.013 |
-| bs change | after clk falls, input delay min to max | 2.0 to 5.0 | 0.025 to 0.063 |
+| bs change | after clk falls, input delay min to max | 0 to 5.0 | 0 to 0.063 |
 | bs setup | before the next clk rising edge | 34.69 | 0.437 |
-| bs hold | after clk rises | 41.69 | 0.525 |
+| bs hold | after clk rises | 39.69 | 0.500 |
 | scan_out, done valid | after clk rises, period less the 0.2-cycle output delay | <= 63.50 | <= 0.8 |
 | scan_out, done hold | after the next clk rising edge, output delay min | >= 0 | >= 0 |
 | derate | cells and nets, early and late | 5% | |
@@ -222,8 +222,10 @@ clk, and bs on its falling edge.
 ### 4.4 Results
 
 The following table gives the counter's results. The flow figures come from
-`signoff sim signoff/electrum_sigma.toml flow --corner tt` and the bench figures from
-`signoff sim signoff/electrum_sigma.toml rtl --corner tt`, both run on 2026-12-24, and the sign-off run of section 5 gave the same figures.
+`signoff sim signoff/electrum_sigma.toml flow --corner tt`, run on 2026-12-26 with the
+constraints of section 4.3, and the bench figures from
+`signoff sim signoff/electrum_sigma.toml rtl --corner tt`, run on 2026-12-24. The sign-off run of
+section 5 gave the same figures, with bs's minimum input delay then at 2 ns.
 
 | figure | condition | result | limit |
 |---|---|---|---|
