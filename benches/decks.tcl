@@ -13,6 +13,8 @@ namespace eval decks {
     variable dir ""
     variable header ""
     variable cells ""
+    # the Python that runs the project's measure modules
+    variable interpreter [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 }
 
 proc decks::fail {message} {
@@ -22,13 +24,14 @@ proc decks::fail {message} {
 }
 
 # The run folder, header and cells from signoff, and its ngspice start-up
-# file (one thread a run), found through SPICE_USERINIT_DIR
-proc decks::setup {name} {
+# file (one thread a run), found through SPICE_USERINIT_DIR; required names
+# further SIGNOFF_ variables that the bench reads and that must be set
+proc decks::setup {name {required {}}} {
     variable bench $name
     variable dir
     variable header
     variable cells
-    foreach variable {DIR HEADER NETLIST} {
+    foreach variable [list DIR HEADER NETLIST {*}$required] {
         if {![info exists ::env(SIGNOFF_$variable)] || $::env(SIGNOFF_$variable) eq ""} {
             fail "SIGNOFF_$variable is not set"
         }
@@ -91,12 +94,12 @@ proc decks::param {deck name source} {
     return $number
 }
 
-# python -m MODULE ARGS in the project's root ($PYTHON, else python3); its
+# python -m MODULE ARGS in the project's root, with the interpreter above; its
 # output, or a failure naming what was run
 proc decks::python {arguments what} {
     variable root
-    set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
-    if {[catch {exec sh -c "cd '$root' && exec \"\$@\"" sh $python -m {*}$arguments} output]} {
+    variable interpreter
+    if {[catch {exec sh -c "cd '$root' && exec \"\$@\"" sh $interpreter -m {*}$arguments} output]} {
         fail "$what: $output"
     }
     return $output

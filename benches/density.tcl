@@ -14,7 +14,7 @@ set dir    $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
 set vin    $env(SIGNOFF_VIN)
 set vref   $env(SIGNOFF_VREF)
-set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+set python $decks::interpreter
 
 set cycles       256
 set rst_cycles   30

@@ -17,17 +17,12 @@
 
 set root   [pwd]
 source $root/benches/decks.tcl
-decks::setup int1_tone
+decks::setup int1_tone {VDD VREF TEMP CORNER}
 namespace import decks::fail decks::ngspice decks::figure decks::param decks::python
-foreach name {SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
 set dir    $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
 set vref   $env(SIGNOFF_VREF)
-set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+set python $decks::interpreter
 
 # the model bench's tone (benches/model.tcl) and the specification's band
 set clock_hz   12.6e6

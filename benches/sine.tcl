@@ -15,7 +15,7 @@ namespace import decks::fail decks::ngspice decks::figure decks::param
 set dir    $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
 set vref   $env(SIGNOFF_VREF)
-set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+set python $decks::interpreter
 
 # The deck is the record's one source: its input, tone, reset and length
 set deck [decks::slurp $root/benches/sine.sp]

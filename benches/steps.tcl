@@ -22,18 +22,12 @@ if {[llength $argv] != 1 || [lindex $argv 0] ni {int1 int2}} {
 }
 set which      [lindex $argv 0]
 set integrator [string index $which end]
-decks::setup ${which}_steps
+decks::setup ${which}_steps {VDD VREF TEMP CORNER}
 namespace import decks::fail decks::ngspice decks::figure decks::python
-foreach name {SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
 set dir    $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
 set vref   $env(SIGNOFF_VREF)
-set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
-
+set python $decks::interpreter
 
 # -----------------------------------------------------------------------------
 # Block simulations and the model's parameters, as the model bench takes them

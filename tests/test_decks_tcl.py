@@ -45,6 +45,26 @@ def test_setup_without_a_run_folder_fails(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
 
 
+def test_setup_checks_the_variables_a_bench_requires(tmp_path):
+    env = with_start_file(tmp_path)
+    env["SIGNOFF_VDD"] = "1.8"
+    env["SIGNOFF_CORNER"] = ""
+    result = tcl("decks::setup int1_tone {VDD}\nputs ready", env)
+    assert result.returncode == 0 and result.stdout.split() == ["ready"]
+    result = tcl("decks::setup int1_tone {VDD CORNER}\nputs ready", env)
+    assert result.returncode != 0
+    assert result.stderr.startswith("int1_tone: SIGNOFF_CORNER is not set")
+    assert "ready" not in result.stdout
+
+
+def test_interpreter_is_python_or_the_one_named(tmp_path):
+    env = with_start_file(tmp_path)
+    env.pop("PYTHON", None)
+    assert tcl("puts $decks::interpreter", env).stdout.split() == ["python3"]
+    env["PYTHON"] = "/opt/other/python"
+    assert tcl("puts $decks::interpreter", env).stdout.split() == ["/opt/other/python"]
+
+
 def test_deck_is_title_header_cells_then_body(tmp_path):
     env = with_start_file(tmp_path)
     result = tcl('decks::setup testmode\n'
