@@ -352,6 +352,12 @@ wire estimates.
      - MOS capacitors on OTA1's cascode gates
      - rows int1_tone_sndr, int1_tone_sfdr
      - 81.5 and 82.9 dB at ss_cold (`signoff sim`, 2026-12-26)
+   * - DR33
+     - 1 pF at each input pin: SNDR at ss_cold below 80 dB
+     - minor
+     - datasheet and README name the source: 100 ohm a side, no added pin capacitance
+     - none (documents)
+     - no row missed with that source
 
 2. Notes on the runs
 --------------------

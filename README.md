@@ -74,9 +74,11 @@ review DR32), es_ota1 and es_sc1 extracted; the other rows were measured before 
 | int2_steps_worst (project row): a step of es_int2 less es_model's (m) | <= 20 uV | 54.0 uV, missed | 556.0 uV, missed | 301.0 uV, missed | int2_steps |
 
 With the transistors' first-integrator step error beside the model (int1_tone, a 1024-cycle record
-of es_mod at each corner), the worst corner is ss_cold: 81.51 dB SNDR and 82.87 dB SFDR, 1.5 and
-2.9 dB over the specification's 80 dB, set by the step error's third harmonic (-82.87 dBc), which
-es_model does not carry; es_model alone reads 88.99 and 93.55 dB there (m). (doc/notes/int1-third-harmonic-ss-cold.md).
+of es_mod at each corner, inputs driven through 100 ohm a side with no added capacitance at the
+pins), the worst corner is ss_cold: 81.51 dB SNDR and 82.87 dB SFDR, 1.5 and 2.9 dB over the
+specification's 80 dB, set by the step error's third harmonic (-82.87 dBc), which es_model does not
+carry; es_model alone reads 88.99 and 93.55 dB there (m).
+(doc/notes/int1-third-harmonic-ss-cold.md).
 
 The sine record ran without device bypass, whose even-order error in the extracted first
 integrator's steps had cost about 5 dB (doc/notes/sine-second-harmonic.md); the schematic reads

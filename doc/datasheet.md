@@ -73,7 +73,7 @@ The modulator cell es_mod (spice/es_mod.spice) has the following pins.
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | input | differential input, common mode vcm, 0.6 V peak differential full scale |
+| inp, inn | input | differential input, common mode vcm, 0.6 V peak differential full scale; the SNDR and SFDR rows hold driven through 100 ohm a side with no capacitance at the pins beyond es_mod's own; with 1 pF at each pin, SNDR at ss_cold is below the specification's 80 dB |
 | vcm | input | common mode of input, references and integrator outputs (0.9 V) |
 | vrefp, vrefn | input | reference, vcm +- vref/2 (vref = 0.6 V) |
 | clk | input | 12.6 MHz clock, 50% duty; p1 is clk high |
@@ -305,9 +305,10 @@ silent in a transient, and the model's noise terms are estimates from .noise and
 | counter power share | es_count's synthesized cells, counting, 12.6 MHz | 0.011 mW | | | |
 
 The model reads its worst SNDR, 89.0 dB, at ss_cold, 9.0 dB over the specification's 80 dB (m).
-With the first integrator's step error from the transistors added (int1_tone), the worst corner
-is ss_cold at 81.5 dB SNDR and 82.9 dB SFDR, 1.5 and 2.9 dB over the specification's 80 dB (m):
-its third harmonic, -82.9 dBc, which es_model does not carry (doc/notes/int1-third-harmonic-ss-cold.md). The model's
+With the first integrator's step error from the transistors added (int1_tone), for inputs driven
+through 100 ohm a side with no added capacitance at the pins, the worst corner is ss_cold at 81.5 dB
+SNDR and 82.9 dB SFDR, 1.5 and 2.9 dB over the specification's 80 dB (m): its third harmonic, -82.9
+dBc, which es_model does not carry (doc/notes/int1-third-harmonic-ss-cold.md). The model's
 noise terms at tt add to about 9.5 uV in band (kT/C of Cs1 5.7 uV, OTA1's sampled white noise 5.4
 uV, OTA1's flicker 4.4 uV and quantization 2.8 uV), which sets about 90 dB. OTA1's in-band input
 noise by .noise is 4.8 uV at most (the first OTA1's was 29 uV), led by its NMOS sinks and its
