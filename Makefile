@@ -147,14 +147,17 @@ pytest:
 CONFIGS    := signoff/electrum_sigma_sine.toml signoff/electrum_sigma.toml signoff/es_int1.toml
 
 # the configurations run side by side, each into its own log, printed whole after;
-# their workers share the 8 cores: the sine configuration's two, one for the
-# sine record (one ngspice thread for about 85 minutes) and one for the
-# int1_tone records (about 20 minutes a corner, one after another), the main
-# configuration's runs and faults seven, and es_int1's checks one (a few
-# minutes, after which its core is the main's)
-JOBS_electrum_sigma_sine := 2
+# their twelve workers share the 8 cores: the sine configuration's four, one
+# for the sine record (one ngspice thread for 85 to 105 minutes) and three for
+# the int1_tone records (20 to 35 minutes each), the main configuration's runs
+# and faults seven, and es_int1's checks one (a few minutes)
+JOBS_electrum_sigma_sine := 4
 JOBS_electrum_sigma      := 7
 JOBS_es_int1             := 1
+
+# the sine configuration's records are the longest chain: the others run at a
+# lower priority and take the cores that the records leave
+NICE_OTHERS              := 10
 
 signoff: netlists layout
 	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
@@ -162,11 +165,11 @@ signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  case $$name in \
-	    electrum_sigma_sine) jobs=$(JOBS_electrum_sigma_sine) ;; \
-	    electrum_sigma) jobs=$(JOBS_electrum_sigma) ;; \
-	    *) jobs=$(JOBS_es_int1) ;; \
+	    electrum_sigma_sine) jobs=$(JOBS_electrum_sigma_sine); niceness=0 ;; \
+	    electrum_sigma) jobs=$(JOBS_electrum_sigma); niceness=$(NICE_OTHERS) ;; \
+	    *) jobs=$(JOBS_es_int1); niceness=$(NICE_OTHERS) ;; \
 	  esac; \
-	  ( signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  ( nice -n $$niceness signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -178,16 +181,20 @@ signoff: netlists layout
 # Corner and mismatch runs while designing
 # ------------------------------------------------------------------------------
 
+# one bench at one corner; AT=NAME=VALUES sets or sweeps a parameter, such as
+# AT=vin=0.3 for one density input
 BENCH ?= density
+AT    ?=
+AT_ARG = $(if $(AT),--at $(AT))
 
 typical: netlists layout
-	signoff sim $(CONFIG) $(BENCH) --corner tt
+	signoff sim $(CONFIG) $(BENCH) --corner tt $(AT_ARG)
 
 slow: netlists layout
-	signoff sim $(CONFIG) $(BENCH) --corner ss_cold
+	signoff sim $(CONFIG) $(BENCH) --corner ss_cold $(AT_ARG)
 
 fast: netlists layout
-	signoff sim $(CONFIG) $(BENCH) --corner ff_hot
+	signoff sim $(CONFIG) $(BENCH) --corner ff_hot $(AT_ARG)
 
 mc: netlists layout
 	signoff sim $(CONFIG) testmode --corner tt

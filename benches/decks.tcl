@@ -7,18 +7,25 @@
 # header (models, seed, temperature, parameters), the cells, then a body.
 
 namespace eval decks {
-    namespace export fail ngspice figure param python
+    namespace export fail ngspice start finish figure param python
     variable root [pwd]
     variable bench ""
     variable dir ""
     variable header ""
     variable cells ""
+    # ngspice runs started in the background and not yet finished
+    variable running {}
     # the Python that runs the project's measure modules
     variable interpreter [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 }
 
 proc decks::fail {message} {
     variable bench
+    variable running
+    # a run left in the background would outlive the bench
+    foreach run $running {
+        catch {exec kill {*}[pid $run]}
+    }
     puts stderr "$bench: $message"
     exit 1
 }
@@ -73,8 +80,24 @@ proc decks::write {name title body} {
 
 # ngspice on $dir/NAME.sp; its log, which must hold no error
 proc decks::ngspice {name} {
+    return [finish $name [start $name]]
+}
+
+# ngspice on $dir/NAME.sp in the background, so that the bench can go on
+# while it runs; finish waits for it and returns its log
+proc decks::start {name} {
     variable dir
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp" >& $dir/$name.log}]} {
+    variable running
+    set run [open "|sh -c {cd '$dir' && exec ngspice -b $name.sp >$name.log 2>&1}" r]
+    lappend running $run
+    return $run
+}
+
+proc decks::finish {name run} {
+    variable dir
+    variable running
+    set running [lsearch -all -inline -not -exact $running $run]
+    if {[catch {close $run}]} {
         fail "ngspice failed on $name.sp: see $dir/$name.log"
     }
     set log [slurp $dir/$name.log]

@@ -74,7 +74,11 @@ xb up_b un_b vcm clkc_source p2 p1d_source p1db_source rst_source supply dp_b dn
 xc up_c un_c vcm clkc_source p2 p1d_source p1db_source rst_source supply dp_c dn_c rs_c inp_c inn_c bs_c case
 xd up_d un_d vcm clkc_source p2 p1d_source p1db_source rst_source supply dp_d dn_d rs_d inp_d inn_d bs_d case
 
-.tran 0.05n {(ramp_cycles + 1) * period}
+* The error control sets each step, with chgtol under a latch node's charge,
+* and the ceiling is the modulator decks' 10 ns. Without one ngspice caps the
+* step at tstep (0.05 ns): four times the CPU time, the same flags and the
+* decision margin within 0.02 ns at tt
+.tran 0.05n {(ramp_cycles + 1) * period} 0 10n
 .save v(half) v(p2) v(p2d) v(p1d_source) v(xa.clkc) v(dp_a) v(dn_a) v(rs_a) v(inp_a) v(inn_a) i(v.xa.vmeter)
 + v(dp_b) v(dn_b) v(rs_b) v(dp_c) v(dn_c) v(rs_c) v(dp_d) v(rs_d) v(up_d) v(un_d)
 + v(bs_d) v(clk)

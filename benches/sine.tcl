@@ -1,17 +1,17 @@
 # -----------------------------------------------------------------------------
 # sine.tcl   the tone's record: transistors and the model through one post
 # -----------------------------------------------------------------------------
-# Run by signoff as a command bench at one corner. The block simulations of
-# the model bench set es_model's parameters at this corner; then es_mod
-# (benches/sine.sp) and es_model run the same cycles of the same tone after
-# the same reset, and both bit records go through the same sinc3 by 64 and
-# three-parameter fit (measure.sine). The transistor record is also held to
-# the loop's difference equations.
+# Run by signoff as a command bench at one corner. es_mod's record
+# (benches/sine.sp) runs while the block simulations of the model bench set
+# es_model's parameters at this corner; es_model then runs the same cycles of
+# the same tone after the same reset, and both bit records go through the same
+# sinc3 by 64 and three-parameter fit (measure.sine). The transistor record is
+# also held to the loop's difference equations.
 
 set root   [pwd]
 source $root/benches/decks.tcl
 decks::setup sine
-namespace import decks::fail decks::ngspice decks::figure decks::param
+namespace import decks::fail decks::figure decks::param
 set dir    $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
 set vref   $env(SIGNOFF_VREF)
@@ -31,6 +31,16 @@ set period_ns     [expr {1e9 / 12.6e6}]
 set tone_lead_ns  [expr {0.25 * $period_ns}]
 
 # -----------------------------------------------------------------------------
+# es_mod: the transistor record, in the background
+# -----------------------------------------------------------------------------
+
+# The record sets the bench's time, so the block simulations below run beside
+# it rather than before it
+set start [clock milliseconds]
+decks::write sine [lindex [split $deck \n] 0] $deck
+set record [decks::start sine]
+
+# -----------------------------------------------------------------------------
 # Block simulations and the model's parameters, as the model bench takes them
 # -----------------------------------------------------------------------------
 
@@ -43,13 +53,7 @@ if {[catch {model::from_blocks nominal $dir $env(SIGNOFF_TEMP) $vref $python $en
 lassign $found figures params
 set plusargs [model::plusargs $params]
 
-# -----------------------------------------------------------------------------
-# es_mod: the transistor record
-# -----------------------------------------------------------------------------
-
-set start [clock milliseconds]
-decks::write sine [lindex [split $deck \n] 0] $deck
-ngspice sine
+decks::finish sine $record
 puts "record_minutes = [format %.2f [expr {([clock milliseconds] - $start) / 60e3}]]"
 
 # -----------------------------------------------------------------------------

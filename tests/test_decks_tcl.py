@@ -5,6 +5,7 @@
 import shutil
 import subprocess
 import tempfile
+import time
 from pathlib import Path
 
 from test_blocks_tcl import signoff_environment
@@ -106,3 +107,56 @@ def test_python_runs_a_module_in_the_root_and_a_failure_names_it(tmp_path):
     assert "first-integrator step error on a tone" in result.stdout
     assert result.returncode != 0
     assert result.stderr.startswith("sine: int1_tone post: ")
+
+
+def with_fake_ngspice(tmp_path, script):
+    env = with_start_file(tmp_path)
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/bash\n" + script)
+    program.chmod(0o755)
+    env["PATH"] = f"{folder}:{env['PATH']}"
+    return env
+
+
+def test_a_run_in_the_background_lets_the_bench_go_on_and_finish_returns_its_log(tmp_path):
+    env = with_fake_ngspice(tmp_path, 'sleep 1\necho "ran $2 in $(pwd)"\n')
+    result = tcl('decks::setup sine\n'
+                 'set run [decks::start record]\n'
+                 'puts beside\n'
+                 'puts [decks::finish record $run]\n'
+                 'puts [decks::ngspice block]', env)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line]
+    assert lines == ["beside", f"ran record.sp in {tmp_path}", f"ran block.sp in {tmp_path}"]
+    assert (tmp_path / "record.log").read_text() == f"ran record.sp in {tmp_path}\n"
+
+
+def test_a_failed_run_fails_the_bench(tmp_path):
+    env = with_fake_ngspice(tmp_path, "echo partial\nexit 3\n")
+    result = tcl("decks::setup sine\ndecks::finish record [decks::start record]\nputs after", env)
+    assert result.returncode != 0
+    assert result.stderr.startswith("sine: ngspice failed on record.sp")
+    assert "after" not in result.stdout
+
+
+def test_a_run_whose_log_holds_an_error_fails_the_bench(tmp_path):
+    env = with_fake_ngspice(tmp_path, "echo 'Error: unknown subckt'\n")
+    result = tcl("decks::setup sine\ndecks::finish record [decks::start record]\nputs after", env)
+    assert result.returncode != 0
+    assert result.stderr.startswith("sine: record.sp: Error: unknown subckt")
+    assert "after" not in result.stdout
+
+
+def test_a_failing_bench_stops_its_run_in_the_background(tmp_path):
+    env = with_fake_ngspice(tmp_path, 'echo $$ > ran.pid\nsleep 3\necho finished > ran.end\n')
+    result = tcl("decks::setup sine\n"
+                 "set run [decks::start record]\n"
+                 "after 500\n"
+                 "decks::fail {block simulations failed}", env)
+    assert result.returncode != 0
+    assert result.stderr.startswith("sine: block simulations failed")
+    assert (tmp_path / "ran.pid").exists()
+    time.sleep(4)
+    assert not (tmp_path / "ran.end").exists()

@@ -89,7 +89,8 @@ signoff/pending with their best figures (doc/notes/model-step-attempts.md).
 
 The faults check caught fault 1 (es_bias's sink for OTA1 at about a tenth of its width: the model
 reads -25.1 to 23.8 dB SNDR over the three corners, the worst at ss_cold, and SFDR -19.4 to 24.1 dB),
-fault 2 (dp and dn exchanged at es_int1: density 64 to 128 counts), fault 3 (one Cf1 unit on the
+fault 2 (dp and dn exchanged at es_int1: density 64 to 128 counts over the nine runs that the
+check then ran; it now runs tt at +0.3 V alone), fault 3 (one Cf1 unit on the
 other side in the layout script, lvs) and fault 4 (the counter's window compare one cycle late,
 rtl: 42 failed checks). The model's spectrum at its worst corner, its NTF, OTA1's Bode plot and
 the transistor record's spectrum (doc/plots/sine_tt_spectrum.png) are in doc/plots/, drawn by
@@ -124,26 +125,39 @@ with the parasitic capacitors in reverse order (EXTRACT_ORDER=reversed, build/pe
 runs density at tt on that extraction (`-D pex=pex_reversed`; JOBS runs side by side).
 
 `.ci/run` installs the Python packages in requirements.txt and runs `make test`, which runs the
-three configurations side by side: electrum_sigma_sine on two workers (the sine record on one, the
-int1_tone records of the three corners on the other), electrum_sigma on seven and es_int1 on one
-(JOBS_* in the Makefile). The run above took 105 minutes on 8
-cores: about two minutes of build and tests, then the sine record (85 minutes for its bench) beside
-the main configuration's benches (44 minutes) and faults (59 minutes). The faults, not the sine
-record, set the end: fault 2's nine density runs take about 1.4 times a clean run's time each and
-ran two at a time. The run is within 110 minutes and within build + sine record + 15 minutes
-(about 102), the budget, but over its aim of 75 minutes. The following table gives each bench's thread time in that run: each run's wall
-time on its own thread, from the times of its run folder's files, summed over its runs (no core
-was shared, so it stands for CPU time), and the span from its first run's start to its last's end.
+three configurations side by side: electrum_sigma_sine on four workers (the sine record on one,
+the int1_tone records of the three corners on the others), electrum_sigma on seven and es_int1 on
+one (JOBS_* in the Makefile). The sine record is the longest chain, so the other two
+configurations run at a lower priority (NICE_OTHERS) and take the cores that the records leave.
+Fault 2 is caught by one density run at tt and +0.3 V (`make typical BENCH=density AT=vin=0.3`,
+with a clean run of the same command) instead of the density row's nine runs, and dr7_decision
+runs with the modulator decks' 10 ns step ceiling (1.3 minutes at tt beside three other runs,
+5.2 with its old 0.05 ns ceiling, with the same flags and decision margins within 0.02 ns at the
+three corners).
+
+On the machine of the sign-off run of 787f16d the whole CI took 105 minutes on 8 cores: about two
+minutes of build and tests, then the sine record (85 minutes for its bench) beside the main
+configuration's benches (44 minutes) and faults (59 minutes, fault 2's nine density runs two at a
+time). On a slower machine the CI of 4960a9a ran 131 minutes and failed on time-outs: es_mod ran
+at 1.26 s a cycle alone there (a 100-cycle sine record after 30 cycles of reset, 166 s) and 1.4 to
+2 times slower with the machine full, the sine record ran past its 95 minutes, and fault 2's nine
+runs, one at a time with four faults on seven workers, ran past the 60 minutes that signoff gives
+a fault. The budget is build + sine
+record + 15 minutes, within 110; the aim of 75 minutes is missed, because the record alone takes
+about 72 to 87 minutes on one thread. The following table gives each bench's thread time in the run of
+787f16d: each run's wall time on its own thread, from the times of its run folder's files, summed
+over its runs (no core was shared, so it stands for CPU time), and the span from its first run's
+start to its last's end. Fault 2 and dr7_decision have changed since, as above.
 
 | configuration | bench | runs | thread time | span |
 |---|---|---|---|---|
 | electrum_sigma | testmode (20 mismatch samples) | 20 | 135.2 min | 26.3 min |
-| electrum_sigma | fault 2, dp_dn_exchanged (density) | 9 | 113.3 min | 59.3 min |
+| electrum_sigma | fault 2, dp_dn_exchanged (density, all nine runs) | 9 | 113.3 min | 59.3 min |
 | electrum_sigma_sine | sine | 1 | 84.6 min | 84.6 min |
 | electrum_sigma | density | 9 | 81.6 min | 17.1 min |
 | electrum_sigma | int1_steps | 3 | 17.6 min | 8.2 min |
 | electrum_sigma | int2_steps | 3 | 17.6 min | 7.5 min |
-| electrum_sigma | dr7_decision | 3 | 15.8 min | 5.7 min |
+| electrum_sigma | dr7_decision (0.05 ns ceiling) | 3 | 15.8 min | 5.7 min |
 | electrum_sigma | power | 1 | 10.9 min | 10.9 min |
 | electrum_sigma | fault 1, bias_mirror_tenth and its SFDR entry (model) | 6 | 16.1 min | 4.8 min |
 | electrum_sigma | model | 3 | 5.4 min | 2.3 min |
@@ -152,7 +166,7 @@ was shared, so it stands for CPU time), and the span from its first run's start 
 | electrum_sigma | clkgen, ota1_loop, ron_tg, ota2_loop, ota1_ac, startup, ota1_noise, rtl, fault 4 | 25 | under 1 min together | |
 
 `make crossings` runs each block's shortest bench at four crossings outside CI. While designing,
-`make typical BENCH=density` (also `slow`, `fast`) runs one bench at one corner, `make mc` the mismatch samples of the test mode (es_mod as transistors, es_count's RTL counting
+`make typical BENCH=density` (also `slow`, `fast`; AT=vin=0.3 sets one input) runs one bench at one corner, `make mc` the mismatch samples of the test mode (es_mod as transistors, es_count's RTL counting
 in Icarus through ngspice's d_cosim), `make ron` the transmission-gate sweep at ss_cold,
 `make layout` draws es_int1 with Magic (mag/es_int1.tcl) and extracts es_ota1 and es_sc1 for
 the benches (mag/extract.tcl, build/pex/), and `make layout_png` draws its picture.

@@ -387,12 +387,14 @@ The following table gives each bench and what it runs.
 
 The faults check applies each planted fault to a copy of the project. Fault 1 puts es_bias's
 sink for OTA1 at about a tenth of its width, and must fail the model's SNDR and, in a second
-entry, its SFDR. Fault 2 exchanges dp and dn at es_int1 and must fail density. Fault 3 wires one
+entry, its SFDR. Fault 2 exchanges dp and dn at es_int1 and must fail density in one run at tt
+and +0.3 V (`make typical BENCH=density AT=vin=0.3`, which exits with an error and prints the row
+missed), after the same command has passed on a clean copy. Fault 3 wires one
 Cf1 unit to the other side in the layout script and must fail es_int1's lvs. Fault 4 puts the
 counter's window compare one cycle late and must fail rtl. In the sign-off run of section 5 each
 was caught: with fault 1 the model read 12.5, -25.1 and 23.8 dB SNDR (tt, ss_cold, ff_hot) and
-15.8, -19.4 and 24.1 dB SFDR, with fault 2 density read 64 to 128 counts, fault 3 failed lvs, and
-fault 4 gave 42 failed checks.
+15.8, -19.4 and 24.1 dB SFDR, with fault 2 density read 64 to 128 counts over its nine runs (the
+check ran every corner and input then), fault 3 failed lvs, and fault 4 gave 42 failed checks.
 
 ## 9. Dynamic range
 
