@@ -147,11 +147,13 @@ pytest:
 CONFIGS    := signoff/electrum_sigma_sine.toml signoff/electrum_sigma.toml signoff/es_int1.toml
 
 # the configurations run side by side, each into its own log, printed whole after;
-# their twelve workers share the 8 cores: the sine configuration's four, one
-# for the sine record (one ngspice thread for 85 to 105 minutes) and three for
-# the int1_tone records (20 to 35 minutes each), the main configuration's runs
-# and faults seven, and es_int1's checks one (a few minutes)
-JOBS_electrum_sigma_sine := 4
+# their ten workers share the 8 cores: the sine configuration's two, one for
+# the sine record (one ngspice thread for 85 to 115 minutes) and one for the
+# int1_tone records (25 to 35 minutes a corner, one after another), the main
+# configuration's runs and faults seven, and es_int1's checks one (a few
+# minutes). With the int1_tone corners side by side the main configuration's
+# runs, at the lower priority below, had half a core each for half an hour
+JOBS_electrum_sigma_sine := 2
 JOBS_electrum_sigma      := 7
 JOBS_es_int1             := 1
 

@@ -362,11 +362,12 @@ wire estimates.
      - on a slower machine the CI ran 131 minutes: the sine record and fault 2 ran past their
        time-outs, dr7_decision at tt too
      - serious, budget
-     - fault 2 as one density run (tt, +0.3 V); dr7_decision's 10 ns ceiling; int1_tone's
-       corners side by side; the other configurations niced; sine bench 110 minutes
+     - fault 2 as one density run (tt, +0.3 V); dr7_decision's 10 ns ceiling; the other
+       configurations niced, their long runs 45 minutes; sine bench 115 minutes
      - CI's wall time (doc/notes/ci-slower-machine.md)
-     - dr7_decision 1.3 minutes at tt (5.2 before), same flags; fault 2 two density runs in
-       place of nine; the CI's time on the slower machine not yet measured with these
+     - dr7_decision 1.3 minutes at tt (5.2 before), same flags; fault 2 caught, faults check
+       22 minutes; a CI with int1_tone's corners side by side failed on time-outs at 115
+       minutes (the note)
 
 2. Notes on the runs
 --------------------

@@ -125,10 +125,11 @@ with the parasitic capacitors in reverse order (EXTRACT_ORDER=reversed, build/pe
 runs density at tt on that extraction (`-D pex=pex_reversed`; JOBS runs side by side).
 
 `.ci/run` installs the Python packages in requirements.txt and runs `make test`, which runs the
-three configurations side by side: electrum_sigma_sine on four workers (the sine record on one,
-the int1_tone records of the three corners on the others), electrum_sigma on seven and es_int1 on
+three configurations side by side: electrum_sigma_sine on two workers (the sine record on one,
+the int1_tone records of the three corners on the other), electrum_sigma on seven and es_int1 on
 one (JOBS_* in the Makefile). The sine record is the longest chain, so the other two
-configurations run at a lower priority (NICE_OTHERS) and take the cores that the records leave.
+configurations run at a lower priority (NICE_OTHERS) and take the cores that the records leave;
+their long runs (power, density, testmode) have 45 minutes and the step maps 25.
 Fault 2 is caught by one density run at tt and +0.3 V (`make typical BENCH=density AT=vin=0.3`,
 with a clean run of the same command) instead of the density row's nine runs, and dr7_decision
 runs with the modulator decks' 10 ns step ceiling (1.3 minutes at tt beside three other runs,
@@ -142,9 +143,12 @@ time). On a slower machine the CI of 4960a9a ran 131 minutes and failed on time-
 at 1.26 s a cycle alone there (a 100-cycle sine record after 30 cycles of reset, 166 s) and 1.4 to
 2 times slower with the machine full, the sine record ran past its 95 minutes, and fault 2's nine
 runs, one at a time with four faults on seven workers, ran past the 60 minutes that signoff gives
-a fault. The budget is build + sine
-record + 15 minutes, within 110; the aim of 75 minutes is missed, because the record alone takes
-about 72 to 87 minutes on one thread. The following table gives each bench's thread time in the run of
+a fault. A CI of this tree's first cut (da70e3a:
+the int1_tone corners side by side, the sine bench's 110 minutes, the default 30 minutes a run)
+ran 115 minutes there and failed on time-outs alone: the sine bench ran past 110 minutes, and
+density at ss_cold past 30 with its runs at half a core each beside four records. The budget is
+build + sine record + 15 minutes, within 110; the aim of 75 minutes is missed, because the record
+alone takes about 72 to 87 minutes on one thread and over 110 on that machine when full. The following table gives each bench's thread time in the run of
 787f16d: each run's wall time on its own thread, from the times of its run folder's files, summed
 over its runs (no core was shared, so it stands for CPU time), and the span from its first run's
 start to its last's end. Fault 2 and dr7_decision have changed since, as above.
