@@ -8,6 +8,8 @@ import tempfile
 import time
 from pathlib import Path
 
+import pytest
+
 from test_blocks_tcl import signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -133,19 +135,15 @@ def test_a_run_in_the_background_lets_the_bench_go_on_and_finish_returns_its_log
     assert (tmp_path / "record.log").read_text() == f"ran record.sp in {tmp_path}\n"
 
 
-def test_a_failed_run_fails_the_bench(tmp_path):
-    env = with_fake_ngspice(tmp_path, "echo partial\nexit 3\n")
+@pytest.mark.parametrize("script, said", [
+    ("echo partial\nexit 3\n", "sine: ngspice failed on record.sp"),
+    ("echo 'Error: unknown subckt'\n", "sine: record.sp: Error: unknown subckt"),
+], ids=["failed run", "error in its log"])
+def test_a_failed_or_erring_run_fails_the_bench(tmp_path, script, said):
+    env = with_fake_ngspice(tmp_path, script)
     result = tcl("decks::setup sine\ndecks::finish record [decks::start record]\nputs after", env)
     assert result.returncode != 0
-    assert result.stderr.startswith("sine: ngspice failed on record.sp")
-    assert "after" not in result.stdout
-
-
-def test_a_run_whose_log_holds_an_error_fails_the_bench(tmp_path):
-    env = with_fake_ngspice(tmp_path, "echo 'Error: unknown subckt'\n")
-    result = tcl("decks::setup sine\ndecks::finish record [decks::start record]\nputs after", env)
-    assert result.returncode != 0
-    assert result.stderr.startswith("sine: record.sp: Error: unknown subckt")
+    assert result.stderr.startswith(said)
     assert "after" not in result.stdout
 
 
