@@ -112,7 +112,7 @@ levels: netlists layout
 	set -o pipefail; $(PYTHON) -m measure.levels $(OUT) | tee $(OUT)/figures.txt
 	$(PYTHON) -m measure.report levels $(OUT) doc/plots/levels.png
 
-# the transistor record of the tone (72.5 minutes at tt on one thread)
+# the transistor record of the tone (about an hour at tt on one thread)
 sine: netlists layout
 	signoff sim signoff/electrum_sigma_sine.toml sine --corner tt | tee build/sine_tt.txt
 	$(PYTHON) -m measure.report sine build/signoff/electrum_sigma_sine.sim.sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
@@ -147,13 +147,12 @@ pytest:
 CONFIGS    := signoff/electrum_sigma_sine.toml signoff/electrum_sigma.toml signoff/es_int1.toml
 
 # the configurations run side by side, each into its own log, printed whole after;
-# their ten workers share the 8 cores: the sine configuration's two, one for
-# the sine record (one ngspice thread for 85 to 115 minutes) and one for the
-# int1_tone records (25 to 35 minutes a corner, one after another), the main
-# configuration's runs and faults seven, and es_int1's checks one (a few
-# minutes). With the int1_tone corners side by side the main configuration's
-# runs, at the lower priority below, had half a core each for half an hour
-JOBS_electrum_sigma_sine := 2
+# their twelve workers share the 8 cores: the sine configuration's four, one
+# for the sine record (one ngspice thread, about an hour) and three for the
+# int1_tone records (25 to 35 minutes a corner, side by side), the main
+# configuration's runs and faults seven at the lower priority below, and
+# es_int1's checks one (a few minutes)
+JOBS_electrum_sigma_sine := 4
 JOBS_electrum_sigma      := 7
 JOBS_es_int1             := 1
 

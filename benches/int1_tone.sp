@@ -29,8 +29,11 @@ bx1 x1 0 v = v(xmod.x1p) - v(xmod.x1n)
 
 .save v(clk) v(bs) v(rst_n) v(x1)
 .tran 1n {t_stop} 0 10n
-* no device bypass, as in the sine record (doc/notes/sine-second-harmonic.md)
-.options bypass=0
+* no device bypass, as in the sine record (doc/notes/sine-second-harmonic.md),
+* and the configuration's chgtol of 1e-16 C back over mod_stimulus.spice's
+* 1e-15: these harmonics are microvolts of each step, and at 1e-15 the third
+* read -85.70 dBc at ss_cold against -82.87 (doc/notes/ci-record-chgtol.md)
+.options bypass=0 chgtol=1e-16
 
 .control
 run

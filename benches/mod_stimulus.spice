@@ -29,12 +29,16 @@ rclk  clk_s  clk   100
 rrstn rstn_s rst_n 100
 rtm   tm_s   tmode 100
 
-* KLU. The solver's error control sets every step: the configuration's spice
-* options hold chgtol at 1e-16 C, below the charge of a latch node, so no
-* regeneration or held latch is crossed in one step, and the decks carry no
-* time marks; their .tran ceiling of 10 ns, an eighth of the period, only
-* bounds the quiet stretches (design review DR22, doc/notes/bench-hold-timestep.md)
-.options klu
+* KLU. The solver's error control sets every step, with chgtol under the
+* charge of a latch node, so that no regeneration or held latch is crossed in
+* one step (at ngspice's default 1e-14 C a DAC step was lost); the decks carry
+* no time marks, and their .tran ceiling of 10 ns, an eighth of the period,
+* only bounds the quiet stretches (design review DR22,
+* doc/notes/bench-hold-timestep.md). These records take chgtol 1e-15 C over
+* the configuration's 1e-16, which the block and step decks keep for their
+* microvolt steps: 0.72 times the time points of a 100-cycle sine record, its
+* loop equations held (design review DR35, doc/notes/ci-record-chgtol.md)
+.options klu chgtol=1e-15
 
 * differential input: 100 ohm a side
 vinp  inp_s 0 sin({vcm + vin/2}  {amp/2} {fin} {t_release})

@@ -368,6 +368,16 @@ wire estimates.
      - dr7_decision 1.3 minutes at tt (5.2 before), same flags; fault 2 caught, faults check
        22 minutes; a CI with int1_tone's corners side by side failed on time-outs at 115
        minutes (the note)
+   * - DR35
+     - the CI of 764a2c9 ran 117 minutes (the sine bench past 115); on a slower machine the
+       record at chgtol 1e-16 would take over two hours
+     - serious, budget
+     - density, testmode, power and sine records at chgtol 1e-15, the sine record at reltol
+       2e-3; int1_tone keeps 1e-16, its corners side by side
+     - rows density, loop_equations, testmode_count, power, sine, sinad_gap, int1_tone_*
+       (doc/notes/ci-record-chgtol.md)
+     - per-bench runs of 2026-12-27 in the note: 0 loop errors at every corner and input,
+       testmode 126 to 130, power's count held; int1_tone's third harmonic moved 2.8 dB at 1e-15
 
 2. Notes on the runs
 --------------------

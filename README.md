@@ -17,7 +17,7 @@ quantization noise only. The clock is 12.6 MHz, the oversampling ratio 256 and t
 ```
 
 The datasheet (doc/datasheet.md) gives the blocks, ports, phases and figures, doc/es_int1.md the
-drawn first integrator, and doc/design_review.rst the design review (DR1 to DR32) with the run that
+drawn first integrator, and doc/design_review.rst the design review (DR1 to DR35) with the run that
 covers each finding. Each design failure met so far has a short note under doc/notes/, and the
 crossings outside the locked corners are recorded in doc/crossings.md.
 
@@ -27,7 +27,9 @@ The figures below come from the sign-off run of a clean clone (`bash .ci/run`, w
 `make test`, 2026-12-25, commit 787f16d, on 8 cores, 105 minutes in all). es_ota1 and
 es_sc1 are simulated from their drawn layout, extracted by mag/extract.tcl (capacitance only,
 parallel fingers merged); every other leaf from its xschem netlist with junction areas and wire
-estimates. Every deck runs at chgtol 1e-16 with no time marks (design review DR22). Model rows
+estimates. Every deck ran at chgtol 1e-16 with no time marks (design review DR22); since, the
+modulator records but int1_tone run at chgtol 1e-15 and the sine record also at reltol 2e-3
+(design review DR35). Model rows
 come from es_model with its parameters from block simulations at the same corner, made in the
 same run on the same netlists. electrum_sigma_sine and es_int1 ended SIGNOFF PASS;
 electrum_sigma ended SIGNOFF OPEN with all four faults caught: every locked row is met, and its
@@ -125,9 +127,9 @@ with the parasitic capacitors in reverse order (EXTRACT_ORDER=reversed, build/pe
 runs density at tt on that extraction (`-D pex=pex_reversed`; JOBS runs side by side).
 
 `.ci/run` installs the Python packages in requirements.txt and runs `make test`, which runs the
-three configurations side by side: electrum_sigma_sine on two workers (the sine record on one,
-the int1_tone records of the three corners on the other), electrum_sigma on seven and es_int1 on
-one (JOBS_* in the Makefile). The sine record is the longest chain, so the other two
+three configurations side by side: electrum_sigma_sine on four workers (the sine record on one,
+the int1_tone records of the three corners side by side on the others), electrum_sigma on seven
+and es_int1 on one (JOBS_* in the Makefile). The sine record is the longest chain, so the other two
 configurations run at a lower priority (NICE_OTHERS) and take the cores that the records leave;
 their long runs (power, density, testmode) have 45 minutes and the step maps 25.
 Fault 2 is caught by one density run at tt and +0.3 V (`make typical BENCH=density AT=vin=0.3`,
@@ -148,7 +150,13 @@ the int1_tone corners side by side, the sine bench's 110 minutes, the default 30
 ran 115 minutes there and failed on time-outs alone: the sine bench ran past 110 minutes, and
 density at ss_cold past 30 with its runs at half a core each beside four records. The budget is
 build + sine record + 15 minutes, within 110; the aim of 75 minutes is missed, because the record
-alone takes about 72 to 87 minutes on one thread and over 110 on that machine when full. The following table gives each bench's thread time in the run of
+alone takes about 72 to 87 minutes on one thread and over 110 on that machine when full. The CI
+of 764a2c9 then ran 117 minutes and failed, by its length the sine bench past its 115. On the
+machine of 2026-12-27, slower again (the 100-cycle record 255 s against 166), the record would
+take over two hours at the configuration's settings: the density, testmode, power and sine
+records now run at chgtol 1e-15 and the sine record also at reltol 2e-3, 0.55 times the
+iterations of the configuration's settings on a 100-cycle sine record, and int1_tone keeps 1e-16
+and runs its corners side by side (design review DR35, doc/notes/ci-record-chgtol.md). The following table gives each bench's thread time in the run of
 787f16d: each run's wall time on its own thread, from the times of its run folder's files, summed
 over its runs (no core was shared, so it stands for CPU time), and the span from its first run's
 start to its last's end. Fault 2 and dr7_decision have changed since, as above.

@@ -20,3 +20,6 @@ charge tolerance: at ngspice's default chgtol of 1e-14 C no femtofarad latch nod
 The configurations' spice options now set chgtol = 1e-16, the decks carry a 10 ns ceiling and no
 marks, and density reads 0 loop errors at every locked corner and input, also on a second
 extraction with the capacitors written in reverse order (`make reversed`).
+
+Since: the modulator records but int1_tone take chgtol 1e-15 in benches/mod_stimulus.spice, the
+block and step decks keep 1e-16 (design review DR35, doc/notes/ci-record-chgtol.md).

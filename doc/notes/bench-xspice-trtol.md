@@ -17,3 +17,6 @@ xspice 'A' devices"), so es_mod is solved as in every other modulator deck (chgt
 trtol 7). Two mismatch samples then took about 6.7 minutes of CPU each (`--samples 2 -j 2`,
 same machine, 12.1 minutes of wall time side by side) and counted 128 and 128, each the ones of
 its bs.
+
+Since: the modulator records, testmode.sp among them, run at chgtol 1e-15
+(doc/notes/ci-record-chgtol.md).

@@ -32,3 +32,6 @@ one after another again, power, density and testmode have 45 minutes a run, the 
 the sine bench 115, which the CI's 120 minutes bound. On that machine the record alone takes about
 87 minutes and over 110 with the machine full, so the CI stays close to 120 minutes there; the aim
 of 75 minutes stays missed.
+
+Since: the CI of 764a2c9 ran 117 minutes and failed, by its length the sine bench past its 115;
+doc/notes/ci-record-chgtol.md has the cause and the fix.

@@ -37,3 +37,6 @@ DR22). The separate counter deck is gone: benches/power.sp runs es_count's kit c
 transistor es_mod at those settings with a 10 ns ceiling, over an 8-cycle window loaded by scan,
 and its post holds the scanned count to the ones of bs at the same clock edges; benches/testmode.sp
 counts with es_count's RTL through d_cosim (doc/notes/bench-xspice-trtol.md).
+
+Since: benches/power.sp runs at chgtol 1e-15 (benches/mod_stimulus.spice); its count check held
+at tt, the scanned count equal to the ones of bs (doc/notes/ci-record-chgtol.md).
