@@ -112,7 +112,7 @@ levels: netlists layout
 	set -o pipefail; $(PYTHON) -m measure.levels $(OUT) | tee $(OUT)/figures.txt
 	$(PYTHON) -m measure.report levels $(OUT) doc/plots/levels.png
 
-# the transistor record of the tone (about an hour at tt on one thread)
+# the transistor record of the tone (104.6 minutes at tt on one thread, 2026-12-27)
 sine: netlists layout
 	signoff sim signoff/electrum_sigma_sine.toml sine --corner tt | tee build/sine_tt.txt
 	$(PYTHON) -m measure.report sine build/signoff/electrum_sigma_sine.sim.sine/spec/sine/tt doc/plots/sine_tt_spectrum.png
@@ -148,7 +148,7 @@ CONFIGS    := signoff/electrum_sigma_sine.toml signoff/electrum_sigma.toml signo
 
 # the configurations run side by side, each into its own log, printed whole after;
 # their twelve workers share the 8 cores: the sine configuration's four, one
-# for the sine record (one ngspice thread, about an hour) and three for the
+# for the sine record (one ngspice thread, 104.6 minutes on 2026-12-27) and three for the
 # int1_tone records (25 to 35 minutes a corner, side by side), the main
 # configuration's runs and faults seven at the lower priority below, and
 # es_int1's checks one (a few minutes)

@@ -31,14 +31,10 @@ bx2 x2 0 v = v(xmod.x2p) - v(xmod.x2n)
 * erred by an even-order term (589 uV/V^2 of the tone against 26 on the
 * schematic) and the record's SINAD fell 5 dB; without it that term reads
 * -26 uV/V^2 (doc/notes/sine-second-harmonic.md). Cost: about 1.25 x the
-* CPU time (a 500-cycle record: 524 s against 427 s).
-* reltol 2e-3 over the configuration's 1e-3, with mod_stimulus.spice's chgtol
-* of 1e-15: this record sets the CI's length, and its SINAD, after sinc3 and
-* the fit, rests on the shaped quantization noise. On a 100-cycle record the
-* two took 0.55 times the iterations of the configuration's settings, with 0
-* loop errors and the same fit residual of each step error as chgtol 1e-15
-* alone (doc/notes/ci-record-chgtol.md)
-.options bypass=0 reltol=2e-3
+* CPU time (a 500-cycle record: 524 s against 427 s). The configuration's
+* reltol of 1e-3 stays: at 2e-3 the record lost two steps and two decisions
+* and read 48 dB (doc/notes/ci-record-chgtol.md)
+.options bypass=0
 
 .control
 run

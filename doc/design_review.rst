@@ -372,8 +372,8 @@ wire estimates.
      - the CI of 764a2c9 ran 117 minutes (the sine bench past 115); on a slower machine the
        record at chgtol 1e-16 would take over two hours
      - serious, budget
-     - density, testmode, power and sine records at chgtol 1e-15, the sine record at reltol
-       2e-3; int1_tone keeps 1e-16, its corners side by side
+     - density, testmode, power and sine records at chgtol 1e-15; int1_tone keeps 1e-16, its
+       corners side by side; reltol 2e-3 on the sine record was dropped (4 loop errors)
      - rows density, loop_equations, testmode_count, power, sine, sinad_gap, int1_tone_*
        (doc/notes/ci-record-chgtol.md)
      - per-bench runs of 2026-12-27 in the note: 0 loop errors at every corner and input,

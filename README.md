@@ -28,8 +28,7 @@ The figures below come from the sign-off run of a clean clone (`bash .ci/run`, w
 es_sc1 are simulated from their drawn layout, extracted by mag/extract.tcl (capacitance only,
 parallel fingers merged); every other leaf from its xschem netlist with junction areas and wire
 estimates. Every deck ran at chgtol 1e-16 with no time marks (design review DR22); since, the
-modulator records but int1_tone run at chgtol 1e-15 and the sine record also at reltol 2e-3
-(design review DR35). Model rows
+modulator records but int1_tone run at chgtol 1e-15 (design review DR35). Model rows
 come from es_model with its parameters from block simulations at the same corner, made in the
 same run on the same netlists. electrum_sigma_sine and es_int1 ended SIGNOFF PASS;
 electrum_sigma ended SIGNOFF OPEN with all four faults caught: every locked row is met, and its
@@ -154,9 +153,9 @@ alone takes about 72 to 87 minutes on one thread and over 110 on that machine wh
 of 764a2c9 then ran 117 minutes and failed, by its length the sine bench past its 115. On the
 machine of 2026-12-27, slower again (the 100-cycle record 255 s against 166), the record would
 take over two hours at the configuration's settings: the density, testmode, power and sine
-records now run at chgtol 1e-15 and the sine record also at reltol 2e-3, 0.55 times the
-iterations of the configuration's settings on a 100-cycle sine record, and int1_tone keeps 1e-16
-and runs its corners side by side (design review DR35, doc/notes/ci-record-chgtol.md). The following table gives each bench's thread time in the run of
+records now run at chgtol 1e-15, 0.78 times the iterations on a 100-cycle sine record (the sine
+record 104.6 minutes there, beside up to seven other runs in its first hour), and int1_tone keeps 1e-16 and runs
+its corners side by side (design review DR35, doc/notes/ci-record-chgtol.md). The following table gives each bench's thread time in the run of
 787f16d: each run's wall time on its own thread, from the times of its run folder's files, summed
 over its runs (no core was shared, so it stands for CPU time), and the span from its first run's
 start to its last's end. Fault 2 and dr7_decision have changed since, as above.

@@ -243,8 +243,7 @@ section 5 gave the same figures, with bs's minimum input delay then at 2 ns.
 The following table gives the characteristics. Rows without a mark come from the sign-off run of a
 clean clone (`bash .ci/run`, 2026-12-25, commit 787f16d) with es_ota1 and es_sc1 simulated from
 their drawn layout (mag/extract.tcl), every deck at chgtol 1e-16 with no time marks (the modulator
-records but int1_tone now run at chgtol 1e-15, the sine record also at reltol 2e-3: design review
-DR35). Rows marked
+records but int1_tone now run at chgtol 1e-15: design review DR35). Rows marked
 (s) come from per-bench `signoff sim` runs of each corner (2026-12-23) before the drawn core was
 merged, so they are schematic figures; the tt (s) figures of the four sine-record rows are the schematic record of
 2026-12-25 (`--schematic`, tree of 4334f11, without device bypass as in the sign-off run, with

@@ -1,4 +1,4 @@
-# CI: the records at chgtol 1e-15, the sine record also at reltol 2e-3
+# CI: the modulator records at chgtol 1e-15
 
 The CI of 764a2c9 failed after 7027 s (117 minutes). The part of its log on record ends with
 electrum_sigma SIGNOFF OPEN on its pending rows alone (faults 4 of 4 in 1203 s) and es_int1
@@ -38,18 +38,28 @@ step: at chgtol 1e-15 (every deck, `signoff sim signoff/electrum_sigma_sine.toml
 against -82.87 dBc, 81.51 and 82.87 dB at 1e-16 in the CI of 9877946.
 
 Fix. benches/mod_stimulus.spice, which the density, testmode, power, sine and int1_tone decks
-include, sets chgtol 1e-15; benches/int1_tone.sp sets the configuration's 1e-16 back;
-benches/sine.sp adds reltol 2e-3. The block and step decks keep the configuration's settings,
+include, sets chgtol 1e-15; benches/int1_tone.sp sets the configuration's 1e-16 back. The block
+and step decks keep the configuration's settings,
 so es_model's parameters, dr7_decision and the step maps are as before. int1_tone's corners run
 side by side on three of the sine configuration's four workers.
 
 Runs at chgtol 1e-15, 2026-12-27, `signoff sim signoff/electrum_sigma.toml BENCH --corner C`
-(at tt also the block decks at 1e-15; at ss_cold and ff_hot the tree as committed):
+(density at tt, testmode, power and sine with every deck at 1e-15, the block decks too; density
+at ss_cold and ff_hot on the tree as committed):
 
 | bench | corner | result |
 |---|---|---|
-| density | tt, ss_cold, ff_hot | 0 counts off the model's and 0 loop errors at -0.3, 0 and +0.3 V; x1 at cycle 10 within 3.94, 0.55 and 1.03 mV |
+| density | tt, ss_cold, ff_hot | 0 counts off the model's and 0 loop errors at -0.3, 0 and +0.3 V; x1 at cycle 10 within 3.94, 0.55 and 1.03 mV of the model's |
 | testmode | tt, 20 samples | 126 to 130 counts, as at 1e-16 |
 | power | tt | 1.388 mW; the scanned count equal to the ones of bs |
+| sine (`electrum_sigma_sine.toml`) | tt | 77.07 dB SINAD against 77.25 at 1e-16 in the CI of 9877946; 0 loop errors; sinad_gap 0.54 dB (es_model's parameters from block decks at 1e-15 in that run; with the configuration's, es_model reads 76.76 dB, a gap of 0.31); record 104.6 minutes; each step error's u^2 term -6.8 against -5.5 uV/V^2, fit residual (also on x1^2, u v, x1 v) 14.2 against 8.8 uV |
 
-The sine record at chgtol 1e-15 and reltol 2e-3 was run in full only by the CI.
+The sine record at chgtol 1e-15 with reltol 2e-3 as well (the CI of 57f2924, 52.5 minutes of
+record) lost two first-integrator steps and two decisions (loop errors 4), and read 48.04 dB
+SINAD against es_model's 76.76 dB: its 0 loop errors and unchanged fit residual over 100 cycles
+had not shown it. The record keeps the configuration's reltol of 1e-3.
+In the same CI (clean clone, `bash .ci/run`, 75 minutes) the main configuration ran its records
+at chgtol 1e-15 on the tree as committed: power 1.3876 mW, density 0 counts and 0 loop errors at
+all nine points, x1 at cycle 10 within 4.04 mV, testmode 126 to 130 counts, faults 4 of 4 in 878
+s, every row met but the two pending step rows, in 73 minutes; int1_tone at 1e-16, its corners
+side by side in about 30 minutes each, read SNDR 81.51 dB and SFDR 82.87 dB at ss_cold, as before.
